@@ -1,0 +1,66 @@
+# ============================================================================
+# Makefile  netlists, layouts, tests and sign-off of mapgm
+# ============================================================================
+
+SHELL := /bin/bash
+
+CELLS    := lvq_cell lvq_pumpbias
+SIZES    := spice/lvq_sizes.spice
+MAPGM    := bin/mapgm $(wildcard lib/mapgm/*.tcl)
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+GDS      := $(CELLS:%=build/gds/%.gds)
+NETCHECK := $(CELLS:%=build/netcheck/%.ok)
+
+# PDK_ROOT from the environment
+ifeq ($(strip $(PDK_ROOT)),)
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+$(error PDK_ROOT is not set. Export it as the folder that holds sky130A)
+endif
+endif
+
+.PHONY: all layouts netlists tcltest signoff test clean
+
+all: layouts netlists
+
+# layouts
+#
+# The layout scripts write ../gds/CELL.gds from build/magic themselves, so
+# the old GDS is removed first and its absence afterwards fails the rule.
+layouts: $(GDS)
+
+build/gds/%.gds: layout/%.tcl $(wildcard layout/*.tcl) $(SIZES) $(MAPGM) | build/gds build/magic
+	rm -f $@
+	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
+	@test -s $@ || { echo "layout/$*.tcl did not write $@"; exit 1; }
+
+# netlists
+netlists: $(NETCHECK)
+
+build/netcheck/%.ok: spice/%.spice $(SIZES) $(MAPGM) | build/netcheck
+	rm -f $@
+	bin/mapgm netcheck $*
+	cd build/netcheck && OMP_NUM_THREADS=1 ngspice -b $*.sp > $*.log 2>&1 || { cat $*.log; echo "ngspice failed on build/netcheck/$*.sp"; exit 1; }
+	bin/mapgm netcheck $* build/netcheck/$*.log
+	touch $@
+
+# tests
+tcltest:
+	tclsh tests/all.tcl
+
+# sign-off
+signoff: | build
+	set -o pipefail; signoff run signoff/lvq_column.toml 2>&1 | tee build/signoff.out
+
+# The stages run one after another, also under make -j.
+test:
+	$(MAKE) tcltest
+	$(MAKE) all
+	$(MAKE) signoff
+
+# folders
+build build/gds build/magic build/netcheck:
+	mkdir -p $@
+
+clean:
+	rm -rf build

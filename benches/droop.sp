@@ -1,0 +1,57 @@
+lvq droop bench: hold of the stored level with each polarity
+* ============================================================================
+* droop.sp  hold droop of the template cell in both POLB states
+* ============================================================================
+
+.param vdd   = 1.8
+.param iref  = 1n
+.param thold = 1m
+
+* supplies and references
+Vdd   vdd   0 {vdd}
+Irefn vdd   vbn {iref}
+Irefp vbp   0   {iref}
+Vx    x     0 1.0
+Vsel  sel   0 0
+Vrd   rd    0 0
+Vzp   zp    0 {vdd/2}
+Vzn   zn    0 {vdd/2}
+Vsn   sn    0 0
+Vspb  spb   0 {vdd}
+Vlo   polb0 0 0
+Vhi   polb1 0 {vdd}
+
+* follower sink bias
+Ibf   vdd   vbf 25p
+Xbf   vbf   vbf 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=2
+
+* device under test, three levels in each polarity
+Xpb   vbn vbp vdn vdd 0 lvq_pumpbias
+Xa1   x vbn vbp vdn sn spb polb0 sel rd vbf zp zn vdd 0 lvq_cell
+Xa2   x vbn vbp vdn sn spb polb0 sel rd vbf zp zn vdd 0 lvq_cell
+Xa3   x vbn vbp vdn sn spb polb0 sel rd vbf zp zn vdd 0 lvq_cell
+Xb1   x vbn vbp vdn sn spb polb1 sel rd vbf zp zn vdd 0 lvq_cell
+Xb2   x vbn vbp vdn sn spb polb1 sel rd vbf zp zn vdd 0 lvq_cell
+Xb3   x vbn vbp vdn sn spb polb1 sel rd vbf zp zn vdd 0 lvq_cell
+
+* stored levels
+.ic v(xa1.y)=0.6 v(xa2.y)=1.0 v(xa3.y)=1.4
+.ic v(xb1.y)=0.6 v(xb2.y)=1.0 v(xb3.y)=1.4
+
+.tran 10u {thold}
+
+.control
+run
+let worst = 0
+foreach store xa1.y xa2.y xa3.y xb1.y xb2.y xb3.y
+  meas tran start find v($store) at=0
+  meas tran stop  find v($store) at=1m
+  let rate = abs(stop - start) * 1000
+  if rate > worst
+    let worst = rate
+  end
+end
+echo "droop_mv_per_ms = $&worst"
+.endc
+
+.end

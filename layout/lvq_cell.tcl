@@ -1,0 +1,444 @@
+# ============================================================================
+# lvq_cell.tcl  template cell: store, pump, distance and readout
+# ============================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+
+# ----------------------------------------------------------------------------
+# Frame
+# ----------------------------------------------------------------------------
+
+# Row wires run along x on metal 1 and column wires along y on metal 2, so
+# the cell tiles by abutment. The store covers the devices, and all metal 3
+# under it is its bottom plate, which runs to the cell edges on VSS.
+set width   24.4
+set height  21.2
+
+# column wires
+set colVss   0.3
+set colVdd   0.8
+set colVdn   1.3
+set colPolb  1.8
+set colX     2.7
+set colVbf   3.3
+set colRd    3.9
+set colVbn   4.5
+set colVbp   5.1
+set colY     23.7
+set track    0.26
+
+# row wires and inner bars
+set rowSn    0.165
+set rowSpb   20.77
+set barVss   4.3
+set barSmax  4.8
+set barSmin  5.3
+set rowSel   5.8
+set barVdd   6.3
+set rowZp    6.8
+set rowZn    7.3
+set barX     9.9
+set barY     10.4
+set barRs    16.1
+set barVdd2  16.6
+set bar      0.23
+
+# device rows
+set stackDownY 1.0
+set tapSubY    2.205
+set rowAY      3.6
+set rowBY      8.5
+set rowCY      13.175
+set stackUpY   18.5
+set tapWellY   20.055
+
+# store
+set capX     2.0
+set capY     0.6
+
+proc vwire {layer x y1 y2} {
+    wire $layer $::track $x $y1 $x $y2
+}
+
+proc hbar {layer y x1 x2} {
+    wire $layer $::bar $x1 $y $x2 $y
+}
+
+# via1 with a metal-2 stub to a bar
+proc drop {x from to} {
+    via via1 $x $from
+    via via1 $x $to
+    vwire m2 $x $from $to
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+set store [device cap_mim_m3_1 w [size cap_w] l [size cap_l]]
+
+set sinkMax [device nfet_01v8 w [size sink_w] l [size sink_l] \
+    nf [size sink_max_m] topc 0 botc 1 guard 0]
+set sinkMin [device nfet_01v8 w [size sink_w] l [size sink_l] \
+    nf [size sink_min_m] topc 0 botc 1 guard 0]
+set pair    [device nfet_01v8 w [size fol_w] l [size fol_l] \
+    nf 2 topc 1 botc 0 guard 0]
+set output  [device nfet_01v8 w [size out_w] l [size out_l] \
+    nf 1 topc 0 botc 1 guard 0]
+set readout [device nfet_01v8 w [size rd_w] l [size rd_l] \
+    nf [size rd_m] topc 0 botc 1 guard 0]
+set select  [device nfet_01v8 w [size sel_w] l [size sel_l] \
+    nf 1 topc 0 botc 1 guard 0]
+
+# strip and gate positions of a generated device
+proc strips {x w l nf} {
+    set pitch [expr {$l + 0.29}]
+    set found {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend found [expr {$x + ($k - $nf / 2.0) * $pitch}]
+    }
+    return $found
+}
+
+proc gates {x w l nf} {
+    set pitch [expr {$l + 0.29}]
+    set found {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend found [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}]
+    }
+    return $found
+}
+
+proc gateStrip {y w side} {
+    return [expr {$y + $side * ($w / 2.0 + 0.275)}]
+}
+
+foreach cell {sinkMax sinkMin pair output readout select} {
+    set centre($cell) [diff_centre [set $cell] ndiff]
+}
+
+cellname create lvq_cell
+load lvq_cell
+
+# ----------------------------------------------------------------------------
+# Store
+# ----------------------------------------------------------------------------
+
+# The generator puts the bottom-plate tab on the east, so the cap is
+# mirrored to keep the east side free for the y contact.
+set capCentreX [expr {$capX + [size cap_w] / 2.0}]
+set capCentreY [expr {$capY + [size cap_l] / 2.0}]
+box values 0 0 0 0
+getcell $store h child 0 0 parent [um [expr {$capCentreX - 0.73}]] \
+    [um $capCentreY]
+identify XC1
+
+set capRight [expr {$capX + [size cap_w]}]
+set capTop   [expr {$capY + [size cap_l]}]
+
+rect m3 0 0 $width $height
+
+# y island, 1.34 um clear of the cap and 0.45 um clear of the plate
+set islandX1 [expr {$capRight + 1.4}]
+set islandX2 [expr {$islandX1 + 0.6}]
+set islandY1 8.9
+set islandY2 10.1
+erase_rect m3 [expr {$capRight + 0.14}] [expr {$islandY1 - 0.45}] \
+    $width [expr {$islandY2 + 0.45}]
+rect m3 $islandX1 $islandY1 $islandX2 $islandY2
+via via2 $colY 9.2
+via via3 $colY 9.8
+rect m4 [expr {$capRight - 0.4}] 9.55 $islandX2 10.05
+
+# plate to VSS beside the cap
+via via2 $colVss [expr {$capCentreY}]
+
+# ----------------------------------------------------------------------------
+# Pump stacks
+# ----------------------------------------------------------------------------
+
+# The down and up paths are each one diffusion with four gates, so their
+# inner nodes have no contact and almost no junction. Their order keeps the
+# polarity switch at the rail: a change of POLB between strobes then cannot
+# reach the source next to y.
+set jog 0.1
+set down [stack ndiff ndiffc 0.5 $stackDownY [list \
+    [list end  0.29             [size dsw_w]] \
+    [list gate [size dsw_l]     [size dsw_w]] \
+    [list gap  [size gap]       [size dsw_w]] \
+    [list gate [size dsw_l]     [size dsw_w]] \
+    [list gap  $jog             [size dsw_w]] \
+    [list gap  [size gap]       [size pump_n_w]] \
+    [list gate [size pump_n_l]  [size pump_n_w]] \
+    [list end  [size pump_n_ext] [size pump_n_w]]]]
+
+set up [stack pdiff pdiffc 0.5 $stackUpY [list \
+    [list end  0.29             [size usw_w]] \
+    [list gate [size usw_l]     [size usw_w]] \
+    [list gap  [size gap]       [size usw_w]] \
+    [list gate [size usw_l]     [size usw_w]] \
+    [list gap  $jog             [size usw_w]] \
+    [list gap  [size gap]       [size pump_p_w]] \
+    [list gate [size pump_p_l]  [size pump_p_w]] \
+    [list end  [size pump_p_ext] [size pump_p_w]]]]
+
+lassign $down vdnEnd gPolbN gSn gVbn yEndN
+lassign $up   vddEnd gPolbP gSpb gVbp yEndP
+
+# down rail
+set x [lindex $vdnEnd 4]
+via mcon $x $stackDownY
+wire m1 0.26 $x $stackDownY $colVdn $stackDownY
+via via1 $colVdn $stackDownY
+
+# down polarity switch
+set x [expr {([lindex $gPolbN 1] + [lindex $gPolbN 2]) / 2.0}]
+set y [gate_contact $stackDownY [size dsw_w] 1 $x]
+via mcon $x $y
+wire m1 0.26 $x $y $colPolb $y
+via via1 $colPolb $y
+
+# down strobe switch
+set x [expr {([lindex $gSn 1] + [lindex $gSn 2]) / 2.0}]
+set y [gate_contact $stackDownY [size dsw_w] -1 $x]
+via mcon $x $y vert
+wire m1 0.23 $x $y $x $rowSn
+
+# down source bias
+set y [gate_contact $stackDownY [size pump_n_w] 1 $colVbn]
+via mcon $colVbn $y
+via via1 $colVbn $y
+
+# down source to y
+set x [lindex $yEndN 4]
+via mcon $x $stackDownY
+via via1 $x $stackDownY
+wire m2 $track $x $stackDownY $colY $stackDownY
+
+# up rail
+set x [lindex $vddEnd 4]
+via mcon $x $stackUpY
+via via1 $colVdd $stackUpY
+wire m1 0.26 $x $stackUpY $colVdd $stackUpY
+
+# up polarity switch
+set x [expr {([lindex $gPolbP 1] + [lindex $gPolbP 2]) / 2.0}]
+set y [gate_contact $stackUpY [size usw_w] -1 $x 0.32]
+via mcon $x $y
+wire m1 0.26 $x $y $colPolb $y
+via via1 $colPolb $y
+
+# up strobe switch
+set x [expr {([lindex $gSpb 1] + [lindex $gSpb 2]) / 2.0}]
+set y [gate_contact $stackUpY [size usw_w] 1 $x 0.32]
+via mcon $x $y vert
+wire m1 0.23 $x $y $x $rowSpb
+
+# up source bias
+set y [gate_contact $stackUpY [size pump_p_w] -1 $colVbp 0.32]
+via mcon $colVbp $y
+via via1 $colVbp $y
+
+# up source to y
+set x [lindex $yEndP 4]
+via mcon $x $stackUpY
+via via1 $x $stackUpY
+wire m2 $track $x $stackUpY $colY $stackUpY
+
+# n-well over the up stack and its tap row
+rect nwell 0 17.0 $width 20.55
+
+# ----------------------------------------------------------------------------
+# Taps
+# ----------------------------------------------------------------------------
+
+proc tapRow {diff contact x1 x2 y} {
+    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    for {set x [expr {$x1 + 0.2}]} {$x + 0.285 <= $x2} {set x [expr {$x + 0.5}]} {
+        rect $contact $x [expr {$y - 0.085}] [expr {$x + 0.17}] [expr {$y + 0.085}]
+    }
+}
+
+tapRow psubdiff psubdiffcont 0.15 21.9 $tapSubY
+via mcon $colVss $tapSubY
+via via1 $colVss $tapSubY
+
+tapRow nsubdiff nsubdiffcont 0.2 23.9 $tapWellY
+via mcon $colVdd $tapWellY
+via via1 $colVdd $tapWellY
+
+# ----------------------------------------------------------------------------
+# Row A: follower sinks
+# ----------------------------------------------------------------------------
+
+set wS [size sink_w]
+set lS [size sink_l]
+set nMax [size sink_max_m]
+set nMin [size sink_min_m]
+set sinkMaxX 11.0
+set sinkMinX 17.6
+place_device $sinkMax $centre(sinkMax) XMSX $sinkMaxX $rowAY
+place_device $sinkMin $centre(sinkMin) XMSN $sinkMinX $rowAY
+
+# bias bar on the joined lower gate contacts
+set gy [gateStrip $rowAY $wS -1]
+set last [lindex [gates $sinkMinX $wS $lS $nMin] end]
+hbar m1 $gy $colVbf $last
+via via1 $colVbf $gy
+
+# sources down to VSS, drains up to the follower outputs
+set k 0
+foreach x [strips $sinkMaxX $wS $lS $nMax] {
+    if {$k % 2 == 0} {
+        drop $x $rowAY $barVss
+    } else {
+        drop $x $rowAY $barSmax
+    }
+    incr k
+}
+set k 0
+foreach x [strips $sinkMinX $wS $lS $nMin] {
+    if {$k % 2 == 0} {
+        drop $x $rowAY $barVss
+    } else {
+        drop $x $rowAY $barSmin
+    }
+    incr k
+}
+
+# ----------------------------------------------------------------------------
+# Row B: followers and distance outputs
+# ----------------------------------------------------------------------------
+
+set wF [size fol_w]
+set lF [size fol_l]
+set wO [size out_w]
+set lO [size out_l]
+set maxX 8.0
+set opX  12.2
+set onX  15.1
+set minX 19.2
+place_device $pair $centre(pair) XMX $maxX $rowBY
+place_device $output $centre(output) XMOP $opX $rowBY
+place_device $output $centre(output) XMON $onX $rowBY
+place_device $pair $centre(pair) XMN $minX $rowBY
+
+# max pair: SMAX, VDD, SMAX with gates X and Y
+lassign [strips $maxX $wF $lF 2] s1 d s2
+lassign [gates $maxX $wF $lF 2] gx gy
+drop $s1 $rowBY $barSmax
+drop $d  $rowBY $barVdd
+drop $s2 $rowBY $barSmax
+set ty [gateStrip $rowBY $wF 1]
+drop $gx $ty $barX
+drop $gy $ty $barY
+
+# min pair in series: VDD, SM1, SMIN with gates X and Y
+lassign [strips $minX $wF $lF 2] d m s
+lassign [gates $minX $wF $lF 2] gx gy
+drop $d $rowBY $barVdd
+drop $s $rowBY $barSmin
+drop $gx $ty $barX
+drop $gy $ty $barY
+
+# outputs onto the row wires
+lassign [strips $opX $wO $lO 1] s d
+drop $s $rowBY $barVss
+drop $d $rowBY $rowZp
+drop $opX [gateStrip $rowBY $wO -1] $barSmax
+
+lassign [strips $onX $wO $lO 1] s d
+drop $s $rowBY $barVss
+drop $d $rowBY $rowZn
+drop $onX [gateStrip $rowBY $wO -1] $barSmin
+
+# ----------------------------------------------------------------------------
+# Row C: readout and select
+# ----------------------------------------------------------------------------
+
+set wR [size rd_w]
+set lR [size rd_l]
+set nR [size rd_m]
+set rdX  12.0
+set selX 7.6
+place_device $readout $centre(readout) XMRD $rdX $rowCY
+place_device $select $centre(select) XMSEL $selX $rowCY
+
+# sources joined above the device, drains up to VDD
+set k 0
+foreach x [strips $rdX $wR $lR $nR] {
+    if {$k % 2 == 0} {
+        vwire m1 $x $rowCY $barRs
+    } else {
+        drop $x $rowCY $barVdd2
+    }
+    incr k
+}
+set first [lindex [strips $rdX $wR $lR $nR] 0]
+set lastRd [lindex [strips $rdX $wR $lR $nR] end]
+hbar m1 $barRs $first $lastRd
+
+# gates on the y bar
+set gy [gateStrip $rowCY $wR -1]
+hbar m1 $gy [lindex [gates $rdX $wR $lR $nR] 0] [lindex [gates $rdX $wR $lR $nR] end]
+
+# select: RD on the west strip, RS on the east strip
+lassign [strips $selX [size sel_w] [size sel_l] 1] sRd sRs
+hbar m1 $rowCY $sRs $first
+hbar m1 [expr {$rowCY + 0.5}] $colRd $sRd
+via via1 $colRd [expr {$rowCY + 0.5}]
+drop $selX [gateStrip $rowCY [size sel_w] -1] $rowSel
+
+# ----------------------------------------------------------------------------
+# Bars, row wires and column wires
+# ----------------------------------------------------------------------------
+
+hbar m1 $barVss  $colVss 16.6
+via via1 $colVss $barVss
+hbar m1 $barSmax [lindex [strips $maxX $wF $lF 2] 0] 13.4
+hbar m1 $barSmin $onX 21.6
+hbar m1 $barVdd  $colVdd 17.0
+via via1 $colVdd $barVdd
+hbar m1 $barVdd2 $colVdd $lastRd
+via via1 $colVdd $barVdd2
+hbar m1 $barX    $colX [lindex [gates $minX $wF $lF 2] 0]
+via via1 $colX $barX
+hbar m1 $barY    [lindex [gates $maxX $wF $lF 2] 1] $colY
+via via1 $colY $barY
+
+foreach y [list $rowSn $rowSel $rowZp $rowZn $rowSpb] {
+    hbar m1 $y 0 $width
+}
+foreach x [list $colVss $colVdd $colVdn $colPolb $colX $colVbf $colRd \
+               $colVbn $colVbp] {
+    vwire m2 $x 0 $height
+}
+vwire m2 $colY $stackDownY $stackUpY
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+set index 0
+foreach {name layer x y} [list \
+    X    m2 $colX    [expr {$height - 0.2}] \
+    VBN  m2 $colVbn  [expr {$height - 0.2}] \
+    VBP  m2 $colVbp  [expr {$height - 0.2}] \
+    VDN  m2 $colVdn  [expr {$height - 0.2}] \
+    SN   m1 [expr {$width - 0.3}] $rowSn \
+    SPB  m1 [expr {$width - 0.3}] $rowSpb \
+    POLB m2 $colPolb [expr {$height - 0.2}] \
+    SEL  m1 [expr {$width - 0.3}] $rowSel \
+    RD   m2 $colRd   [expr {$height - 0.2}] \
+    VBF  m2 $colVbf  [expr {$height - 0.2}] \
+    ZP   m1 [expr {$width - 0.3}] $rowZp \
+    ZN   m1 [expr {$width - 0.3}] $rowZn \
+    VDD  m2 $colVdd  [expr {$height - 0.2}] \
+    VSS  m2 $colVss  [expr {$height - 0.2}]] {
+    pin $name $layer $x $y [incr index]
+}
+mark Y m4 [expr {$capRight - 0.2}] 9.8
+
+write_gds lvq_cell
+quit -noprompt

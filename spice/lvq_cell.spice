@@ -1,0 +1,53 @@
+* ============================================================================
+* lvq_cell.spice  template cell: store, pump, distance and readout
+* ============================================================================
+
+.include lvq_sizes.spice
+
+.subckt lvq_cell X VBN VBP VDN SN SPB POLB SEL RD VBF ZP ZN VDD VSS
+
+* store
+XC1   Y    VSS       sky130_fd_pr__cap_mim_m3_1 W={cap_w} L={cap_l}
+
+* pump, down stack to the down rail
+* The strobe switch sits next to the source and the polarity switch next to
+* the rail, so that a change of POLB between strobes cannot reach y. The
+* stack is one diffusion, so its inner nodes carry almost no junction, and
+* the drain of the up source is drawn longer so that its junction balances
+* those of the down source and the blocked paths at the hot corner.
+XMDS  Y    VBN  DA   VSS sky130_fd_pr__nfet_01v8 W={pump_n_w} L={pump_n_l}
++     ad={pump_n_w*pump_n_ext} pd={2*(pump_n_w+pump_n_ext)}
++     as={pump_n_w*gap} ps={2*(pump_n_w+gap)}
+XMDN  DA   SN   DB   VSS sky130_fd_pr__nfet_01v8 W={dsw_w} L={dsw_l}
++     ad={dsw_w*gap} pd={2*(dsw_w+gap)} as={dsw_w*gap} ps={2*(dsw_w+gap)}
+XMDP  DB   POLB VDN  VSS sky130_fd_pr__nfet_01v8 W={dsw_w} L={dsw_l}
++     ad={dsw_w*gap} pd={2*(dsw_w+gap)} as={dsw_w*end} ps={2*(dsw_w+end)}
+
+* pump, up stack to VDD
+XMUS  Y    VBP  UA   VDD sky130_fd_pr__pfet_01v8 W={pump_p_w} L={pump_p_l}
++     ad={pump_p_w*pump_p_ext} pd={2*(pump_p_w+pump_p_ext)}
++     as={pump_p_w*gap} ps={2*(pump_p_w+gap)}
+XMUN  UA   SPB  UB   VDD sky130_fd_pr__pfet_01v8 W={usw_w} L={usw_l}
++     ad={usw_w*gap} pd={2*(usw_w+gap)} as={usw_w*gap} ps={2*(usw_w+gap)}
+XMUP  UB   POLB VDD  VDD sky130_fd_pr__pfet_01v8 W={usw_w} L={usw_l}
++     ad={usw_w*gap} pd={2*(usw_w+gap)} as={usw_w*end} ps={2*(usw_w+end)}
+
+* distance, max of x and y
+XMX1  VDD  X    SMAX VSS sky130_fd_pr__nfet_01v8 W={fol_w} L={fol_l}
+XMX2  VDD  Y    SMAX VSS sky130_fd_pr__nfet_01v8 W={fol_w} L={fol_l}
+XMSX  SMAX VBF  VSS  VSS sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l} m={sink_max_m}
+
+* distance, min of x and y
+XMN1  VDD  X    SM1  VSS sky130_fd_pr__nfet_01v8 W={fol_w} L={fol_l}
+XMN2  SM1  Y    SMIN VSS sky130_fd_pr__nfet_01v8 W={fol_w} L={fol_l}
+XMSN  SMIN VBF  VSS  VSS sky130_fd_pr__nfet_01v8 W={sink_w} L={sink_l} m={sink_min_m}
+
+* distance outputs onto the row wires
+XMOP  ZP   SMAX VSS  VSS sky130_fd_pr__nfet_01v8 W={out_w} L={out_l}
+XMON  ZN   SMIN VSS  VSS sky130_fd_pr__nfet_01v8 W={out_w} L={out_l}
+
+* readout follower and select
+XMRD  VDD  Y    RS   VSS sky130_fd_pr__nfet_01v8 W={rd_w} L={rd_l} m={rd_m}
+XMSEL RS   SEL  RD   VSS sky130_fd_pr__nfet_01v8 W={sel_w} L={sel_l}
+
+.ends lvq_cell

@@ -1,0 +1,17 @@
+* ============================================================================
+* lvq_pumpbias.spice  pump bias masters and down rail
+* ============================================================================
+
+.include lvq_sizes.spice
+
+.subckt lvq_pumpbias VBN VBP VDN VDD VSS
+
+* masters
+XMMN  VBN  VBN  VDN  VSS sky130_fd_pr__nfet_01v8 W={pump_n_w} L={master_l} m={master_n_m}
+XMMP  VBP  VBP  VDD  VDD sky130_fd_pr__pfet_01v8 W={pump_p_w} L={master_l} m={master_p_m}
+
+* down rail at a seventh of the supply
+XRB   VDN  VSS  VSS  sky130_fd_pr__res_xhigh_po_0p35 L={div_l}
+XRT   VDD  VDN  VSS  sky130_fd_pr__res_xhigh_po_0p35 L={div_l*div_top_n}
+
+.ends lvq_pumpbias

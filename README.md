@@ -1,0 +1,52 @@
+# mapgm
+
+## 1. Design
+
+mapgm is a Tcl 8.6 package that characterises sky130A devices in ngspice, sizes the circuits of an adaptive analog template memory, draws them with Magic and signs them off. The memory is the learning vector quantizer of "A Micropower Learning Vector Quantizer for Parallel Analog-to-Digital Data Compression" (sections 2 and 3). Each template cell stores one component of a template on a capacitor, adds a current-mode distance to its row, and is updated by a charge pump in steps of constant amplitude.
+
+The SPICE netlists and the Magic layout scripts read the same sizing file (spice/lvq_sizes.spice) through the package, so the schematic and the layout carry the same device sizes.
+
+## 2. Tools
+
+The tools below must be on PATH, and PDK_ROOT must name the folder that holds sky130A.
+
+| tool | version | role |
+|---|---|---|
+| ngspice | 45 | simulation |
+| Magic | 8.3 (revision 629) | layout |
+| netgen | 1.5.321 | LVS, run by signoff |
+| KLayout | 0.30.8 | own layout check |
+| OpenVAF | OpenVAF-reloaded, which prints no version number | Verilog-A compilation |
+| tclsh | 8.6.16 with tcllib 2.0 | package, command line and tests |
+| signoff | 1.6c | sign-off |
+
+A block counts as signed off only when the last line printed by `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything still failing is listed in signoff/pending.
+
+## 3. Set-up
+
+The netlists are parse-checked and the layouts are built by
+
+    make
+
+and the tcltest suite, the build and the sign-off run, in that order, by
+
+    make test
+
+CI (.ci/run) runs the stages of `make test` one at a time and prints the time of each. Every ngspice run uses gmin = 1e-15 and abstol = 1e-15, because the pump currents are a few picoamperes.
+
+## 4. Repository
+
+The folders of the repository are listed below.
+
+| path | content |
+|---|---|
+| lib/mapgm/ | the Tcl package |
+| bin/mapgm | command line |
+| spice/ | SPICE netlists of the cells and the sizing file |
+| benches/ | ngspice testbenches |
+| layout/ | Magic Tcl layout scripts |
+| checks/ | own layout check |
+| views/ | symbols, LEF and Verilog-A |
+| signoff/ | sign-off configuration, locked limits and pending items |
+| tests/ | tcltest files, own inputs in tests/cases/ and accepted failures in tests/misses |
+| doc/ | datasheet and design review |
