@@ -10,8 +10,13 @@
 XMMN  VBN  VBN  VDN  VSS sky130_fd_pr__nfet_01v8 W={pump_n_w} L={master_l} m={master_n_m}
 XMMP  VBP  VBP  VDD  VDD sky130_fd_pr__pfet_01v8 W={pump_p_w} L={master_l} m={master_p_m}
 
-* down rail at a seventh of the supply
+* down rail at a seventh of the supply, from seven equal segments
 XRB   VDN  VSS  VSS  sky130_fd_pr__res_xhigh_po_0p35 L={div_l}
-XRT   VDD  VDN  VSS  sky130_fd_pr__res_xhigh_po_0p35 L={div_l*div_top_n}
+XRT1  VDN  T1   VSS  sky130_fd_pr__res_xhigh_po_0p35 L={div_l}
+XRT2  T1   T2   VSS  sky130_fd_pr__res_xhigh_po_0p35 L={div_l}
+XRT3  T2   T3   VSS  sky130_fd_pr__res_xhigh_po_0p35 L={div_l}
+XRT4  T3   T4   VSS  sky130_fd_pr__res_xhigh_po_0p35 L={div_l}
+XRT5  T4   T5   VSS  sky130_fd_pr__res_xhigh_po_0p35 L={div_l}
+XRT6  T5   VDD  VSS  sky130_fd_pr__res_xhigh_po_0p35 L={div_l}
 
 .ends lvq_pumpbias

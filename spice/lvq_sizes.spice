@@ -11,7 +11,7 @@
 * pump sources and masters
 .param pump_n_w   = 0.6
 .param pump_n_l   = 20
-.param pump_n_ext = 0.5
+.param pump_n_ext = 0.75
 .param pump_p_w   = 2
 .param pump_p_l   = 20
 .param pump_p_ext = 0.29

@@ -10,7 +10,7 @@ namespace eval mapgm {
 
 # modules
 apply {{home} {
-    foreach module {kit sizes netcheck} {
+    foreach module {kit sizes netcheck ngspice hand} {
         uplevel #0 [list source [file join $home $module.tcl]]
     }
 }} $mapgm::home

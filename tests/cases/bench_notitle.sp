@@ -1,0 +1,3 @@
+* no title line: the first line is a comment
+.param vdd = 1.8
+.end

@@ -1,0 +1,4 @@
+# a corner line that is no assignment
+[[corner]]
+name    = "tt"
+process tt

@@ -1,0 +1,101 @@
+# ============================================================================
+# ngspice.test  bench decks, sign-off corners and printed figures
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root lib]
+package require mapgm 0.1
+
+set cases [file join $here cases]
+
+proc readCase {name} {
+    set channel [open [file join $::cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# corners
+test ngspice-1.1 {the locked specification has the five sign-off corners} -body {
+    set corners [mapgm::ngspice::corners [file join $root signoff lvq_column.limits.toml]]
+    list [dict keys $corners] [dict get $corners ss_cold] [dict get $corners ff_hot]
+} -result {{tt ss_cold ff_hot sf fs} {process ss temp -40 vdd 1.62} {process ff temp 85 vdd 1.98}}
+
+test ngspice-1.2 {a small specification gives its corners in order} -body {
+    dict keys [mapgm::ngspice::corners [file join $cases spec_good.toml]]
+} -result {tt cold}
+
+test ngspice-1.3 {a process outside the kit's five is refused} -body {
+    mapgm::ngspice::corners [file join $cases spec_badprocess.toml]
+} -returnCodes error -match glob -result {*tx*}
+
+test ngspice-1.4 {a corner line that is no assignment fails by line} -body {
+    mapgm::ngspice::corners [file join $cases spec_garbled.toml]
+} -returnCodes error -match glob -result {*line 4*}
+
+test ngspice-1.5 {a corner without its supply fails} -body {
+    mapgm::ngspice::corners [file join $cases spec_novdd.toml]
+} -returnCodes error -match glob -result {*no vdd*}
+
+test ngspice-1.6 {a missing specification fails} -body {
+    mapgm::ngspice::corners [file join $cases no_such.toml]
+} -returnCodes error -match glob -result {*does not exist*}
+
+test ngspice-1.7 {an unknown corner name is refused} -body {
+    set corners [mapgm::ngspice::corners [file join $cases spec_good.toml]]
+    mapgm::ngspice::corner $corners hot
+} -returnCodes error -match glob -result {unknown sign-off corner hot*}
+
+# decks
+test ngspice-2.1 {a deck takes the corner's process, temperature and supply} -body {
+    set corners [mapgm::ngspice::corners [file join $cases spec_good.toml]]
+    set deck [mapgm::ngspice::deck [file join $root benches step.sp] \
+        [mapgm::ngspice::corner $corners cold] [list [file join $root spice lvq_cell.spice]]]
+    set lines [split $deck \n]
+    list [string match "lvq step bench*" [lindex $lines 0]] \
+        [string match "*sky130.lib.spice ss" [lindex $lines 1]] \
+        [lindex $lines 2] [lindex $lines 3] \
+        [llength [lsearch -all $lines ".param vdd = 1.62"]]
+} -result {1 1 {.option gmin=1e-15 abstol=1e-15} {.temp -40} 1}
+
+test ngspice-2.2 {a bench without a title line is refused} -body {
+    mapgm::ngspice::deck [file join $cases bench_notitle.sp] \
+        {process tt temp 27 vdd 1.8} {}
+} -returnCodes error -match glob -result {*no title line}
+
+test ngspice-2.3 {a bench without a supply parameter is refused} -body {
+    mapgm::ngspice::deck [file join $cases bench_novdd.sp] \
+        {process tt temp 27 vdd 1.8} {}
+} -returnCodes error -match glob -result {*no .param vdd*}
+
+test ngspice-2.4 {a missing netlist is refused} -body {
+    mapgm::ngspice::deck [file join $root benches step.sp] \
+        {process tt temp 27 vdd 1.8} [list [file join $cases no_such.spice]]
+} -returnCodes error -match glob -result {netlist * does not exist}
+
+# figures
+test ngspice-3.1 {every figure line is read in order} -body {
+    mapgm::ngspice::figures [readCase figures_good.out]
+} -result {up_mv 3.41 down_mv 3.35 asymmetry_pct 1.8 up_mv 3.44 down_mv 3.42 asymmetry_pct 0.5}
+
+test ngspice-3.2 {values collects one figure's repeats} -body {
+    mapgm::ngspice::values [mapgm::ngspice::figures [readCase figures_good.out]] down_mv
+} -result {3.35 3.42}
+
+test ngspice-3.3 {a figure line without a number fails} -body {
+    mapgm::ngspice::figures [readCase figures_garbled.out]
+} -returnCodes error -match glob -result {*down_mv has no number*}
+
+test ngspice-3.4 {nan is no number} -body {
+    mapgm::ngspice::figures [readCase figures_nan.out]
+} -returnCodes error -match glob -result {*up_mv has no number*}
+
+test ngspice-3.5 {a figure that is not printed fails} -body {
+    mapgm::ngspice::values [mapgm::ngspice::figures [readCase figures_good.out]] droop_mv_per_ms
+} -returnCodes error -match glob -result {*no figure droop_mv_per_ms}
+
+cleanupTests
