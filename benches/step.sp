@@ -1,6 +1,6 @@
 lvq step bench: one up and one down pump strobe from three stored levels
 * ============================================================================
-* step.sp  update step and up/down asymmetry of the template cell
+* step.sp  update step, asymmetry and polarity change of the cell
 * ============================================================================
 
 .param vdd   = 1.8
@@ -53,9 +53,11 @@ foreach store xc1.y xc2.y xc3.y
   let up   = (afterup - before) * 1000
   let down = (beforedn - afterdn) * 1000
   let asym = abs(up - down) / ((up + down) / 2) * 100
+  let polarity = abs(beforedn - afterup) * 1000
   echo "up_mv = $&up"
   echo "down_mv = $&down"
   echo "asymmetry_pct = $&asym"
+  echo "polarity_mv = $&polarity"
 end
 .endc
 

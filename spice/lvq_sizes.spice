@@ -1,8 +1,10 @@
 * ============================================================================
 * lvq_sizes.spice  device sizes of the template column
 * ============================================================================
-* First cut from the first-cut sizing note. `mapgm size` will replace this
-* file with the sizes it solves from the characterisation tables.
+* A first cut, calculated by hand from the device studies, as the note
+* "First-cut sizing of the template cell and pump bias" records it.
+* `mapgm size` will replace this file with the sizes it solves from the
+* characterisation tables.
 
 * store
 .param cap_w      = 20

@@ -1,0 +1,135 @@
+=============================
+Design review of the column
+=============================
+
+1. Findings
+===========
+
+The findings below were raised against the plan of the template column
+before any cell was drawn (R1 to R10), by a second reading of the plan and
+its specification (S1 to S3), and while the template cell was being sized
+and drawn (D1 and D2). Each row gives the failing case, its severity, the
+fix taken or the reason there is none yet, and the test or run that covers
+it. Where the covering part is not built yet, the row names the part that
+will bring it, and the open item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - high
+     - At ff_hot an off nfet switch at VGS = 0 leaks 3.5 to 5.5 pA, more
+       than the 3.3 pA pump, so the blocked path and the hold states drain
+       y through its source.
+     - The down path ends on VDN, a seventh of the supply from a divider
+       in lvq_pumpbias, so every off nfet switch sits 0.23 to 0.28 V below
+       its source. The pfet switches are 1 um long. Each stack is one
+       diffusion without inner contacts, and the junctions on y are
+       balanced at the hot corner by the drain length of the down source.
+       The masters keep 185 mV (nfet) and 451 mV (pfet) at ff_hot.
+     - step and droop benches at every corner in the sign-off run
+   * - R2
+     - high
+     - A cell above the last code of a 64-code staircase sees no edge and
+       drifts up on every refresh.
+     - Belongs to the column circuit: 68 codes, ARM presets a down step,
+       YDA rests one code below code 0.
+     - refresh bench, with lvq_learn
+   * - R3
+     - high
+     - Followers at 100 pA fall too slowly after a row change, so no edge
+       is captured below about 0.78 V.
+     - The readout follower in the cell is four fingers of 5/1 um for 1 nA
+       at 50 pA per square. ARM and the settling times belong to
+       lvq_learn.
+     - pattern and refresh benches, with lvq_learn and lvq_column
+   * - R4
+     - high
+     - With equal sinks the minimum of z lies 28 to 55 mV below y.
+     - The min branch's sink is one unit and the max branch's sink four.
+     - distance bench, with the row sense
+   * - R5
+     - high
+     - Without a [spice] table every bench runs at the default gmin.
+     - gmin and abstol of 1e-15 are in the locked [spice] table and in
+       every deck that mapgm writes.
+     - sign-off lock check; tests ngspice-2.1 and netcheck
+   * - R6
+     - high
+     - The full refresh form would not fit the CI budget.
+     - The sign-off form of refresh is a ten-code window; the full form is
+       a make target.
+     - stage times printed by .ci/run
+   * - R7
+     - medium
+     - An offset budget given to the comparator alone misses the readout
+       and replica followers and their sinks.
+     - One 2.6 mV budget over all of them, referred through gm/ID.
+     - offset bench and prediction check, with lvq_learn and mapgm size
+   * - R8
+     - medium
+     - Drain-induced barrier lowering of the sources moves up against down
+       by 7 to 18 % over 0.6 to 1.4 V.
+     - The down source is 0.6 um wide, where its current rises only 6.4 %
+       from 0.6 to 1.4 V, and up and down are centred at 1.0 V before the
+       rest is left to mismatch.
+     - step bench with 40 mismatch samples in the sign-off run
+   * - R9
+     - medium
+     - A look-up outside a table crashed the solver instead of failing a
+       prediction.
+     - Belongs to the look-up and the solver.
+     - the gm/ID fault, with mapgm size and mapgm predict
+   * - R10
+     - medium
+     - A row current read from VDD alone leaves out the output devices.
+     - The row current counts VDD and both row wires.
+     - distance bench, with the row sense
+   * - S1
+     - high
+     - z at one distance follows the stored level. With x one 0.1 V above
+       y, z grows 58,600 times from y = 0.5 V to y = 1.4 V at tt, because
+       the output devices are exponential in the follower outputs.
+     - Open. The output stage must become linear in the follower voltage
+       before the distance bench can hold any row.
+     - row distance_min_levels (bench distance_levels), failing and
+       listed in signoff/pending
+   * - S2
+     - high
+     - Four cells share one comparator, so a cell waits four cycles for
+       its next update, and a leak budgeted for one cycle moves y past the
+       unstable point.
+     - The first cut budgets the leak over four full cycles. At ff_hot
+       the hold droop is 0.10 mV/ms, so four cycles may last 11 ms before
+       the leak reaches a third of a step.
+     - droop bench now; refresh bench, with lvq_learn, which must hold
+       the cell through the other rows' cycles
+   * - S3
+     - medium
+     - At fs and y = 0.5 V the comparator pair is forced out of
+       saturation, and its offset is measured only at 1.0 V.
+     - Belongs to lvq_learn: offset measured at 0.5, 1.0 and 1.5 V, pair
+       and load sized for headroom at both ends.
+     - offset bench, with lvq_learn
+   * - D1
+     - high
+     - With the polarity switch next to the source, a change of POLB
+       between strobes put its channel charge through the source into y,
+       7.9 mV at tt in the schematic.
+     - The strobe switch sits next to the source and the polarity switch
+       at the rail, and both switches are of minimum width.
+     - row step_polarity of the step bench
+   * - D2
+     - medium
+     - The blocked path's inner nodes, precharged by the last step of the
+       other polarity, shared their charge with the source at the next
+       strobe and pulled the steps apart at ss_cold and sf.
+     - Minimum-width switches on the stack with a jog to the source's
+       width, so the inner nodes hold little charge.
+     - step bench at every corner in the sign-off run

@@ -34,6 +34,8 @@ and the tcltest suite, the build and the sign-off run, in that order, by
 
 CI (.ci/run) runs the stages of `make test` one at a time and prints the time of each. Every ngspice run uses gmin = 1e-15 and abstol = 1e-15, because the pump currents are a few picoamperes.
 
+While designing, `bin/mapgm bench NAME CORNER` runs benches/NAME.sp on the schematic netlists at one sign-off corner and prints its figures, and `signoff sim signoff/lvq_column.toml NAME` does the same on the extracted cells. The device studies behind the first-cut sizes are rerun by `doc/studies/run.sh`.
+
 ## 4. Repository
 
 The folders of the repository are listed below.
@@ -45,8 +47,8 @@ The folders of the repository are listed below.
 | spice/ | SPICE netlists of the cells and the sizing file |
 | benches/ | ngspice testbenches |
 | layout/ | Magic Tcl layout scripts |
-| checks/ | own layout check |
-| views/ | symbols, LEF and Verilog-A |
+| checks/ | own layout check (not written yet) |
+| views/ | symbols, LEF and Verilog-A (not written yet) |
 | signoff/ | sign-off configuration, locked limits and pending items |
 | tests/ | tcltest files, own inputs in tests/cases/ and accepted failures in tests/misses |
-| doc/ | datasheet and design review |
+| doc/ | sizing note, design review and device studies |
