@@ -25,7 +25,7 @@ will bring it, and the open item stands in signoff/pending.
    * - R1
      - high
      - At ff_hot an off nfet switch at VGS = 0 leaks 3.5 to 5.5 pA, more
-       than the 3.3 pA pump, so the blocked path and the hold states drain
+       than the 4 pA pump, so the blocked path and the hold states drain
        y through its source.
      - The down path ends on VDN, a seventh of the supply from a divider
        in lvq_pumpbias, so every off nfet switch sits 0.23 to 0.28 V below
@@ -106,7 +106,7 @@ will bring it, and the open item stands in signoff/pending.
        its next update, and a leak budgeted for one cycle moves y past the
        unstable point.
      - The first cut budgets the leak over four full cycles. At ff_hot
-       the hold droop is 0.10 mV/ms, so four cycles may last 11 ms before
+       the hold droop is 0.14 mV/ms, so four cycles may last 10 ms before
        the leak reaches a third of a step.
      - droop bench now; refresh bench, with lvq_learn, which must hold
        the cell through the other rows' cycles

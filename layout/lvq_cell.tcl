@@ -23,7 +23,7 @@ set colX     2.7
 set colVbf   3.3
 set colRd    3.9
 set colVbn   4.5
-set colVbp   5.1
+set colVbp   5.35
 set colY     23.7
 set track    0.26
 
@@ -162,7 +162,8 @@ via via2 $colVss [expr {$capCentreY}]
 # polarity switch at the rail: a change of POLB between strobes then cannot
 # reach the source next to y.
 set jog 0.1
-set down [stack ndiff ndiffc 0.5 $stackDownY [list \
+set stackX [expr {$capX + 0.2}]
+set down [stack ndiff ndiffc $stackX $stackDownY [list \
     [list end  0.29             [size dsw_w]] \
     [list gate [size dsw_l]     [size dsw_w]] \
     [list gap  [size gap]       [size dsw_w]] \
@@ -172,7 +173,7 @@ set down [stack ndiff ndiffc 0.5 $stackDownY [list \
     [list gate [size pump_n_l]  [size pump_n_w]] \
     [list end  [size pump_n_ext] [size pump_n_w]]]]
 
-set up [stack pdiff pdiffc 0.5 $stackUpY [list \
+set up [stack pdiff pdiffc $stackX $stackUpY [list \
     [list end  0.29             [size usw_w]] \
     [list gate [size usw_l]     [size usw_w]] \
     [list gap  [size gap]       [size usw_w]] \
@@ -315,10 +316,10 @@ set wF [size fol_w]
 set lF [size fol_l]
 set wO [size out_w]
 set lO [size out_l]
-set maxX 8.0
-set opX  12.2
-set onX  15.1
-set minX 19.2
+set maxX 8.2
+set opX  12.4
+set onX  15.3
+set minX 19.4
 place_device $pair $centre(pair) XMX $maxX $rowBY
 place_device $output $centre(output) XMOP $opX $rowBY
 place_device $output $centre(output) XMON $onX $rowBY
@@ -394,11 +395,12 @@ drop $selX [gateStrip $rowCY [size sel_w] -1] $rowSel
 # Bars, row wires and column wires
 # ----------------------------------------------------------------------------
 
-hbar m1 $barVss  $colVss 16.6
+hbar m1 $barVss  $colVss [expr {[lindex [strips $sinkMinX $wS $lS $nMin] 0] + 0.2}]
 via via1 $colVss $barVss
-hbar m1 $barSmax [lindex [strips $maxX $wF $lF 2] 0] 13.4
-hbar m1 $barSmin $onX 21.6
-hbar m1 $barVdd  $colVdd 17.0
+hbar m1 $barSmax [lindex [strips $maxX $wF $lF 2] 0] \
+    [expr {[lindex [strips $sinkMaxX $wS $lS $nMax] end-1] + 0.1}]
+hbar m1 $barSmin $onX [expr {[lindex [strips $minX $wF $lF 2] end] + 0.1}]
+hbar m1 $barVdd  $colVdd [expr {[lindex [strips $minX $wF $lF 2] 0] + 0.1}]
 via via1 $colVdd $barVdd
 hbar m1 $barVdd2 $colVdd $lastRd
 via via1 $colVdd $barVdd2

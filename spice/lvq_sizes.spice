@@ -12,10 +12,10 @@
 
 * pump sources and masters
 .param pump_n_w   = 0.6
-.param pump_n_l   = 20
+.param pump_n_l   = 16
 .param pump_n_ext = 0.75
 .param pump_p_w   = 2
-.param pump_p_l   = 20
+.param pump_p_l   = 16
 .param pump_p_ext = 0.29
 .param master_l   = 8
 .param master_n_m = 132

@@ -9,35 +9,27 @@ Vdn vdn 0 {vdd/7}
 Irn1 vdd bn1 1n
 Xmn1 bn1 bn1 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=4 m=100
 Vn1 yn1 0 1.0
-Xn1 yn1 bn1 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=20
+Xn1 yn1 bn1 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=16
 Irp1 bp1 0 1n
 Xmp1 bp1 bp1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 m=100
 Vp1 yp1 0 1.0
-Xp1 yp1 bp1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20
+Xp1 yp1 bp1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=16
 Irn2 vdd bn2 1n
 Xmn2 bn2 bn2 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=8 m=100
 Vn2 yn2 0 1.0
-Xn2 yn2 bn2 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=20
+Xn2 yn2 bn2 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=16
 Irp2 bp2 0 1n
 Xmp2 bp2 bp2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=100
 Vp2 yp2 0 1.0
-Xp2 yp2 bp2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20
+Xp2 yp2 bp2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=16
 Irn3 vdd bn3 1n
 Xmn3 bn3 bn3 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=16 m=100
 Vn3 yn3 0 1.0
-Xn3 yn3 bn3 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=20
+Xn3 yn3 bn3 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=16
 Irp3 bp3 0 1n
 Xmp3 bp3 bp3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=16 m=100
 Vp3 yp3 0 1.0
-Xp3 yp3 bp3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20
-Irn4 vdd bn4 1n
-Xmn4 bn4 bn4 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=20 m=100
-Vn4 yn4 0 1.0
-Xn4 yn4 bn4 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=20
-Irp4 bp4 0 1n
-Xmp4 bp4 bp4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 m=100
-Vp4 yp4 0 1.0
-Xp4 yp4 bp4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20
+Xp3 yp3 bp3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=16
 .control
 op
 let n1 = -i(vn1) * 1e12
@@ -52,9 +44,5 @@ let n3 = -i(vn3) * 1e12
 let p3 = i(vp3) * 1e12
 let g3 = v(bn3) - v(vdn)
 echo "study master_l 16 nfet_pA $&n3 pfet_pA $&p3 master_vgs $&g3"
-let n4 = -i(vn4) * 1e12
-let p4 = i(vp4) * 1e12
-let g4 = v(bn4) - v(vdn)
-echo "study master_l 20 nfet_pA $&n4 pfet_pA $&p4 master_vgs $&g4"
 .endc
 .end

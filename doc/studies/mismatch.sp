@@ -8,11 +8,11 @@ Vdn vdn 0 {vdd/7}
 Irn vdd bn 1n
 Xmn bn bn vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=8 m=132
 Vn y1 0 1.0
-Xn y1 bn vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=20
+Xn y1 bn vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=16
 Irp bp 0 1n
 Xmp bp bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=121
 Vp y2 0 1.0
-Xp y2 bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20
+Xp y2 bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=16
 .control
 setseed 1
 let count = 200

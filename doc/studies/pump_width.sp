@@ -1,4 +1,4 @@
-* pump_width study: current of a pump source at y = 1.4 V over y = 0.6 V, by width
+* pump_width study: current of a 16 um pump source at y = 1.4 V over y = 0.6 V, by width
 .lib sky130.lib.spice tt
 .temp 27
 .param vdd = 1.8
@@ -9,13 +9,13 @@ Vdn vdn 0 {vdd/7}
 * sources at one width, each pair biased from 300 master units by 1 nA
 .subckt pair nlo nhi plo phi vdd vdn w=1
 Irn vdd bn 1n
-Xmn bn bn vdn 0 sky130_fd_pr__nfet_01v8 W={w} L=20 m=300
-Xn1 nlo bn vdn 0 sky130_fd_pr__nfet_01v8 W={w} L=20
-Xn2 nhi bn vdn 0 sky130_fd_pr__nfet_01v8 W={w} L=20
+Xmn bn bn vdn 0 sky130_fd_pr__nfet_01v8 W={w} L=16 m=300
+Xn1 nlo bn vdn 0 sky130_fd_pr__nfet_01v8 W={w} L=16
+Xn2 nhi bn vdn 0 sky130_fd_pr__nfet_01v8 W={w} L=16
 Irp bp 0 1n
-Xmp bp bp vdd vdd sky130_fd_pr__pfet_01v8 W={w} L=20 m=300
-Xp1 plo bp vdd vdd sky130_fd_pr__pfet_01v8 W={w} L=20
-Xp2 phi bp vdd vdd sky130_fd_pr__pfet_01v8 W={w} L=20
+Xmp bp bp vdd vdd sky130_fd_pr__pfet_01v8 W={w} L=16 m=300
+Xp1 plo bp vdd vdd sky130_fd_pr__pfet_01v8 W={w} L=16
+Xp2 phi bp vdd vdd sky130_fd_pr__pfet_01v8 W={w} L=16
 .ends
 
 Va1 na1 0 0.6
