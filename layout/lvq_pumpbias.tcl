@@ -348,23 +348,21 @@ via via1 [segment_x $chain_end] $vdd_head
 
 set trunk_x [expr {[dict get $nbank left] - 1.0}]
 
-# VBN
-foreach gate [dict get $nbank gates] {
-    lassign $gate x y
-    via via1 $x $y
-    wire m2 $strap_w $x $y $trunk_x $y
+# gate straps of a bank onto a metal-2 trunk
+proc gate_trunk {bank x_trunk} {
+    foreach gate [dict get $bank gates] {
+        lassign $gate x y
+        via via1 $x $y
+        wire m2 $::strap_w $x $y $x_trunk $y
+    }
+    set first [lindex [dict get $bank gates] 0 1]
+    wire m2 $::strap_w $x_trunk $first $x_trunk [lindex [dict get $bank gates] end 1]
+    return $first
 }
-set vbn_y [lindex [dict get $nbank gates] 0 1]
-wire m2 $strap_w $trunk_x $vbn_y $trunk_x [lindex [dict get $nbank gates] end 1]
 
-# VBP
-foreach gate [dict get $pbank gates] {
-    lassign $gate x y
-    via via1 $x $y
-    wire m2 $strap_w $x $y $trunk_x $y
-}
-set vbp_y [lindex [dict get $pbank gates] 0 1]
-wire m2 $strap_w $trunk_x $vbp_y $trunk_x [lindex [dict get $pbank gates] end 1]
+# VBN and VBP
+set vbn_y [gate_trunk $nbank $trunk_x]
+set vbp_y [gate_trunk $pbank $trunk_x]
 
 # VDN
 set vdn_y [expr {[dict get $nbank bottom] - 0.8}]

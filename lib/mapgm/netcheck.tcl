@@ -11,13 +11,7 @@ namespace eval mapgm::netcheck {
 
 # subcircuit pins
 proc mapgm::netcheck::pins {netlist cell} {
-    if {![file isfile $netlist] || ![file readable $netlist]} {
-        return -code error -errorcode [list MAPGM NETCHECK FILE $netlist] \
-            "netlist $netlist does not exist or cannot be read"
-    }
-    set channel [open $netlist r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [mapgm::lines $netlist netlist {MAPGM NETCHECK FILE}]
 
     # join continuation lines
     set statements {}
@@ -112,13 +106,7 @@ proc mapgm::netcheck::write {cell netlist sizes path {corner tt}} {
 proc mapgm::netcheck::judge {log} {
     variable marker
 
-    if {![file isfile $log] || ![file readable $log]} {
-        return -code error -errorcode [list MAPGM NETCHECK LOG $log] \
-            "ngspice log $log does not exist or cannot be read"
-    }
-    set channel [open $log r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [mapgm::lines $log "ngspice log" {MAPGM NETCHECK LOG}]
 
     set lineNumber 0
     set finished 0

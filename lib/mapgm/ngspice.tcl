@@ -16,13 +16,7 @@ namespace eval mapgm::ngspice {
 
 # [[corner]] tables of a limits file, as a dict name -> {process temp vdd}
 proc mapgm::ngspice::corners {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        return -code error -errorcode [list MAPGM NGSPICE SPEC $path] \
-            "specification $path does not exist or cannot be read"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [mapgm::lines $path specification {MAPGM NGSPICE SPEC}]
 
     set found {}
     set table ""
@@ -98,13 +92,7 @@ proc mapgm::ngspice::corner {corners name} {
 proc mapgm::ngspice::deck {bench corner netlists} {
     variable options
 
-    if {![file isfile $bench] || ![file readable $bench]} {
-        return -code error -errorcode [list MAPGM NGSPICE BENCH $bench] \
-            "bench $bench does not exist or cannot be read"
-    }
-    set channel [open $bench r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [mapgm::lines $bench bench {MAPGM NGSPICE BENCH}]
 
     set title [lindex $lines 0]
     if {[string trim $title] eq "" || [string index $title 0] in {* .}} {

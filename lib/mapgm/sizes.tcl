@@ -37,13 +37,7 @@ proc mapgm::sizes::number {text} {
 # Returns one entry per statement: its first line number and a list of
 # {line token} pairs, with "=" split out as a token of its own.
 proc mapgm::sizes::Statements {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        return -code error -errorcode [list MAPGM SIZES FILE $path] \
-            "sizing file $path does not exist or cannot be read"
-    }
-    set channel [open $path r]
-    set lines [split [::read $channel] \n]
-    close $channel
+    set lines [mapgm::lines $path "sizing file" {MAPGM SIZES FILE}]
 
     set statements {}
     set lineNumber 0
