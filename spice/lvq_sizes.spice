@@ -1,7 +1,7 @@
 * ============================================================================
 * lvq_sizes.spice  device sizes of the template column
 * ============================================================================
-* A first cut, calculated by hand from the device studies, as the note
+* A first cut, calculated from the device studies, as the note
 * "First-cut sizing of the template cell and pump bias" records it.
 * `mapgm size` will replace this file with the sizes it solves from the
 * characterisation tables.

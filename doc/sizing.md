@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The template cell stores y on a 20 × 20 µm cap_mim_m3_1 and moves it in steps of one 1 ms pump pulse. The down source is an nfet on VBN and the up source a pfet on VBP, each fed from a diode-connected master in lvq_pumpbias that mirrors a 1 nA reference down to about 4 pA. These sizes are a first calculation, made by hand from the device studies in doc/studies and checked by simulation of the netlists. `mapgm size` will replace spice/lvq_sizes.spice with sizes solved from the characterisation tables.
+The template cell stores y on a 20 × 20 µm cap_mim_m3_1 and moves it in steps of one 1 ms pump pulse. The down source is an nfet on VBN and the up source a pfet on VBP, each fed from a diode-connected master in lvq_pumpbias that mirrors a 1 nA reference down to about 4 pA. These sizes are a first cut, calculated from the device studies in doc/studies and checked by simulation of the netlists. `mapgm size` will replace spice/lvq_sizes.spice with sizes solved from the characterisation tables.
 
 Unless a figure names another run, it comes from `doc/studies/run.sh` (recorded in doc/studies/results.txt) or from `signoff run signoff/lvq_column.toml` of 2026-12-19 on the extracted cells.
 
