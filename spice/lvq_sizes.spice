@@ -30,6 +30,8 @@
 .param end        = 0.29
 
 * down rail divider
+* The schematic writes out the top segments one by one, so LVS holds the
+* count drawn from div_top_n to the netlist's six.
 .param div_l      = 45
 .param div_top_n  = 6
 
