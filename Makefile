@@ -9,8 +9,10 @@ SIZES    := spice/lvq_sizes.spice
 MAPGM    := bin/mapgm $(wildcard lib/mapgm/*.tcl)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# lvq_learn is a schematic only until its layout is drawn
+NETLISTS := $(CELLS) lvq_learn
 GDS      := $(CELLS:%=build/gds/%.gds)
-NETCHECK := $(CELLS:%=build/netcheck/%.ok)
+NETCHECK := $(NETLISTS:%=build/netcheck/%.ok)
 
 # PDK_ROOT from the environment
 ifeq ($(strip $(PDK_ROOT)),)
@@ -79,7 +81,7 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/*.tcl) $(SIZES) $(MAPGM) | build
 # netlists
 netlists: $(NETCHECK)
 
-build/netcheck/%.ok: spice/%.spice $(SIZES) $(MAPGM) | build/netcheck
+build/netcheck/%.ok: spice/%.spice $(wildcard spice/*.spice) $(MAPGM) | build/netcheck
 	rm -f $@
 	bin/mapgm netcheck $*
 	cd build/netcheck && OMP_NUM_THREADS=1 ngspice -b $*.sp > $*.log 2>&1 || { cat $*.log; echo "ngspice failed on build/netcheck/$*.sp"; exit 1; }
@@ -93,14 +95,15 @@ tcltest: $(CHAR)
 	tclsh tests/all.tcl
 
 # sign-off
-# The run's table and every figure of the step, droop, distance and area
-# rows, each corner and mismatch sample on its own line, follow the verdict.
+# The run's table and every figure of the step, droop, distance, offset,
+# learn and area rows, each corner and mismatch sample on its own line,
+# follow the verdict.
 FIGURES := build/signoff/lvq_column/spec
 
 signoff: | build
 	set -o pipefail; signoff run signoff/lvq_column.toml 2>&1 | tee build/signoff.out
 	cat $(FIGURES)/table.md
-	grep -E '^(row|step_|droop|cell_area|distance_|row_current)' $(FIGURES)/values.csv
+	grep -E '^(row|step_|droop|cell_area|distance_|row_current|offset|learn_)' $(FIGURES)/values.csv
 
 # The stages run one after another, also under make -j.
 test:

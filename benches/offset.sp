@@ -7,20 +7,21 @@ lvq offset bench: comparator trip point against the stored level at three levels
 .param iref   = 1n
 .param vz     = 0.3
 .param rest   = 0.453125
-.param span   = 25m
-.param rate   = 2.5
+.param span   = 20m
+.param rate   = 10
 .param tedge  = 1u
 .param tarm   = 5u
 .param tset   = 100u
 .param tramp  = {2*span/rate}
 .param tlevel = {tarm+tset+tramp}
 
-* Each level takes an ARM pulse, a settle and a ramp of x from y - 25 mV
-* to y + 25 mV at 2.5 mV/ms. The slowest node is the pair's output, with a
-* time constant of about 20 us at every corner (RD and the replica output
-* take 4 and 2 us). The settle is five of them, and the trip lags the ramp
-* by the rate times 20 us, 0.05 mV. The window holds the worst sample of
-* the pair fault, 11 mV, twice over.
+* Each level takes an ARM pulse, a settle and a ramp of x from y - 20 mV
+* to y + 20 mV at 10 mV/ms. After ARM, RD and the replica output come
+* within 1 mV of their final values in 38 and 26 us at ss_cold (time
+* constants near 8 and 6 us), so the settle of 100 us holds twelve of the
+* slower, and the ramp adds 2 ms before any trip. The trip lags the ramp
+* by about 23 us at tt, 0.23 mV. The window holds the samples of the pair
+* fault, whose sigma is near 4 mV, to beyond four sigma.
 .param t1 = 0
 .param t2 = {tlevel}
 .param t3 = {2*tlevel}
@@ -68,8 +69,8 @@ Xc1    x vbn vbp vdn sn spb polb sel rd vbf vbt zp zn vdd 0 lvq_cell
 .csparam r2 = {r2}
 .csparam r3 = {r3}
 
-* The ramp moves 25 uV in one step of 10 us; the step is cut where CMP
-* switches.
+* The ramp moves 0.1 mV in one step of 10 us, which bounds the error of
+* the trip point read where CMP crosses half the supply.
 .tran 10u {3*tlevel}
 
 .control
@@ -80,12 +81,20 @@ meas tran trip3 when v(cmp)=$&half rise=1 td=$&r3
 meas tran xtrip1 find v(x) at=trip1
 meas tran xtrip2 find v(x) at=trip2
 meas tran xtrip3 find v(x) at=trip3
-let offset = (xtrip1 - 0.5) * 1000
-echo "offset_mv = $&offset"
-let offset = (xtrip2 - 1.0) * 1000
-echo "offset_mv = $&offset"
-let offset = (xtrip3 - 1.5) * 1000
-echo "offset_mv = $&offset"
+let low = (xtrip1 - 0.5) * 1000
+let mid = (xtrip2 - 1.0) * 1000
+let high = (xtrip3 - 1.5) * 1000
+echo "offset_0p5_mv = $&low"
+echo "offset_1p0_mv = $&mid"
+echo "offset_1p5_mv = $&high"
+let worst = low
+if abs(mid) > abs(worst)
+  let worst = mid
+end
+if abs(high) > abs(worst)
+  let worst = high
+end
+echo "offset_mv = $&worst"
 .endc
 
 .end

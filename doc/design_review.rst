@@ -7,8 +7,9 @@ Design review of the column
 
 The findings below were raised against the plan of the template column
 before any cell was drawn (R1 to R10), by a second reading of the plan and
-its specification (S1 to S3), and while the template cell was being sized
-and drawn (D1 to D5). Each row gives the failing case, its severity, the
+its specification (S1 to S3), while the template cell was being sized
+and drawn (D1 to D5), and while the column circuit was being designed
+(D6 to D10). Each row gives the failing case, its severity, the
 fix taken or the reason there is none yet, and the test or run that covers
 it. Where the covering part is not built yet, the row names the part that
 will bring it, and the open item stands in signoff/pending.
@@ -125,9 +126,11 @@ will bring it, and the open item stands in signoff/pending.
      - At fs and y = 0.5 V the comparator pair is forced out of
        saturation, and its offset is measured only at 1.0 V.
      - mapgm size sizes pair and load from the offset budget and holds
-       their headroom at 0.5 and 1.5 V at every corner; the offset bench at
-       the three levels belongs to lvq_learn.
-     - offset bench, with lvq_learn
+       their headroom at 0.5 and 1.5 V at every corner. The offset bench
+       ramps x through y at 0.5, 1.0 and 1.5 V on the schematic of
+       lvq_learn with the extracted lvq_cell.
+     - rows offset_0p5, offset_1p0 and offset_1p5 of the offset bench,
+       and the locked row offset on the worst level of each sample
    * - D1
      - high
      - With the polarity switch next to the source, a change of POLB
@@ -171,3 +174,56 @@ will bring it, and the open item stands in signoff/pending.
        extracted cell leaks less at ff_hot; the schematic writes each
        inner diffusion's perimeter as 2·(W + gap), gate edges included.
      - step predictions held against the step bench at ff_hot
+   * - D6
+     - high
+     - A PTAT core with a standard pfet mirror needs VSG of the pfet, VBE
+       and the drain voltage of the nfet under R within the supply. At
+       ss_cold and 1.62 V the pfet alone takes 0.88 V and VBE 0.8 V, so
+       the nfet under R had no drain voltage and the core ran at a tenth
+       of its current.
+     - The core mirror and the core nfets are lvt. The outputs leave the
+       core through a grounded diode of sink units (NB) and a standard
+       pfet diode (PB), so the tail, the gain load and the sinks mirror
+       devices of their own kind.
+     - bias bench at every corner; ptat study of doc/studies/run.sh
+   * - D7
+     - high
+     - A start-up that watched the core's nfet gate NC released at sf with
+       the core at picoamperes, since NC rises to about 0.6 V on diode
+       leakage alone; the core then decayed to zero.
+     - The start-up watches a copy of the core current instead: an lvt
+       nfet with its gate on NC and its source on the emitter E1 pulls
+       the start-up node down only when the core carries current, and the
+       start-up device pulls PC into E1 until then.
+     - bias bench, started at every corner; ptat study, which starts from
+       a dead supply
+   * - D8
+     - medium
+     - The MOS resistor has its gate on VDD, so the core current follows
+       the supply and the temperature: the comparator tail runs from 20 nA
+       at ss_cold to 158 nA at ff_hot, and the sinks from 0.19 to 1.36 nA
+       a unit (ptat study).
+     - None yet; the column's timing is set at ss_cold, where RD and the
+       replica output take 38 and 26 us after ARM to come within 1 mV.
+       The PTAT bias of the next release takes over VBN and VBP as well.
+     - offset and learn benches at ss_cold
+   * - D9
+     - medium
+     - Selecting a row and ARM move y by -1.0 to -2.2 mV in the extracted
+       cell through the readout device's gate, while the row is selected.
+       Learning and refresh both decide on the shifted y, so the stable
+       levels hold, but the distance of an unselected row is computed on
+       the unshifted y, so a learned template sits that much above x.
+     - None yet; the shift is printed as select_mv by the learn bench.
+       It adds to the distance minimum of -3.7 to +0.4 mV against the
+       limit of 15 mV.
+     - learn bench, select_mv
+   * - D10
+     - medium
+     - The latch has no state of its own at power-up: without an ARM
+       pulse it settles on its metastable point and draws about 20 uA at
+       tt in the bias bench.
+     - Every cycle begins with ARM, which presets the latch; the bias
+       bench gives ARM at the end of the supply ramp as a power-on preset.
+     - bias bench
+

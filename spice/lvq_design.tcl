@@ -61,6 +61,38 @@ fixed {
     rd_l       1
     sel_w      8
     sel_l      0.15
+    mux_w      0.42
+    mux_l      0.15
+    arm_w      0.42
+    arm_l      0.5
+    join_w     0.5
+    join_l     0.5
+    fref_m     2
+    fref_p_w   2
+    fref_p_l   4
+    gain_n_w   12
+    gain_n_l   1
+    gain_p_w   4
+    gain_p_l   1
+    logic_n_w  0.42
+    logic_p_w  0.84
+    logic_l    0.15
+    ptat_p_w   1
+    ptat_p_l   2
+    ptat_p_m   20
+    ptat_n_w   20
+    ptat_n_l   2
+    ptat_r_w   0.42
+    ptat_r_l   20
+    ptat_q_m   8
+    ptat_nb_m  16
+    ptat_pb_m  16
+    ptat_pb_w  4
+    ptat_su_w  1
+    ptat_su_l  20
+    ptat_sn_w  10
+    ptat_sd_w  1
+    ptat_sd_l  1
 }
 
 # comparator

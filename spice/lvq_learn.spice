@@ -1,8 +1,42 @@
 * ============================================================================
-* lvq_learn.spice  column comparator, polarity latch and biases
+* lvq_learn.spice  column learn and refresh circuit and its PTAT bias
 * ============================================================================
 
 .include lvq_sizes.spice
+
+* PTAT bias of the column
+* Two vertical PNPs at a 1:8 emitter ratio set UT ln 8 across a long lvt
+* nfet with its gate on VDD, so the core current rises with temperature,
+* and with the supply through the nfet's gate drive. The core mirror and
+* nfets are lvt, because VBE and a standard pfet's VSG leave the nfet
+* under the resistor no drain voltage at ss_cold and 1.62 V. NB is the
+* gate of a grounded diode of sink units. PB is the gate of a standard
+* pfet diode, which the comparator tail mirrors 10:1 and the gain load
+* 1:1. The start-up pulls PC down into E1 while the copy XMS2 of the core
+* current carries none.
+.subckt lvq_ptat VDD VSS PB NB
+
+* core
+XMP1  NC   PC   VDD  VDD sky130_fd_pr__pfet_01v8_lvt W={ptat_p_w} L={ptat_p_l} m={ptat_p_m} mult={ptat_p_m}
+XMP2  PC   PC   VDD  VDD sky130_fd_pr__pfet_01v8_lvt W={ptat_p_w} L={ptat_p_l} m={ptat_p_m} mult={ptat_p_m}
+XMN1  NC   NC   E1   VSS sky130_fd_pr__nfet_01v8_lvt W={ptat_n_w} L={ptat_n_l}
+XMN2  PC   NC   S2   VSS sky130_fd_pr__nfet_01v8_lvt W={ptat_n_w} L={ptat_n_l}
+XMR   S2   VDD  E2   VSS sky130_fd_pr__nfet_01v8_lvt W={ptat_r_w} L={ptat_r_l}
+XQ1   VSS  VSS  E1   sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2   VSS  VSS  E2   sky130_fd_pr__pnp_05v5_W0p68L0p68 m={ptat_q_m} mult={ptat_q_m}
+
+* outputs
+XMP3  NB   PC   VDD  VDD sky130_fd_pr__pfet_01v8_lvt W={ptat_p_w} L={ptat_p_l}
+XMNB  NB   NB   VSS  VSS sky130_fd_pr__nfet_01v8 W={rsink_w} L={rsink_l} m={ptat_nb_m} mult={ptat_nb_m}
+XMNP  PB   NB   VSS  VSS sky130_fd_pr__nfet_01v8 W={rsink_w} L={rsink_l} m={ptat_pb_m} mult={ptat_pb_m}
+XMPB  PB   PB   VDD  VDD sky130_fd_pr__pfet_01v8 W={ptat_pb_w} L={cmp_tail_l}
+
+* start-up
+XMS1  X    NC   VDD  VDD sky130_fd_pr__pfet_01v8 W={ptat_su_w} L={ptat_su_l}
+XMS2  X    NC   E1   VSS sky130_fd_pr__nfet_01v8_lvt W={ptat_sn_w} L={ptat_n_l}
+XMS3  PC   X    E1   VSS sky130_fd_pr__nfet_01v8 W={ptat_sd_w} L={ptat_sd_l}
+
+.ends lvq_ptat
 
 .subckt lvq_learn X YDA LSB LEARN ARM STROBE RD POLB CMP IREFN IREFP VBN VBP
 + VDN VBF VBT VDD VSS
@@ -87,33 +121,39 @@ XMD6  J3   CMP    VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 XMD7  D    LEARNB J3   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 XMD8  D    LSBB   J3   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 
-* master, open while CLK is low
-XMT1N D    CLKB   M    VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMT1P D    CLK    M    VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
-XMM1  MB   M      M1   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
-XMM2  M1   ARM    VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
-XMM3  MB   M      VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMM4  MB   ARM    VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMM5  MF   MB     VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={keep_l}
-XMM6  MF   MB     VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={keep_l}
-XMT2N MF   CLK    M    VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMT2P MF   CLKB   M    VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
-
-* slave, open while CLK is high; ARM sets POLB
-* The slave is driven from its own inverter on M and the keepers are long,
-* so that while CMP makes a slow clock edge in refresh the slave cannot
-* write back into the master.
-XMQN  MQ   M      VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMQP  MQ   M      VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
-XMT3N MQ   CLK    S    VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMT3P MQ   CLKB   S    VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
-XMS1  POLB S      VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
-XMS2  POLB ARMB   VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
-XMS3  POLB S      S1   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMS4  S1   ARMB   VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMS5  SF   POLB   VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={keep_l}
-XMS6  SF   POLB   VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={keep_l}
-XMT4N SF   CLKB   S    VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMT4P SF   CLK    S    VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+* edge-triggered latch, ARM presets POLB high
+* Six NAND gates as in the classic preset flip-flop. No node is driven
+* from two sides at a clock edge, so a slow edge of CMP in refresh cannot
+* corrupt the state, and a change of D while CLK is high is ignored.
+XML1P1 N1    ARMB  VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XML1P2 N1    N4    VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XML1P3 N1    N2    VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XML1N1 N1    ARMB  N1A   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XML1N2 N1A   N4    N1B   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XML1N3 N1B   N2    VSS   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XML2P1 N2    N1    VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XML2P2 N2    CLK   VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XML2N1 N2    N1    N2A   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XML2N2 N2A   CLK   VSS   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XML3P1 N3    N2    VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XML3P2 N3    CLK   VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XML3P3 N3    N4    VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XML3N1 N3    N2    N3A   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XML3N2 N3A   CLK   N3B   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XML3N3 N3B   N4    VSS   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XML4P1 N4    N3    VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XML4P2 N4    D     VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XML4N1 N4    N3    N4A   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XML4N2 N4A   D     VSS   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XML5P1 POLB  ARMB  VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XML5P2 POLB  N2    VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XML5P3 POLB  QB    VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XML5N1 POLB  ARMB  POLBA VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XML5N2 POLBA N2    POLBB VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XML5N3 POLBB QB    VSS   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XML6P1 QB    POLB  VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XML6P2 QB    N3    VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XML6N1 QB    POLB  QBA   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XML6N2 QBA   N3    VSS   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
 
 .ends lvq_learn

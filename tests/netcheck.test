@@ -71,6 +71,16 @@ test netcheck-2.6 {a bad sizing file fails the deck} -body {
     mapgm::netcheck::deck case_inv $cell [file join $cases sizes_garbled.spice]
 } -returnCodes error -match glob -result {*sizes_garbled.spice:7:*}
 
+test netcheck-2.8 {the netlists of instantiated cells follow the cell} -body {
+    set other [file join $cases netcheck_nosubckt.spice]
+    set lines [split [mapgm::netcheck::deck case_inv $cell $sizes tt [list $other]] \n]
+    expr {[lsearch -exact $lines ".include \"$other\""] > [lsearch -exact $lines ".include \"$cell\""]}
+} -result 1
+
+test netcheck-2.9 {a missing netlist of another cell fails} -body {
+    mapgm::netcheck::deck case_inv $cell $sizes tt [list [file join $cases netcheck_absent.spice]]
+} -returnCodes error -match glob -result {netlist *netcheck_absent.spice does not exist}
+
 test netcheck-2.7 {write puts the deck in a new folder} -setup {
     set folder [makeDirectory netcheck_write]
 } -body {

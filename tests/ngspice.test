@@ -148,6 +148,16 @@ test ngspice-4.4 {a core count that is no whole number is refused} -setup {
     array set ::env $saved
 } -returnCodes error -match glob -result {MAPGM_CORES is "two"*}
 
+test ngspice-4.6 {a thread limit of one does not cut the cores} -setup {
+    set saved [array get ::env OMP_NUM_THREADS]
+    set ::env(OMP_NUM_THREADS) 1
+} -body {
+    expr {[mapgm::ngspice::cores] == [exec env -u OMP_NUM_THREADS nproc]}
+} -cleanup {
+    unset ::env(OMP_NUM_THREADS)
+    array set ::env $saved
+} -result 1
+
 # passive corners
 test ngspice-5.1 {a high passive corner swaps the kit's capacitor and resistor files} -body {
     set lines [mapgm::ngspice::header ss -40 high]

@@ -92,6 +92,15 @@ test predict-4.4 {output without samples fails} -body {
     mapgm::predict::asymmetry {up_mv 4 down_mv 4} {0.6}
 } -returnCodes error -result {the Monte Carlo prints no sample}
 
+# seed groups
+test predict-6.1 {seeds fall into groups of nearly equal size} -body {
+    mapgm::predict::seeds 10 4
+} -result {{1 2 3} {4 5 6} {7 8 9} 10}
+
+test predict-6.2 {no empty group is made} -body {
+    mapgm::predict::seeds 3 4
+} -result {1 2 3}
+
 # unrolled deck
 test predict-5.1 {each seed draws a sample and runs the block again} -body {
     set deck [mapgm::predict::unroll "t\n.option seed=1\nv1 a 0 1\n.control\nrun\nmeas x\necho y\n.endc\n.end" {3 4}]

@@ -122,6 +122,8 @@ test size-6.4 {the written file reads back with the sizing reader} -body {
     set path [mapgm::size::Sizes [file join [temporaryDirectory] sizes.spice] \
         {cap_w 20.700 cap_l 20.7} {store {cap_w cap_l}} {{written by a test}}]
     mapgm::sizes::read $path
+} -cleanup {
+    file delete [file join [temporaryDirectory] sizes.spice]
 } -result {cap_w 20.7 cap_l 20.7}
 
 # the solver's steps

@@ -23,7 +23,7 @@ proc mapgm::lines {path kind code} {
 
 # modules
 apply {{home} {
-    foreach module {kit sizes netcheck ngspice hand char lut pelgrom store comparator size predict} {
+    foreach module {kit sizes netcheck ngspice hand char lut pelgrom store comparator size predict offset} {
         uplevel #0 [list source [file join $home $module.tcl]]
     }
 }} $mapgm::home

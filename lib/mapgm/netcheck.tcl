@@ -56,7 +56,8 @@ proc mapgm::netcheck::pins {netlist cell} {
 #
 # Every pin gets its own resistor to ground, so that each node has a DC path
 # and the operating point exists whatever the cell does.
-proc mapgm::netcheck::deck {cell netlist sizes {corner tt}} {
+# Netlists of the cells that this one instantiates come as others.
+proc mapgm::netcheck::deck {cell netlist sizes {corner tt} {others {}}} {
     variable marker
     variable resistance
 
@@ -70,10 +71,18 @@ proc mapgm::netcheck::deck {cell netlist sizes {corner tt}} {
         "" \
         ".lib \"$library\" $corner" \
         ".include \"[file normalize $sizes]\"" \
-        ".include \"[file normalize $netlist]\"" \
+        ".include \"[file normalize $netlist]\""]
+    foreach other $others {
+        if {![file isfile $other]} {
+            return -code error -errorcode [list MAPGM NETCHECK FILE $other] \
+                "netlist $other does not exist"
+        }
+        lappend text ".include \"[file normalize $other]\""
+    }
+    lappend text \
         ".options gmin=1e-15 abstol=1e-15" \
         "" \
-        "xcell [join $pins] $cell"]
+        "xcell [join $pins] $cell"
     set index 0
     foreach pin $pins {
         if {$pin eq "0"} {
@@ -93,8 +102,8 @@ proc mapgm::netcheck::deck {cell netlist sizes {corner tt}} {
 }
 
 # write deck
-proc mapgm::netcheck::write {cell netlist sizes path {corner tt}} {
-    set text [deck $cell $netlist $sizes $corner]
+proc mapgm::netcheck::write {cell netlist sizes path {corner tt} {others {}}} {
+    set text [deck $cell $netlist $sizes $corner $others]
     mapgm::ngspice::init [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel $text

@@ -301,7 +301,10 @@ proc mapgm::ngspice::Judge {folder failed message} {
 # Batch of runs
 # ----------------------------------------------------------------------------
 
-# Cores to use: MAPGM_CORES if set, else what nproc reports.
+# Cores to use: MAPGM_CORES if set, else the cores this process may run
+# on. nproc reports OMP_NUM_THREADS in their place when it is set, and
+# signoff sets it to 1 for the commands it runs, so it is left out; each
+# ngspice run is held to one thread by its own .spiceinit.
 proc mapgm::ngspice::cores {} {
     if {[info exists ::env(MAPGM_CORES)] && $::env(MAPGM_CORES) ne ""} {
         set count $::env(MAPGM_CORES)
@@ -311,7 +314,8 @@ proc mapgm::ngspice::cores {} {
         }
         return $count
     }
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+        || ![string is integer -strict $count] || $count < 1} {
         return 1
     }
     return $count

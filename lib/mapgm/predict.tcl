@@ -3,7 +3,7 @@
 # ============================================================================
 
 namespace eval mapgm::predict {
-    namespace export agree compare unroll asymmetry steps
+    namespace export agree compare unroll seeds asymmetry steps
 
     variable repository [file dirname [file dirname $mapgm::home]]
 
@@ -105,6 +105,23 @@ proc mapgm::predict::unroll {deck seeds} {
         lappend repeated "setseed $seed" reset run "echo sample = $seed" {*}$body
     }
     return [join [concat [lrange $lines 0 $start] $repeated [lrange $lines $end end]] \n]
+}
+
+# Seeds 1 to samples in groups of nearly equal size, one Monte Carlo deck
+# each, so that the groups run on separate cores.
+proc mapgm::predict::seeds {samples groups} {
+    set size [expr {int(ceil($samples / double($groups)))}]
+    set found {}
+    for {set group 0} {$group < $groups} {incr group} {
+        set seeds {}
+        for {set seed [expr {$group * $size + 1}]} {$seed <= min($samples, ($group + 1) * $size)} {incr seed} {
+            lappend seeds $seed
+        }
+        if {[llength $seeds]} {
+            lappend found $seeds
+        }
+    }
+    return $found
 }
 
 # Signed asymmetry in percent of every sample at each level, from the
@@ -214,15 +231,12 @@ proc mapgm::predict::Jobs {folder solved} {
             [file join $folder step_$corner]]
     }
     set tt [mapgm::ngspice::corner $limits tt]
-    set size [expr {int(ceil($samples / double($groups)))}]
-    for {set group 0} {$group < $groups} {incr group} {
-        set seeds {}
-        for {set seed [expr {$group * $size + 1}]} {$seed <= min($samples, ($group + 1) * $size)} {incr seed} {
-            lappend seeds $seed
-        }
+    set group 0
+    foreach seeds [seeds $samples $groups] {
         lappend jobs [list asymmetry_$group \
             [unroll [mapgm::ngspice::deck $bench $tt $netlists 1] $seeds] \
             [file join $folder asymmetry_$group]]
+        incr group
     }
     set sizes [file join $spice lvq_sizes.spice]
     lappend jobs [list noise [mapgm::store::noise_deck $sizes $tt] [file join $folder noise]]
@@ -231,6 +245,7 @@ proc mapgm::predict::Jobs {folder solved} {
             [mapgm::comparator::offset_deck [dict get $solved comparator] 1 $samples] \
             [file join $folder offset]]
     }
+    lappend jobs {*}[mapgm::offset::jobs $folder]
     return $jobs
 }
 
@@ -261,6 +276,37 @@ proc mapgm::predict::check {folder} {
     dict set measured asymmetry [Pooled $values]
     dict set measured ktc [mapgm::store::noise [dict get $outputs noise]]
 
+    set bench [mapgm::offset::montecarlo $outputs]
+    set crossFailed [catch {mapgm::offset::check $outputs} cross]
+    set predictFailed [catch {Rows $solved $measured $levels $bench $outputs} lines]
+    if {$predictFailed || $crossFailed} {
+        set messages {}
+        foreach failed [list $predictFailed $crossFailed] message [list $lines $cross] {
+            if {$failed} {
+                lappend messages $message
+            }
+        }
+        return -code error -errorcode {MAPGM PREDICT FAILED} [join $messages "\n\n"]
+    }
+    lappend lines "" "offset bench at tt, [set mapgm::offset::samples] samples"
+    dict for {level figures} $bench {
+        lappend lines [format "  y = %s V: sigma %.3f mV, mean %.3f mV" $level \
+            [dict get $figures sigma_mv] [dict get $figures mean_mv]]
+    }
+    lassign $cross crossLines worst
+    lappend lines "" "offset bench, ramp against DC search, seed [set mapgm::offset::seed] at tt" \
+        {*}$crossLines [format "largest difference %.3f mV, within %s mV" $worst \
+            [set mapgm::offset::tolerance]]
+    return $lines
+}
+
+# Rows of the predictions against the runs, held to the band; fails with
+# the check's own message.
+proc mapgm::predict::Rows {solved measured levels bench outputs} {
+    variable corners
+    variable band
+    variable samples
+
     set rows {}
     if {[lindex $solved 0] eq "failed"} {
         set reason [lindex $solved 1]
@@ -275,6 +321,10 @@ proc mapgm::predict::check {folder} {
         lappend rows [list "asymmetry sigma %" [list failed $reason] [dict get $measured asymmetry]]
         lappend rows [list "kT/C noise V" [list failed $reason] [dict get $measured ktc]]
         lappend rows [list "offset sigma mV" [list failed $reason] -]
+        dict for {level figures} $bench {
+            lappend rows [list "offset bench sigma mV $level" [list failed $reason] \
+                [dict get $figures sigma_mv]]
+        }
         return [compare $rows $band]
     }
 
@@ -291,9 +341,13 @@ proc mapgm::predict::check {folder} {
         [format %.4g [dict get $solved pump sigma_pct]] [dict get $measured asymmetry]]
     lappend rows [list "kT/C noise V" \
         [format %.4g [dict get $solved store ktc_v]] [dict get $measured ktc]]
-    variable samples
     set offset [mapgm::comparator::offset_parse [dict get $outputs offset] $samples]
     lappend rows [list "offset sigma mV" \
         [format %.4g [dict get $solved comparator stage_sigma_mv]] [dict get $offset sigma_mv]]
+    dict for {level figures} $bench {
+        lappend rows [list "offset bench sigma mV $level" \
+            [format %.4g [dict get $solved comparator offset_points tt $level total]] \
+            [dict get $figures sigma_mv]]
+    }
     return [compare $rows $band]
 }

@@ -541,6 +541,13 @@ proc mapgm::size::Groups {} {
                         {fol_w fol_l sink_w sink_l sink_max_m sink_min_m dtail_w dtail_l
                          dpair_w dpair_l dbias_m dtail_n}
         readout         {rd_w rd_m rd_l sel_w sel_l}
+        "column switches, gain stage and logic"
+                        {mux_w mux_l arm_w arm_l join_w join_l fref_m fref_p_w fref_p_l
+                         gain_n_w gain_n_l gain_p_w gain_p_l logic_n_w logic_p_w logic_l}
+        "PTAT bias of the column"
+                        {ptat_p_w ptat_p_l ptat_p_m ptat_n_w ptat_n_l ptat_r_w ptat_r_l
+                         ptat_q_m ptat_nb_m ptat_pb_m ptat_pb_w ptat_su_w ptat_su_l
+                         ptat_sn_w ptat_sd_w ptat_sd_l}
     }
 }
 

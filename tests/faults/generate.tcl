@@ -69,3 +69,17 @@ writePatch mim_top_contact_open.patch {
     "top plate to the y island is left out of the cell's layout script, so y"
     "keeps only its wiring and gate capacitance. The up step row must fail."
 } [unified $path $before $opened]
+
+# comparator pair's length cut to the model's minimum
+set path spice/lvq_sizes.spice
+set before [readFile [file join $root $path]]
+if {![regexp -line {^\.param cmp_pair_l\s+= ([0-9.]+)$} $before line length]} {
+    error "$path has no cmp_pair_l"
+}
+set cut [string map [list $line [regsub {[0-9.]+$} $line 0.35]] $before]
+writePatch comparator_pair_l_cut.patch {
+    "Deliberate test bug for the faults check: the comparator pair's length in"
+    "the sizing output is cut to 0.35 um, the least the model takes, so the"
+    "pair's gate area falls to under a quarter and its mismatch grows by more"
+    "than twice. The offset row must fail."
+} [unified $path $before $cut]

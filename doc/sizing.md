@@ -1,10 +1,10 @@
-# Sizing of the template cell and pump bias
+# Sizing of the template cell, pump bias and column circuit
 
 ## 1. Design
 
 The template cell stores y on a cap_mim_m3_1 and moves it in steps of one 1 ms pump pulse. The down source is an nfet on VBN and the up source a pfet on VBP, each fed from a diode-connected master in lvq_pumpbias that mirrors a 1 nA reference down to about 3.5 pA. `mapgm size` solves every size of the pump, the store and the comparator front end from the device tables and Pelgrom fits of `make char`, the design inputs in spice/lvq_design.tcl and the locked specification, and writes spice/lvq_sizes.spice. `make size` fails when the committed sizing file differs from the solver's output.
 
-The solver's figures come from `make size` and `make predict` of 2026-12-20 at commit 1cefef7; the distance figures of section 6 from `signoff run signoff/lvq_column.toml` at commit fd92e11. The sign-off figures come from `signoff run signoff/lvq_column.toml` at the same commit (after) and from the sign-off stage of `.ci/run` at commit 64f3433 on 2026-12-19 (before, the first-cut sizes).
+The solver's figures of sections 2 to 5 come from `make size` of 2026-12-20 at commit 1cefef7, which the solver gives again after the column circuit's sizes were added to the design inputs; the predictions of section 8 from `make predict` of 2026-12-20 with the column circuit; the distance figures of section 6 from `signoff run signoff/lvq_column.toml` at commit fd92e11; the column circuit's figures of section 7 from the runs named there. The sign-off figures come from `signoff run signoff/lvq_column.toml` at the same commit (after) and from the sign-off stage of `.ci/run` at commit 64f3433 on 2026-12-19 (before, the first-cut sizes).
 
 ## 2. Solved sizes
 
@@ -100,25 +100,103 @@ The level ratio stays within 0.97 to 1.09 against the limit of 0.8 to 1.25. What
 
 The slope is held against a hand calculation from the tables in the test distance-3.1. The followers are solved from the tables with their body bias, and z = I_tail·tanh((gm/ID)·(SMAX − SMIN)/2) with gm/ID of the pair at balance. At tt and y = 1.0 V it gives 72.7 nA/V against 73.2 nA/V from the distance bench on the schematic, for the bench's tail of 14.4 nA.
 
-## 7. Predictions
+## 7. Column circuit
 
-`make predict` solves again and holds each prediction against an independent ngspice run within 25 %. The results are given below, with the steps in mV at y = 0.6, 1.0 and 1.4 V.
+lvq_learn in spice/lvq_learn.spice is the column's learn and refresh circuit, with the sizes of `mapgm size`. Its schematic is simulated in the sign-off run with the extracted lvq_cell; its layout follows in its own issue. It holds the parts below, in the order in which a decision passes through them.
+
+| part | devices | size |
+|---|---|---|
+| reference select | transmission gates on LEARN for x and YDA | 0.42 / 0.15 µm each |
+| replica follower | readout device at twice the cell's current, with two always-on select units | 8 fingers of 5 / 1 µm, 2 × 8 / 0.15 µm |
+| follower sinks | RD and the replica output, on NB | 2 and 4 units of 4 / 4 µm |
+| ARM discharge | RD, and the replica output with one switch for each select unit | 0.42 / 0.5 µm |
+| comparator | pfet_01v8_lvt pair, its n-well on VDD, nfet mirror load, pfet tail on PB | 52.62 / 1.5, 60 / 1 and 40 / 1 µm |
+| gain stage | nfet on the pair's output at the load's current density, pfet load on PB | 12 / 1 and 4 / 1 µm |
+| output and logic | inverters, clock and data selects, six-NAND latch with ARM as preset | 0.42 and 0.84 / 0.15 µm |
+| VBF reference | two sink units into a pfet mirror, into the diode of lvq_pumpbias | 4 / 4 and 2 / 4 µm |
+| PTAT bias | two pnp_05v5 at 1:8, lvt core mirror and nfets, lvt nfet resistor with its gate on VDD, start-up | see below |
+
+The pair's output swings only up to its common source, near 0.4 V at y = 0.5 V, so a gain stage at the load's current density sits between the pair and the output inverter and trips where the pair balances. In learning the latch samples NOT CMP at STROBE; in refresh it captures LSB when CMP rises. The latch is edge-triggered and built of six NAND gates, so a slow edge of CMP in refresh cannot corrupt it, and ARM presets POLB high, a down step.
+
+The PTAT core puts UT·ln 8 across an nfet_01v8_lvt of 0.42 / 20 µm with its gate on VDD. Its mirror is 20 units of pfet_01v8_lvt 1 / 2 µm and its nfets lvt 20 / 2 µm, because with standard devices the core had no headroom at ss_cold (design review D6). One mirror unit feeds the grounded diode NB of 16 sink units; a copy of 16 units feeds the standard pfet diode PB of 4 / 1 µm, which the tail and the gain load mirror. The start-up senses a copy of the core current (design review D7). The bias of the ptat study of doc/studies/run.sh (output of 2026-12-20), read 450 µs after a ramp from a dead supply, is given below.
+
+| corner | comparator tail | sink unit | supply of the bias | tail at 99 % after |
+|---|---|---|---|---|
+| tt | 78.6 nA | 0.71 nA | 456 nA | 63 µs |
+| ss, −40 °C, 1.62 V | 20.1 nA | 0.19 nA | 132 nA | 212 µs |
+| ff, 85 °C, 1.98 V | 158 nA | 1.36 nA | 912 nA | 36 µs |
+| sf | 82.1 nA | 0.71 nA | 464 nA | 60 µs |
+| fs | 76.4 nA | 0.71 nA | 452 nA | 65 µs |
+
+The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 38 and 26 µs after ARM, and the trip lags a ramp by about 23 µs at tt. The bias bench starts the column with one cell from a dead supply: in `signoff sim signoff/lvq_column.toml bias` of 2026-12-20 it draws 1.28 µA at tt, sf and fs, 0.74 µA at ss_cold and 2.31 µA at ff_hot, and 4 ms after the ramp its supply current lies within 0.02 % of the operating point at full supply at every corner. ARM at the end of the ramp presets the latch (design review D10).
+
+### 7.1 Offset
+
+The offset bench ramps x from y − 20 mV to y + 20 mV at 10 mV/ms in learning mode, at y = 0.5, 1.0 and 1.5 V, and prints the trip point less y at each level. The locked row takes one value a sample, so the bench prints the level with the largest offset of each sample as offset_mv, and three own rows hold each level's σ. The figures below come from `signoff run signoff/lvq_column.toml` of 2026-12-20 at tt, 40 mismatch samples, on the schematic of lvq_learn with the extracted lvq_cell.
+
+| y | σ | mean | least and greatest | limit of σ |
+|---|---|---|---|---|
+| 0.5 V | 2.16 mV | 0.89 mV | −3.23 to +6.70 mV | 3 mV |
+| 1.0 V | 2.07 mV | 0.84 mV | −3.09 to +6.40 mV | 3 mV |
+| 1.5 V | 2.02 mV | 0.82 mV | −2.99 to +6.30 mV | 3 mV |
+| worst level of each sample | 2.16 mV | 0.89 mV | −3.23 to +6.70 mV | 3 mV (locked row) |
+
+The sign-off run draws mismatch at tt only. The same 40 samples at each corner, from `signoff sim signoff/lvq_column.toml offset --corner CORNER --samples 40` of 2026-12-20 on the same cells, give the σ and mean below, in mV at y = 0.5 / 1.0 / 1.5 V.
+
+| corner | σ | mean | σ of the worst level of each sample |
+|---|---|---|---|
+| tt | 2.16 / 2.07 / 2.02 | 0.89 / 0.84 / 0.82 | 2.16 |
+| ss_cold | 2.20 / 2.09 / 2.16 | 0.94 / 0.88 / −0.06 | 2.56 |
+| ff_hot | 2.13 / 2.06 / 2.01 | 0.34 / 0.34 / 0.40 | 2.13 |
+| sf | 2.18 / 2.08 / 2.03 | 0.84 / 0.80 / 0.79 | 2.18 |
+| fs | 2.14 / 2.07 / 2.02 | 1.12 / 0.88 / 0.85 | 2.19 |
+
+At ss_cold and y = 1.5 V the mean falls by 0.9 mV, where the tail has least headroom. There the level of largest offset changes from sample to sample, so the σ of the worst level exceeds that of each level.
+
+`make predict` holds the predicted σ of the whole budget at tt against a Monte Carlo of the same bench on the schematic cells, 40 samples, and checks the ramp against a DC search of one sample: the search deck keeps the bench's devices in their order, so the seed draws the same sample, holds ARM low and y at each level, and halves a window of ±20 mV on x sixteen times by operating points until CMP crosses half the supply. A ramp read on the wrong edge or in the wrong sense differs from the search by far more than the 0.5 mV allowed. The figures of `make predict` of 2026-12-20 are given below.
+
+| y | predicted σ at tt | σ of the bench, 40 samples | ratio | mean of the bench | ramp, seed 1 | search, seed 1 | difference |
+|---|---|---|---|---|---|---|---|
+| 0.5 V | 2.50 mV | 2.44 mV | 1.024 | 1.02 mV | −0.813 mV | −1.032 mV | 0.218 mV |
+| 1.0 V | 2.42 mV | 2.36 mV | 1.024 | 0.97 mV | −0.810 mV | −1.042 mV | 0.231 mV |
+| 1.5 V | 2.37 mV | 2.32 mV | 1.025 | 0.95 mV | −0.803 mV | −1.035 mV | 0.232 mV |
+
+The difference of ramp and search is the ramp's lag, 23 µs at 10 mV/ms. The schematic cell and the extracted one draw different samples, since extraction renumbers the devices, which is within the spread of a σ from 40 samples (±11 %).
+
+### 7.2 Learning step in the column
+
+The learn bench runs one learning cycle in two columns, each of one cell and its lvq_learn: x is 20 mV above y = 1.0 V in one and 20 mV below in the other. ARM, a settle of 100 µs, STROBE, and a 1 ms pump strobe follow, and y is read with the row selected before and 90 µs after the pump. The figures of the extracted cell from the sign-off run of 2026-12-20 are given below.
+
+| corner | step, x above y | step, x below y | POLB at STROBE and at the pump's end, x above | the same, x below | shift of y at select and ARM |
+|---|---|---|---|---|---|
+| tt | +3.50 mV | −3.16 mV | 0, 0 | 1, 1 | −1.68 / −1.88 mV |
+| ss_cold | +2.97 mV | −3.16 mV | 0, 0 | 1, 1 | −1.67 / −1.74 mV |
+| ff_hot | +3.38 mV | −3.38 mV | 0, 0 | 1, 1 | −0.99 / −1.29 mV |
+| sf | +3.38 mV | −3.33 mV | 0, 0 | 1, 1 | −1.54 / −1.71 mV |
+| fs | +3.36 mV | −3.39 mV | 0, 0 | 1, 1 | −2.05 / −2.19 mV |
+
+Every cell steps with the sign of x − y and no POLB changes between STROBE and the pump's end, at every corner. Selecting the row and ARM move y down by 1 to 2.2 mV while the row is selected (design review D9).
+
+## 8. Predictions
+
+`make predict` solves again and holds each prediction against an independent ngspice run within 25 %. The results of `make predict` of 2026-12-20 are given below, with the steps in mV at y = 0.6, 1.0 and 1.4 V.
 
 | prediction | predicted | run | ratio |
 |---|---|---|---|
-| up step at tt | 3.83 / 3.79 / 3.75 | 3.61 / 3.60 / 3.55 (step bench) | 1.055 to 1.061 |
-| down step at tt | 3.72 / 4.01 / 4.28 | 3.32 / 3.60 / 3.84 (step bench) | 1.114 to 1.122 |
-| up step at ss_cold | 3.40 / 3.36 / 3.29 | 3.24 / 3.22 / 3.17 (step bench) | 1.040 to 1.050 |
-| down step at ss_cold | 3.29 / 3.57 / 3.84 | 2.99 / 3.27 / 3.52 (step bench) | 1.092 to 1.099 |
-| up step at ff_hot | 3.13 / 3.09 / 3.06 | 3.61 / 3.58 / 3.51 (step bench) | 0.865 to 0.871 |
-| down step at ff_hot | 2.92 / 3.25 / 3.54 | 3.08 / 3.37 / 3.62 (step bench) | 0.948 to 0.978 |
-| σ of the asymmetry | 4.94 % | 4.75 % (step bench, 100 samples) | 1.040 |
+| up step at tt | 3.83 / 3.79 / 3.75 | 3.58 / 3.56 / 3.49 (step bench) | 1.065 to 1.075 |
+| down step at tt | 3.72 / 4.01 / 4.28 | 3.29 / 3.56 / 3.78 (step bench) | 1.126 to 1.132 |
+| up step at ss_cold | 3.40 / 3.36 / 3.29 | 3.22 / 3.19 / 3.12 (step bench) | 1.054 to 1.057 |
+| down step at ss_cold | 3.29 / 3.57 / 3.84 | 2.97 / 3.24 / 3.47 (step bench) | 1.102 to 1.109 |
+| up step at ff_hot | 3.13 / 3.09 / 3.06 | 3.57 / 3.54 / 3.45 (step bench) | 0.873 to 0.887 |
+| down step at ff_hot | 2.92 / 3.25 / 3.54 | 3.06 / 3.34 / 3.55 (step bench) | 0.957 to 0.997 |
+| σ of the asymmetry | 4.94 % | 4.70 % (step bench, 100 samples) | 1.052 |
 | kT/C noise of the store | 69.0 µV | 69.0 µV (.noise of the store and its off pump) | 1.001 |
 | offset σ of pair and load | 1.72 mV | 1.78 mV (Monte Carlo of the stage, 100 samples) | 0.964 |
+| offset σ of the budget at tt | 2.50 / 2.42 / 2.37 at y = 0.5 / 1.0 / 1.5 V | 2.44 / 2.36 / 2.32 (offset bench, 40 samples) | 1.024 to 1.025 |
 
-Each step is predicted from the source current of the tables less the leak of the blocked path during the strobe, which an operating point gives at each corner. At ff_hot that leak is 0.85 to 1.0 pA in the schematic (design review D5), and the schematic's wiring-free store is slightly smaller than the drawn one, which is why the tt and ss_cold predictions lie high. The prediction check has three faults planted against it and the step rows (section 8).
+Each step is predicted from the source current of the tables less the leak of the blocked path during the strobe, which an operating point gives at each corner. At ff_hot that leak is 0.85 to 1.0 pA in the schematic (design review D5), and the schematic's wiring-free store is slightly smaller than the drawn one, which is why the tt and ss_cold predictions lie high. The prediction check has three faults planted against it and the step rows (section 10).
 
-## 8. Sign-off figures
+## 9. Sign-off figures
 
 The figures of the extracted cells before and after the sizing are given below, each a range over y = 0.6, 1.0 and 1.4 V.
 
@@ -137,12 +215,15 @@ The figures of the extracted cells before and after the sizing are given below, 
 
 The steps are lower than before because the solver aims at 4 mV on the MiM alone, while the extracted cell adds some 50 fF of wiring on y. The asymmetry is close to the first cut's, with sources of smaller area and a pump centred by the bench, and it lies 7.7 points under the limit.
 
-## 9. Faults
+## 10. Faults
 
-Three faults are planted by the sign-off run against these parts. Each is a patch in tests/faults/, which `tclsh tests/faults/generate.tcl` writes again after a change of the sizes or the layout.
+Four faults are planted by the sign-off run against these parts. Each is a patch in tests/faults/, which `tclsh tests/faults/generate.tcl` writes again after a change of the sizes or the layout.
 
 | fault | patch | must fail | result in the sign-off run |
 |---|---|---|---|
 | up source W doubled | pump_p_w of the sizing file | spec:step_asymmetry | caught |
 | MiM top contact opened | the store's via3 left out of the layout script | spec:step_up | caught |
 | gm/ID swapped for ID/gm | the look-up | `make predict`, "prediction check failed" | caught |
+| comparator pair L cut | cmp_pair_l of the sizing file cut from 1.5 to 0.35 µm | spec:offset | caught |
+
+Under the cut pair the offset bench gives σ of 3.95, 3.86 and 3.77 mV at y = 0.5, 1.0 and 1.5 V over the same 40 samples, 4.50 mV for the worst level of each sample against the limit of 3 mV, and its mean at y = 0.5 V moves to 3.4 mV (sign-off run of 2026-12-20, on the schematic of lvq_learn).
