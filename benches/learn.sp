@@ -69,6 +69,11 @@ Xc2    x2 vbn2 vbp2 vdn2 sn spb polb2 sel rd2 vbf2 vbt2 zp zn vdd 0 lvq_cell
 .csparam tend   = {poff-tedge}
 .csparam tread  = {poff+tafter}
 
+* The trapezoidal rule flips the latch's cross-coupled pair at edges of
+* other inputs in a refresh study at tt, with no clock edge; Gear does
+* not, so a flip counted here is the circuit's.
+.option method=gear
+
 .tran 1u {soff+20u}
 
 * The step is read from just before the pump to 90 us after it, as in the

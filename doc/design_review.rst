@@ -9,7 +9,7 @@ The findings below were raised against the plan of the template column
 before any cell was drawn (R1 to R10), by a second reading of the plan and
 its specification (S1 to S3), while the template cell was being sized
 and drawn (D1 to D5), and while the column circuit was being designed
-(D6 to D10). Each row gives the failing case, its severity, the
+(D6 to D11). Each row gives the failing case, its severity, the
 fix taken or the reason there is none yet, and the test or run that covers
 it. Where the covering part is not built yet, the row names the part that
 will bring it, and the open item stands in signoff/pending.
@@ -209,7 +209,7 @@ will bring it, and the open item stands in signoff/pending.
      - offset and learn benches at ss_cold
    * - D9
      - medium
-     - Selecting a row and ARM move y by -1.0 to -2.2 mV in the extracted
+     - Selecting a row and ARM move y by -1.2 to -2.2 mV in the extracted
        cell through the readout device's gate, while the row is selected.
        Learning and refresh both decide on the shifted y, so the stable
        levels hold, but the distance of an unselected row is computed on
@@ -226,4 +226,14 @@ will bring it, and the open item stands in signoff/pending.
      - Every cycle begins with ARM, which presets the latch; the bias
        bench gives ARM at the end of the supply ramp as a power-on preset.
      - bias bench
+   * - D11
+     - medium
+     - In a refresh study at tt, with y held at 0.99 V and the staircase
+       climbing, the trapezoidal rule flipped POLB at falling edges of
+       LSB while CLK stayed low, so the latch ended on the wrong step.
+       Under Gear the same deck holds POLB until the edge of CMP and
+       captures LSB = 0.
+     - The benches that read the latch, learn and bias, integrate by
+       Gear. The refresh bench will do the same.
+     - row learn_polarity_held of the learn bench
 

@@ -165,17 +165,17 @@ The difference of ramp and search is the ramp's lag, 23 µs at 10 mV/ms. The sch
 
 ### 7.2 Learning step in the column
 
-The learn bench runs one learning cycle in two columns, each of one cell and its lvq_learn: x is 20 mV above y = 1.0 V in one and 20 mV below in the other. ARM, a settle of 100 µs, STROBE, and a 1 ms pump strobe follow, and y is read with the row selected before and 90 µs after the pump. The figures of the extracted cell from the sign-off run of 2026-12-20 are given below.
+The learn bench runs one learning cycle in two columns, each of one cell and its lvq_learn: x is 20 mV above y = 1.0 V in one and 20 mV below in the other. ARM, a settle of 100 µs, STROBE, and a 1 ms pump strobe follow, and y is read with the row selected before and 90 µs after the pump. The bench integrates by Gear, because the trapezoidal rule flipped the latch with no clock edge in a refresh study (design review D11). The figures of the extracted cell from `signoff sim signoff/lvq_column.toml learn` of 2026-12-20 are given below.
 
 | corner | step, x above y | step, x below y | POLB at STROBE and at the pump's end, x above | the same, x below | shift of y at select and ARM |
 |---|---|---|---|---|---|
-| tt | +3.50 mV | −3.16 mV | 0, 0 | 1, 1 | −1.68 / −1.88 mV |
-| ss_cold | +2.97 mV | −3.16 mV | 0, 0 | 1, 1 | −1.67 / −1.74 mV |
-| ff_hot | +3.38 mV | −3.38 mV | 0, 0 | 1, 1 | −0.99 / −1.29 mV |
-| sf | +3.38 mV | −3.33 mV | 0, 0 | 1, 1 | −1.54 / −1.71 mV |
-| fs | +3.36 mV | −3.39 mV | 0, 0 | 1, 1 | −2.05 / −2.19 mV |
+| tt | +3.58 mV | −3.33 mV | 0, 0 | 1, 1 | −1.88 / −2.03 mV |
+| ss_cold | +2.97 mV | −3.16 mV | 0, 0 | 1, 1 | −1.68 / −1.74 mV |
+| ff_hot | +3.26 mV | −3.55 mV | 0, 0 | 1, 1 | −1.16 / −1.29 mV |
+| sf | +3.50 mV | −3.43 mV | 0, 0 | 1, 1 | −1.61 / −1.71 mV |
+| fs | +3.37 mV | −3.39 mV | 0, 0 | 1, 1 | −2.07 / −2.19 mV |
 
-Every cell steps with the sign of x − y and no POLB changes between STROBE and the pump's end, at every corner. Selecting the row and ARM move y down by 1 to 2.2 mV while the row is selected (design review D9).
+Every cell steps with the sign of x − y and no POLB changes between STROBE and the pump's end, at every corner. Selecting the row and ARM move y down by 1.2 to 2.2 mV while the row is selected (design review D9). The learn rows are stretch rows until lvq_learn is drawn, because the pending list holds only the locked rows and tool rows.
 
 ## 8. Predictions
 
