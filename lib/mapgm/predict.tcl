@@ -245,12 +245,13 @@ proc mapgm::predict::Jobs {folder solved} {
             [mapgm::comparator::offset_deck [dict get $solved comparator] 1 $samples] \
             [file join $folder offset]]
     }
-    lappend jobs {*}[mapgm::offset::jobs $folder]
     return $jobs
 }
 
 # Runs the solver and the independent runs, and holds each prediction to
-# its run. Returns the table; fails with the check's own message.
+# its run. The offset bench's Monte Carlo and its DC cross-check, the
+# longest runs, follow only when the other predictions hold. Returns the
+# table; fails with the check's own message.
 proc mapgm::predict::check {folder} {
     variable corners
     variable band
@@ -276,9 +277,25 @@ proc mapgm::predict::check {folder} {
     dict set measured asymmetry [Pooled $values]
     dict set measured ktc [mapgm::store::noise [dict get $outputs noise]]
 
+    set rows [Rows $solved $measured $levels $outputs]
+    if {[catch {compare $rows $band} message options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] ne {MAPGM PREDICT}} {
+            return -options $options $message
+        }
+        return -code error -errorcode {MAPGM PREDICT FAILED} \
+            "$message\n\nThe offset bench's Monte Carlo and its DC cross-check were not run,\
+             because the predictions above failed."
+    }
+
+    set outputs [mapgm::ngspice::batch [mapgm::offset::jobs $folder]]
     set bench [mapgm::offset::montecarlo $outputs]
+    dict for {level figures} $bench {
+        lappend rows [list "offset bench sigma mV $level" \
+            [format %.4g [dict get $solved comparator offset_points tt $level total]] \
+            [dict get $figures sigma_mv]]
+    }
     set crossFailed [catch {mapgm::offset::check $outputs} cross]
-    set predictFailed [catch {Rows $solved $measured $levels $bench $outputs} lines]
+    set predictFailed [catch {compare $rows $band} lines]
     if {$predictFailed || $crossFailed} {
         set messages {}
         foreach failed [list $predictFailed $crossFailed] message [list $lines $cross] {
@@ -300,11 +317,10 @@ proc mapgm::predict::check {folder} {
     return $lines
 }
 
-# Rows of the predictions against the runs, held to the band; fails with
-# the check's own message.
-proc mapgm::predict::Rows {solved measured levels bench outputs} {
+# Rows {name predicted run} of the predictions whose runs are done first;
+# a prediction the solver could not make is {failed REASON}.
+proc mapgm::predict::Rows {solved measured levels outputs} {
     variable corners
-    variable band
     variable samples
 
     set rows {}
@@ -321,11 +337,7 @@ proc mapgm::predict::Rows {solved measured levels bench outputs} {
         lappend rows [list "asymmetry sigma %" [list failed $reason] [dict get $measured asymmetry]]
         lappend rows [list "kT/C noise V" [list failed $reason] [dict get $measured ktc]]
         lappend rows [list "offset sigma mV" [list failed $reason] -]
-        dict for {level figures} $bench {
-            lappend rows [list "offset bench sigma mV $level" [list failed $reason] \
-                [dict get $figures sigma_mv]]
-        }
-        return [compare $rows $band]
+        return $rows
     }
 
     foreach corner $corners {
@@ -344,10 +356,5 @@ proc mapgm::predict::Rows {solved measured levels bench outputs} {
     set offset [mapgm::comparator::offset_parse [dict get $outputs offset] $samples]
     lappend rows [list "offset sigma mV" \
         [format %.4g [dict get $solved comparator stage_sigma_mv]] [dict get $offset sigma_mv]]
-    dict for {level figures} $bench {
-        lappend rows [list "offset bench sigma mV $level" \
-            [format %.4g [dict get $solved comparator offset_points tt $level total]] \
-            [dict get $figures sigma_mv]]
-    }
-    return [compare $rows $band]
+    return $rows
 }
