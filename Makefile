@@ -96,14 +96,14 @@ tcltest: $(CHAR)
 
 # sign-off
 # The run's table and every figure of the step, droop, distance, offset,
-# learn and area rows, each corner and mismatch sample on its own line,
+# learn, bias and area rows, each corner and mismatch sample on its own line,
 # follow the verdict.
 FIGURES := build/signoff/lvq_column/spec
 
 signoff: | build
 	set -o pipefail; signoff run signoff/lvq_column.toml 2>&1 | tee build/signoff.out
 	cat $(FIGURES)/table.md
-	grep -E '^(row|step_|droop|cell_area|distance_|row_current|offset|learn_)' $(FIGURES)/values.csv
+	grep -E '^(row|step_|droop|cell_area|distance_|row_current|offset|learn_|bias_)' $(FIGURES)/values.csv
 
 # The stages run one after another, also under make -j.
 test:

@@ -128,7 +128,7 @@ The PTAT core puts UT·ln 8 across an nfet_01v8_lvt of 0.42 / 20 µm with its ga
 | sf | 82.1 nA | 0.71 nA | 464 nA | 60 µs |
 | fs | 76.4 nA | 0.71 nA | 452 nA | 65 µs |
 
-The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 38 and 26 µs after ARM, and the trip lags a ramp by about 23 µs at tt. The bias bench starts the column with one cell from a dead supply: in `signoff sim signoff/lvq_column.toml bias` of 2026-12-20 it draws 1.28 µA at tt, sf and fs, 0.74 µA at ss_cold and 2.31 µA at ff_hot, and 4 ms after the ramp its supply current lies within 0.02 % of the operating point at full supply at every corner. ARM at the end of the ramp presets the latch (design review D10).
+At tt the tail is 79 nA against the 100 nA of the offset budget and the readout sink 1.41 nA against its 1 nA; both followers and their sinks scale together, and the offset predicted with the budget's currents lies within 3 % of the bench (section 7.1). The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 38 and 26 µs after ARM, and the trip lags a ramp by about 23 µs at tt. The bias bench starts the column with one cell from a dead supply: in `signoff sim signoff/lvq_column.toml bias` of 2026-12-20 it draws 1.28 µA at tt, sf and fs, 0.74 µA at ss_cold and 2.31 µA at ff_hot, and 4 ms after the ramp its supply current lies within 0.02 % of the operating point at full supply at every corner. ARM at the end of the ramp presets the latch (design review D10).
 
 ### 7.1 Offset
 
