@@ -20,7 +20,7 @@ lvq offset bench: comparator trip point against the stored level at three levels
 * within 1 mV of their final values in 38 and 26 us at ss_cold (time
 * constants near 8 and 6 us), so the settle of 100 us holds twelve of the
 * slower, and the ramp adds 2 ms before any trip. The trip lags the ramp
-* by about 23 us at tt, 0.23 mV. The window holds the samples of the pair
+* by about 20 us at tt, 0.2 mV. The window holds the samples of the pair
 * fault, whose sigma is near 4 mV, to beyond four sigma.
 .param t1 = 0
 .param t2 = {tlevel}

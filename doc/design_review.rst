@@ -8,8 +8,9 @@ Design review of the column
 The findings below were raised against the plan of the template column
 before any cell was drawn (R1 to R10), by a second reading of the plan and
 its specification (S1 to S3), while the template cell was being sized
-and drawn (D1 to D5), and while the column circuit was being designed
-(D6 to D11). Each row gives the failing case, its severity, the
+and drawn (D1 to D5), while the column circuit was being designed
+(D6 to D11), and by the third reading of the plan after the column
+circuit's schematic (T1 to T10, entered here as each is mended). Each row gives the failing case, its severity, the
 fix taken or the reason there is none yet, and the test or run that covers
 it. Where the covering part is not built yet, the row names the part that
 will bring it, and the open item stands in signoff/pending.
@@ -35,7 +36,8 @@ will bring it, and the open item stands in signoff/pending.
        balanced at the hot corner by the drain length of one source on y,
        which mapgm size chooses from the hold leak. The solver keeps each
        master's gate 4·UT from its rail at ff_hot, with body bias, and
-       reports 169 mV (nfet) and 428 mV (pfet).
+       reports 178 mV (nfet) and 392 mV (pfet) against 123 mV (make size
+       of 2026-12-20 on the width axis).
      - step and droop benches at every corner in the sign-off run
    * - R2
      - high
@@ -84,7 +86,7 @@ will bring it, and the open item stands in signoff/pending.
        by 7 to 18 % over 0.6 to 1.4 V.
      - mapgm size takes the spread over 0.5 to 1.5 V from gds/ID of the
        sources, centres up and down at 1.0 V, and sizes the sources so
-       that the expected worst of 40 samples stays within 85 % of the
+       that the expected worst of 40 samples stays within 80 % of the
        limit.
      - step bench with 40 mismatch samples in the sign-off run
    * - R9
@@ -200,16 +202,17 @@ will bring it, and the open item stands in signoff/pending.
    * - D8
      - medium
      - The MOS resistor has its gate on VDD, so the core current follows
-       the supply and the temperature: the comparator tail runs from 20 nA
-       at ss_cold to 158 nA at ff_hot, and the sinks from 0.19 to 1.36 nA
-       a unit (ptat study).
+       the supply and the temperature: the comparator tail runs from 32 nA
+       at ss_cold to 239 nA at ff_hot, and the sinks from 0.19 to 1.36 nA
+       a unit (ptat study of doc/studies/run.sh, output of 2026-12-20,
+       with the tail of ten units).
      - None yet; the column's timing is set at ss_cold, where RD and the
        replica output take 38 and 26 us after ARM to come within 1 mV.
        The PTAT bias of the next release takes over VBN and VBP as well.
      - offset and learn benches at ss_cold
    * - D9
      - medium
-     - Selecting a row and ARM move y by -1.2 to -2.2 mV in the extracted
+     - Selecting a row and ARM move y by -1.0 to -2.2 mV in the extracted
        cell through the readout device's gate, while the row is selected.
        Learning and refresh both decide on the shifted y, so the stable
        levels hold, but the distance of an unselected row is computed on
@@ -236,4 +239,23 @@ will bring it, and the open item stands in signoff/pending.
      - The benches that read the latch, learn and bias, integrate by
        Gear. The refresh bench will do the same.
      - row learn_polarity_held of the learn bench
-
+   * - T7
+     - high
+     - The device tables held W = 1 um only, while the kit bins its models
+       in width: one finger of pfet_01v8 at L = 1 um and VSG = 0.79 V
+       carries 8.83, 2.94 and 1.90 nA/um at W = 1, 4 and 40 um. The
+       comparator tail, one 40 um device on a 4 um diode, mirrored 6.5:1
+       where the sizing wrote 10:1, and the solver read the pump sources'
+       current at 1 um for sources of 0.96 and 1.27 um.
+     - The tables gain a width axis at every bin edge, and the look-up
+       reads the width of one finger. The solver reads each pump source
+       at every width of its stack and takes the crossings of the target
+       current, since a narrow source carries more than its share. Every
+       mirror of the column is drawn from units of one width: the tail is
+       ten units of the PB diode and the comparator load five units of the
+       gain stage's nfet each side, and the solver refuses a unit of
+       another size. The tail now mirrors its diode 9.99:1, 120 nA at
+       tt, and the gain load 1.02:1 (mirrors study of doc/studies/run.sh
+       of 2026-12-20).
+     - tests lut-8.1 to lut-8.3, comparator-4.7 to 4.10 and 7.7a,
+       size-8.1 to 8.5; mirrors study of doc/studies/run.sh

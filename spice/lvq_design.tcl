@@ -105,12 +105,17 @@ cmp_margin_ut  4
 cmp_levels     {0.5 1.0 1.5}
 cmp_well       vdd
 cmp_tail       100e-9
-cmp_tail_w     40
+
+# The tail is drawn from units of the PB diode and the load from units of
+# the gain stage's nfet, so that each ratio holds within one width bin.
+cmp_tail_w     4
 cmp_tail_l     1
+cmp_tail_m     10
 cmp_pair_l     1.5
 cmp_pair_w_max 200
-cmp_load_w     60
+cmp_load_w     12
 cmp_load_l     1
+cmp_load_m     5
 rd_current     1e-9
 rep_ratio      2
 rsink_w        4

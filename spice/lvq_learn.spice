@@ -75,11 +75,11 @@ XMAR  RD   ARM  VSS  VSS sky130_fd_pr__nfet_01v8 W={arm_w} L={arm_l}
 XMAQ  REFS ARM  VSS  VSS sky130_fd_pr__nfet_01v8 W={arm_w} L={arm_l} m={rep_sel_m} mult={rep_sel_m}
 
 * comparator pair and load
-XMT   CS   PB   VDD  VDD sky130_fd_pr__pfet_01v8 W={cmp_tail_w} L={cmp_tail_l}
+XMT   CS   PB   VDD  VDD sky130_fd_pr__pfet_01v8 W={cmp_tail_w} L={cmp_tail_l} m={cmp_tail_m} mult={cmp_tail_m}
 XMP1  D1   REFS CS   VDD sky130_fd_pr__pfet_01v8_lvt W={cmp_pair_w} L={cmp_pair_l}
 XMP2  OUT  RD   CS   VDD sky130_fd_pr__pfet_01v8_lvt W={cmp_pair_w} L={cmp_pair_l}
-XMN1  D1   D1   VSS  VSS sky130_fd_pr__nfet_01v8 W={cmp_load_w} L={cmp_load_l}
-XMN2  OUT  D1   VSS  VSS sky130_fd_pr__nfet_01v8 W={cmp_load_w} L={cmp_load_l}
+XMN1  D1   D1   VSS  VSS sky130_fd_pr__nfet_01v8 W={cmp_load_w} L={cmp_load_l} m={cmp_load_m} mult={cmp_load_m}
+XMN2  OUT  D1   VSS  VSS sky130_fd_pr__nfet_01v8 W={cmp_load_w} L={cmp_load_l} m={cmp_load_m} mult={cmp_load_m}
 
 * gain stage and output inverter
 * The pair's output swings only up to its common source, which lies near

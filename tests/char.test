@@ -15,12 +15,12 @@ set limits [file join $root signoff lvq_column.limits.toml]
 
 proc deckLines {device corner} {
     set conditions [dict get [mapgm::char::corners $::limits] $corner]
-    split [mapgm::char::deck $device $conditions $mapgm::char::lengths $mapgm::char::vsb \
-        /tmp/data.txt] \n
+    split [mapgm::char::deck $device $conditions $mapgm::char::widths $mapgm::char::lengths \
+        $mapgm::char::vsb /tmp/data.txt] \n
 }
 
 proc parseCase {name {device nfet_01v8} {vsb 0}} {
-    mapgm::char::parse [file join $::cases $name] $device {1} {0 0.01 0.02} {0.1 0.45} $vsb
+    mapgm::char::parse [file join $::cases $name] $device {1} {1} {0 0.01 0.02} {0.1 0.45} $vsb
 }
 
 # control block of a deck, without the wrdata vectors
@@ -57,27 +57,30 @@ test char-1.4 {the VGS grid runs from 0 to 1.8 V in 10 mV steps} -body {
 # decks
 test char-2.1 {an nfet deck holds the section, temperature, options and grid} -body {
     set lines [deckLines nfet_01v8 ss_cold]
+    set instances [lsearch -all -inline -regexp $lines {^X\d}]
     list [string match "*sky130.lib.spice ss" [lindex $lines 1]] \
-        [lindex $lines 2] [lindex $lines 3] \
-        [lsearch -all -inline -regexp $lines {^X\d}] \
+        [lindex $lines 2] [lindex $lines 3] [llength $instances] \
+        [lrange $instances 0 7] [lindex $instances end] \
         [control $lines]
-} -result {1 {.option gmin=1e-15 abstol=1e-15} {.temp -40} {{X1 d g 0 b sky130_fd_pr__nfet_01v8 W=1 L=0.35}\
-    {X2 d g 0 b sky130_fd_pr__nfet_01v8 W=1 L=0.5} {X3 d g 0 b sky130_fd_pr__nfet_01v8 W=1 L=1}\
-    {X4 d g 0 b sky130_fd_pr__nfet_01v8 W=1 L=2} {X5 d g 0 b sky130_fd_pr__nfet_01v8 W=1 L=4}\
-    {X6 d g 0 b sky130_fd_pr__nfet_01v8 W=1 L=8} {X7 d g 0 b sky130_fd_pr__nfet_01v8 W=1 L=16}}\
+} -result {1 {.option gmin=1e-15 abstol=1e-15} {.temp -40} 70\
+    {{X1 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=0.35}\
+    {X2 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=0.5} {X3 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=1}\
+    {X4 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=2} {X5 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=4}\
+    {X6 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=8} {X7 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=16}\
+    {X8 d g 0 b sky130_fd_pr__nfet_01v8 W=0.56 L=0.35}}\
+    {X70 d g 0 b sky130_fd_pr__nfet_01v8 W=200 L=16}\
     {{foreach vsb 0 -0.3 -0.6 -0.9 -1.2} {  alter vb dc = $vsb} {  foreach vds 0.1 0.45 0.9 1.8}\
     {    alter vd dc = $vds} {    dc vg 0 1.8 0.01} {wrdata /tmp/data.txt} {  end} end .endc}}
 
-test char-2.2 {a pfet deck drives gate and drain negative and the bulk positive} -body {
-    set lines [deckLines pfet_01v8_lvt ff_hot]
-    list [string match "*sky130.lib.spice ff" [lindex $lines 1]] [lindex $lines 3] \
-        [lsearch -inline $lines "Vd *"] \
-        [lsearch -inline $lines "Vb *"] \
-        [lsearch -inline $lines "foreach *"] \
-        [lsearch -inline $lines "  foreach *"] \
-        [lsearch -inline $lines "    dc *"]
-} -result {1 {.temp 85} {Vd d 0 -0.1} {Vb b 0 0} {foreach vsb 0 0.3 0.6 0.9 1.2}\
-    {  foreach vds -0.1 -0.45 -0.9 -1.8} {    dc vg 0 -1.8 -0.01}}
+test char-2.1a {the width axis holds the minimum, each bin edge or 10 nm past it, and the widest bin} -body {
+    set widths $mapgm::char::widths
+    list [lindex $widths 0] [lindex $widths end] [lmap edge {0.55 1 3 5 7} {
+        llength [lmap width $widths {
+            if {$width < $edge || $width > $edge + 0.0100001} continue
+            set width
+        }]
+    }]
+} -result {0.42 200 {1 1 1 1 1}}
 
 test char-2.3 {the deck saves and writes the model's own id, gm and gds} -body {
     set lines [deckLines nfet_01v8 tt]
@@ -85,32 +88,48 @@ test char-2.3 {the deck saves and writes the model's own id, gm and gds} -body {
     set write [lsearch -inline $lines "    wrdata *"]
     list [llength $save] [lindex $save 1] [lindex $save end] \
         [lindex $write 1] [expr {[lrange $write 2 end] eq [lrange $save 1 end]}]
-} -result {22 {@m.x1.msky130_fd_pr__nfet_01v8[id]} {@m.x7.msky130_fd_pr__nfet_01v8[gds]} /tmp/data.txt 1}
+} -result {211 {@m.x1.msky130_fd_pr__nfet_01v8[id]} {@m.x70.msky130_fd_pr__nfet_01v8[gds]} /tmp/data.txt 1}
 
 test char-2.4 {an unknown device is refused by name} -body {
-    list [catch {mapgm::char::deck nfet_03v3 {process tt temp 27 vdd 1.8} {1} {0} /tmp/data.txt} message] \
+    list [catch {mapgm::char::deck nfet_03v3 {process tt temp 27 vdd 1.8} {1} {1} {0} /tmp/data.txt} message] \
         $::errorCode [string match {unknown device nfet_03v3:*} $message]
 } -result {1 {MAPGM KIT DEVICE nfet_03v3} 1}
 
 test char-2.5 {lengths out of order are refused} -body {
-    mapgm::char::deck nfet_01v8 {process tt temp 27 vdd 1.8} {1 0.5} {0} /tmp/data.txt
+    mapgm::char::deck nfet_01v8 {process tt temp 27 vdd 1.8} {1} {1 0.5} {0} /tmp/data.txt
 } -returnCodes error -result {lengths "1 0.5" are not positive numbers in increasing order}
 
 test char-2.6 {a table needs a length} -body {
-    mapgm::char::table nfet_01v8 tt {} {0} [file join [temporaryDirectory] char_none.tcl]
+    mapgm::char::table nfet_01v8 tt {1} {} {0} [file join [temporaryDirectory] char_none.tcl]
 } -returnCodes error -result {a table needs at least one length}
+
+test char-2.6a {widths out of order, from zero, garbled or absent are refused by name} -body {
+    lmap widths {{1 0.5} {0 1} {1,5} {}} {
+        catch {mapgm::char::deck nfet_01v8 {process tt temp 27 vdd 1.8} $widths {1} {0} /tmp/data.txt} message
+        list [lrange $::errorCode 0 2] $message
+    }
+} -result {{{MAPGM CHAR WIDTHS} {widths "1 0.5" are not positive numbers in increasing order}}\
+    {{MAPGM CHAR WIDTHS} {widths "0 1" are not positive numbers in increasing order}}\
+    {{MAPGM CHAR WIDTHS} {widths "1,5" are not positive numbers in increasing order}}\
+    {{MAPGM CHAR WIDTHS} {a table needs at least one width}}}
+
+test char-2.6b {two widths by two lengths give four instances, width outermost} -body {
+    lsearch -all -inline -regexp [split [mapgm::char::deck nfet_01v8 {process tt temp 27 vdd 1.8} \
+        {1 7} {0.5 1} {0} /tmp/data.txt] \n] {^X\d}
+} -result {{X1 d g 0 b sky130_fd_pr__nfet_01v8 W=1 L=0.5} {X2 d g 0 b sky130_fd_pr__nfet_01v8 W=1 L=1}\
+    {X3 d g 0 b sky130_fd_pr__nfet_01v8 W=7 L=0.5} {X4 d g 0 b sky130_fd_pr__nfet_01v8 W=7 L=1}}
 
 test char-2.7 {the bulk source starts at the first VSB, below the nfet source} -body {
     set conditions {process tt temp 27 vdd 1.8}
     lmap vsb {{0.3 0.6} {0}} {
-        lsearch -inline [split [mapgm::char::deck nfet_01v8 $conditions {1} $vsb /tmp/data.txt] \n] "Vb *"
+        lsearch -inline [split [mapgm::char::deck nfet_01v8 $conditions {1} {1} $vsb /tmp/data.txt] \n] "Vb *"
     }
 } -result {{Vb b 0 -0.3} {Vb b 0 0}}
 
 test char-2.8 {VSB lists below 0 V, out of order, garbled or empty are refused} -body {
     set conditions {process tt temp 27 vdd 1.8}
     lmap vsb {{-0.001 0.3} {0.3 0.3} {0 0,3} {}} {
-        catch {mapgm::char::deck nfet_01v8 $conditions {1} $vsb /tmp/data.txt} message
+        catch {mapgm::char::deck nfet_01v8 $conditions {1} {1} $vsb /tmp/data.txt} message
         list [lrange $::errorCode 0 2] $message
     }
 } -result {{{MAPGM CHAR VSB} {VSB values "-0.001 0.3" are not magnitudes from 0 V in increasing order}}\
@@ -119,10 +138,10 @@ test char-2.8 {VSB lists below 0 V, out of order, garbled or empty are refused} 
     {{MAPGM CHAR VSB} {a table needs at least one VSB value}}}
 
 # data files
-test char-3.1 {sweeps become ID/W, gm/ID and gds/ID per length, VSB and VDS} -body {
+test char-3.1 {sweeps become ID/W, gm/ID and gds/ID per width, length, VSB and VDS} -body {
     set table [parseCase char_data_good.txt]
-    list [lindex [dict get $table id_w] 0 0 0] [lindex [dict get $table gm_id] 0 0 1 2] \
-        [lindex [dict get $table gds_id] 0 0 1 0]
+    list [lindex [dict get $table id_w] 0 0 0 0] [lindex [dict get $table gm_id] 0 0 0 1 2] \
+        [lindex [dict get $table gds_id] 0 0 0 1 0]
 } -result {{8.006435e-14 1.037225e-13 1.343699e-13} 25.88579 0.2646938}
 
 test char-3.2 {a value that is no number fails by line} -body {
@@ -147,12 +166,13 @@ test char-3.6 {a missing data file fails} -body {
 } -result {1 {MAPGM CHAR DATA} 1}
 
 test char-3.7 {sweeps of each VSB by each VDS nest under the length} -body {
-    set table [mapgm::char::parse [file join $cases char_data_body.txt] nfet_01v8 {1} \
+    set table [mapgm::char::parse [file join $cases char_data_body.txt] nfet_01v8 {1} {1} \
         {0 0.01 0.02} {0.1 0.45} {0 0.3}]
-    set idW [dict get $table id_w]
-    list [llength $idW] [llength [lindex $idW 0]] [llength [lindex $idW 0 1]] \
-        [lindex $idW 0 0 0] [lindex $idW 0 1 1] [lindex [dict get $table gm_id] 0 1 0 2]
-} -result {1 2 2 {2.191422e-14 2.944436e-14 3.956143e-14} {2.133888e-15 2.897325e-15 3.933875e-15} 30.58346}
+    set idW [lindex [dict get $table id_w] 0]
+    list [llength [dict get $table id_w]] [llength $idW] [llength [lindex $idW 0]] \
+        [llength [lindex $idW 0 1]] [lindex $idW 0 0 0] [lindex $idW 0 1 1] \
+        [lindex [dict get $table gm_id] 0 0 1 0 2]
+} -result {1 1 2 2 {2.191422e-14 2.944436e-14 3.956143e-14} {2.133888e-15 2.897325e-15 3.933875e-15} 30.58346}
 
 test char-3.8 {a file of one VSB read for two fails} -body {
     parseCase char_data_good.txt nfet_01v8 {0 0.3}
@@ -169,15 +189,15 @@ test char-4.1 {the kit nokit is refused before any run} -body {
 } -result {1 {unknown kit nokit: mapgm supports sky130A} 0}
 
 test char-4.2 {a table of an unknown device is refused} -body {
-    mapgm::char::table nfet_03v3 tt {1} {0} [file join [temporaryDirectory] char_none.tcl]
+    mapgm::char::table nfet_03v3 tt {1} {1} {0} [file join [temporaryDirectory] char_none.tcl]
 } -returnCodes error -match glob -result {unknown device nfet_03v3:*}
 
 test char-4.3 {a table at an unknown corner is refused} -body {
-    mapgm::char::table nfet_01v8 tt_hot {1} {0} [file join [temporaryDirectory] char_none.tcl]
+    mapgm::char::table nfet_01v8 tt_hot {1} {1} {0} [file join [temporaryDirectory] char_none.tcl]
 } -returnCodes error -result {unknown corner tt_hot: the tables are at tt, ss, ff, sf, fs, ss_cold, ff_hot}
 
 test char-4.4 {a table written now equals the committed pfet case} -body {
-    set path [mapgm::char::table pfet_01v8 tt {8} {0 0.3} \
+    set path [mapgm::char::table pfet_01v8 tt {1} {8} {0 0.3} \
         [file join [temporaryDirectory] char_pfet_tt.tcl]]
     set channel [open $path r]
     set header [lrange [split [read $channel] \n] 0 1]

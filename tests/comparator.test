@@ -173,6 +173,29 @@ test comparator-4.6 {a garbled design input is refused by name} -body {
     refusal {mapgm::comparator::size [dict replace [design] rep_ratio 2.5] $limits}
 } -result {1 {MAPGM COMPARATOR INPUT rep_ratio} {design input rep_ratio is "2.5", not a whole number}}
 
+test comparator-4.7 {a tail unit 10 nm wider than the PB diode is refused, an equal one passes} -body {
+    set inputs [design]
+    list [catch {mapgm::comparator::Units $inputs [mapgm::comparator::Sizes $inputs 50]}] \
+        [refusal {mapgm::comparator::Sizes [dict replace $inputs cmp_tail_w 4.01] 50}]
+} -result {0 {1 {MAPGM COMPARATOR UNIT {comparator tail}} {the comparator tail's unit is 4.01 / 1 um\
+    and its reference (ptat_pb_w, cmp_tail_l) 4 / 1 um: a mirror is drawn from units of one size}}}
+
+test comparator-4.8 {a load unit of another length than the gain stage's nfet is refused} -body {
+    lrange [refusal {mapgm::comparator::Sizes [dict replace [design] cmp_load_l 1.5] 50}] 0 1
+} -result {1 {MAPGM COMPARATOR UNIT {comparator load}}}
+
+test comparator-4.9 {a gain load unit of another width than the PB diode is refused} -body {
+    set inputs [design]
+    dict set inputs fixed gain_p_w 3.99
+    lrange [refusal {mapgm::comparator::Sizes $inputs 50}] 0 1
+} -result {1 {MAPGM COMPARATOR UNIT {gain stage load}}}
+
+test comparator-4.10 {a design without the PB diode's width is refused by name} -body {
+    set inputs [design]
+    dict unset inputs fixed ptat_pb_w
+    refusal {mapgm::comparator::Sizes $inputs 50}
+} -result {1 {MAPGM COMPARATOR INPUT ptat_pb_w} {the design inputs have no fixed size ptat_pb_w}}
+
 test comparator-4.7 {a missing fixed size of the cell is refused} -body {
     set inputs [design]
     dict unset inputs fixed rd_m
@@ -299,9 +322,19 @@ test comparator-7.6 {an operating point without a quantity fails} -body {
 
 test comparator-7.7 {a look-up outside a table is refused under the comparator's code} -body {
     set table [mapgm::lut::load [file join $cases lut_nfet_tt.tcl]]
-    list [refusal {mapgm::comparator::Gate $table 1 1 1.0 0.45}] \
-        [lrange [refusal {mapgm::comparator::Gmid $table 40 1 1e-9}] 0 1]
-} -match glob -result {{1 {MAPGM COMPARATOR LUT DENSITY} {nfet_01v8 at tt: 1 A/um at L 1 um lies outside*}} {1 {MAPGM COMPARATOR LUT RANGE}}}
+    list [refusal {mapgm::comparator::Gate $table 1 1 1 1.0 0.45}] \
+        [lrange [refusal {mapgm::comparator::Gmid $table 1 1 40 1e-9}] 0 1] \
+        [lrange [refusal {mapgm::comparator::Gmid $table 12 5 1 1e-9}] 0 1]
+} -match glob -result {{1 {MAPGM COMPARATOR LUT DENSITY} {nfet_01v8 at tt: 1 A/um at W 1 um, L 1 um lies outside*}}\
+    {1 {MAPGM COMPARATOR LUT RANGE}} {1 {MAPGM COMPARATOR LUT RANGE}}}
+
+test comparator-7.7a {a mirror's gate is read at its unit's width, so ten 4 um units differ from one 40 um device} -body {
+    set table [mapgm::lut::table pfet_01v8 tt]
+    set units [mapgm::comparator::Gate $table 4 10 1 100e-9 0.45]
+    set whole [mapgm::comparator::Gate $table 40 1 1 100e-9 0.45]
+    set diode [mapgm::comparator::Gate $table 4 1 1 10e-9 0.45]
+    list [expr {abs($units - $diode) < 1e-6}] [expr {$whole - $units > 0.01}]
+} -result {1 1}
 
 test comparator-7.8 {offsets that are all equal fail as undrawn} -body {
     refusal {mapgm::comparator::offset_parse "offset_mv = 0.25\noffset_mv = 0.25\noffset_mv = 0.25" 3}
@@ -311,17 +344,23 @@ test comparator-7.8 {offsets that are all equal fail as undrawn} -body {
 # Offset deck
 # ----------------------------------------------------------------------------
 
-set stage {cmp_pair_w 49.11 cmp_pair_l 1.5 cmp_load_w 60 cmp_load_l 1
+set stage {cmp_pair_w 49.11 cmp_pair_l 1.5 cmp_load_w 12 cmp_load_l 1 cmp_load_m 5
     cmp_tail 100e-9 cmp_mid_input 0.611 cmp_well vdd}
 
-test comparator-8.1 {the deck draws every device on its own} -body {
+test comparator-8.1 {the deck draws every device on its own, units of a device with their own area} -body {
     set lines [split [mapgm::comparator::offset_deck $stage 3 150] \n]
     list [llength [lsearch -all -regexp $lines {^xm.* w=.* l=[0-9.]+$}]] \
-        [llength [lsearch -all -regexp $lines { m=}]] \
+        [lsearch -all -inline -regexp $lines { m=}] \
         [string match "*tt_mm" [lindex $lines 1]] \
         [lsearch -inline -glob $lines "setseed*"] [lsearch -inline -glob $lines "while*"] \
         [lsearch -inline -glob $lines "xmp1*"]
-} -result {4 0 1 {setseed 3} {while k < 150} {xmp1 d1  cm  cs vdd sky130_fd_pr__pfet_01v8_lvt w=49.11 l=1.5}}
+} -result {2 {{xmn1 d1  d1  0  0 sky130_fd_pr__nfet_01v8 w=12 l=1 m=5 mult=5}\
+    {xmn2 out d1  0  0 sky130_fd_pr__nfet_01v8 w=12 l=1 m=5 mult=5}} 1 {setseed 3} {while k < 150}\
+    {xmp1 d1  cm  cs vdd sky130_fd_pr__pfet_01v8_lvt w=49.11 l=1.5}}
+
+test comparator-8.1a {a deck without the load's unit count is refused} -body {
+    refusal {mapgm::comparator::offset_deck [dict remove $stage cmp_load_m] 1 100}
+} -result {1 {MAPGM COMPARATOR INPUT cmp_load_m} {the sizes have no cmp_load_m}}
 
 test comparator-8.2 {a deck without the input level is refused} -body {
     refusal {mapgm::comparator::offset_deck [dict remove $stage cmp_mid_input] 1 100}
@@ -363,7 +402,7 @@ test comparator-9.2 {each budget term agrees with its hand value} -body {
     set pair [expr {sqrt(2.0) * [dict get $lvt a_vt value] \
         / sqrt([dict get $sized cmp_pair_w] * [dict get $sized cmp_pair_l]) / $gain}]
     set load [expr {sqrt(2.0) * [lindex [dict get $nfet a_vt single] 3] \
-        / sqrt([dict get $sized cmp_load_w] * [dict get $sized cmp_load_l]) \
+        / sqrt([dict get $sized cmp_load_w] * [dict get $sized cmp_load_l] * [dict get $sized cmp_load_m]) \
         * [dict get $gmid load] / [dict get $gmid pair] / $gain}]
     set total [expr {sqrt([tcl::mathop::+ {*}[lmap {name value} $terms {expr {$value ** 2}}]])}]
     list [near [dict get $terms readout] $readout 1e-6] \
@@ -396,7 +435,7 @@ test comparator-9.4 {the stage prediction is pair and load at the comparator inp
     set pair [expr {sqrt(2.0) * [dict get $lvt a_vt value] \
         / sqrt([dict get $sized cmp_pair_w] * [dict get $sized cmp_pair_l])}]
     set load [expr {sqrt(2.0) * [lindex [dict get $nfet a_vt single] 3] \
-        / sqrt([dict get $sized cmp_load_w] * [dict get $sized cmp_load_l]) \
+        / sqrt([dict get $sized cmp_load_w] * [dict get $sized cmp_load_l] * [dict get $sized cmp_load_m]) \
         * [dict get $gmid load] / [dict get $gmid pair]}]
     list [near [dict get $sized stage_sigma_mv] [expr {hypot($pair, $load)}] 1e-9] \
         [near [dict get $sized headroom tt 1.0 readout_sink vds] [dict get $sized cmp_mid_input] 0] \

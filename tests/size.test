@@ -139,4 +139,62 @@ test size-7.1 {a blocked leak into y adds to the up step and takes from the down
     source [file join [file dirname $here] lib mapgm size.tcl]
 } -result {5.000 3.000}
 
+# a path's widths
+# A stand-in gives each width's current, so that the crossings are known.
+# The master's units are a tenth of a unit of the source's width at any
+# gate, against a reference of 1 nA.
+proc standIn {body} {
+    proc ::mapgm::size::Current {table width count length vgs vds {bulk 0}} [string map [list BODY $body] {
+        if {$length == 8} {
+            return [expr {$count * 1e-10}]
+        }
+        return [expr {$count * (BODY)}]
+    }]
+}
+
+proc restore {} {
+    rename ::mapgm::size::Current {}
+    source [file join [file dirname $::here] lib mapgm size.tcl]
+}
+
+set pathDesign {iref 1e-9 pump_p_l 16 pump_n_l 16 master_l 8 pump_p_w_max 2 pump_n_w_max 1}
+
+test size-8.1 {the width nearer the target is taken, whichever side of the crossing it lies} -setup {
+    standIn {$width * 1e-11}
+} -body {
+    list [mapgm::size::path {} up 0.5 5.03e-12 $pathDesign] \
+        [mapgm::size::path {} up 0.5 5.08e-12 $pathDesign]
+} -cleanup restore -result {{{width 0.5 length 16 units 10}} {{width 0.51 length 16 units 10}}}
+
+test size-8.2 {a current that falls and rises again over the width gives both crossings} -setup {
+    standIn {1e-12 * (1.0 + 10.0 * ($width - 1.0) ** 2)}
+} -body {
+    lmap pump [mapgm::size::path {} up 0.5 2e-12 $pathDesign] {dict get $pump width}
+} -cleanup restore -result {0.68 1.32}
+
+test size-8.3 {a target above every width's current or below it is refused by kind} -setup {
+    standIn {$width * 1e-11}
+} -body {
+    list [catch {mapgm::size::path {} down 0.5 1.01e-11 $pathDesign} message] \
+        [lrange $::errorCode 0 2] $message \
+        [catch {mapgm::size::path {} down 0.5 4.1e-12 $pathDesign}] [lrange $::errorCode 0 2]
+} -cleanup restore -result {1 {MAPGM SIZE WIDE} {no down source from 0.42 to 1 um carries 1.01e-11 A at\
+    0.500 V of gate: 4.2e-12 to 1e-11 A} 1 {MAPGM SIZE NARROW}}
+
+test size-8.4 {the stack's widest and the minimum themselves are candidates} -setup {
+    standIn {$width * 1e-11}
+} -body {
+    list [dict get [lindex [mapgm::size::path {} down 0.5 1e-11 $pathDesign] 0] width] \
+        [dict get [lindex [mapgm::size::path {} down 0.5 4.2e-12 $pathDesign] 0] width]
+} -cleanup restore -result {1 0.42}
+
+test size-8.5 {a master of ten units takes the gate of one unit at a tenth of the current} -body {
+    set table [mapgm::lut::table pfet_01v8 tt]
+    set units [mapgm::size::master $table 4 10 1 100e-9]
+    set unit  [mapgm::size::master $table 4 1 1 10e-9]
+    set whole [mapgm::size::master $table 40 1 1 100e-9]
+    list [expr {abs($units - $unit) < 1e-9}] [expr {$whole - $units > 0.01}] \
+        [expr {abs([mapgm::size::Current $table 4 10 1 $units $units] / 100e-9 - 1.0) < 1e-6}]
+} -result {1 1 1}
+
 cleanupTests

@@ -19,7 +19,7 @@ Xp   vdd 0 pb nb lvq_ptat
 
 * tail copy and sink unit
 Vt   ct  0 0.9
-Xmt  ct  pb vdd vdd sky130_fd_pr__pfet_01v8 W={cmp_tail_w} L={cmp_tail_l}
+Xmt  ct  pb vdd vdd sky130_fd_pr__pfet_01v8 W={cmp_tail_w} L={cmp_tail_l} m={cmp_tail_m} mult={cmp_tail_m}
 Vs   cs  0 0.5
 Xms  cs  nb 0 0 sky130_fd_pr__nfet_01v8 W={rsink_w} L={rsink_l}
 

@@ -32,3 +32,4 @@ for corner in "tt 27 1.8" "ss -40 1.62" "ff 85 1.98" "sf 27 1.8" "fs 27 1.8"; do
   set -- $corner
   run ptat "$1" "$2" "$3"
 done
+run mirrors tt 27 1.8

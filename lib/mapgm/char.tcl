@@ -10,7 +10,13 @@ namespace eval mapgm::char {
     variable runFolder  [file join $repository build char run]
 
     # grid, in um and V
-    variable width   1
+    # The kit's models are binned in width at 0.55, 1, 3, 5 and 7 um, and
+    # ID/W is smooth in 1/W within a bin. The widths hold each bin edge, a
+    # point inside the bins where ID/W bends most, and the wide end. At ff
+    # ngspice stops on a negative pclm at pfet_01v8_lvt of 0.55 um with L
+    # of 1 um or more and at pfet_01v8 above 6.97 um up to 7 um with L of
+    # 8 um or more, so those two edges are taken 10 nm into the next bin.
+    variable widths  {0.42 0.56 0.7 1 2 3 4 5 7.01 200}
     variable lengths {0.35 0.5 1 2 4 8 16}
     variable vsb     {0 0.3 0.6 0.9 1.2}
     variable vgsStep 0.01
@@ -23,7 +29,7 @@ namespace eval mapgm::char {
 
     variable polarity   {nfet_01v8 1 pfet_01v8 -1 pfet_01v8_lvt -1}
     variable quantities {id gm gds}
-    variable units      {width um lengths um vsb V vgs V vds V id_w A/um gm_id 1/V gds_id 1/V}
+    variable units      {widths um lengths um vsb V vgs V vds V id_w A/um gm_id 1/V gds_id 1/V}
 }
 
 # ----------------------------------------------------------------------------
@@ -73,19 +79,19 @@ proc mapgm::char::Polarity {device} {
     return [dict get $polarity $device]
 }
 
-# lengths given for a table
-proc mapgm::char::Lengths {lengths} {
-    if {![llength $lengths]} {
-        return -code error -errorcode [list MAPGM CHAR LENGTHS $lengths] \
-            "a table needs at least one length"
+# widths or lengths given for a table
+proc mapgm::char::Sizes {kind values} {
+    set code [list MAPGM CHAR [string toupper $kind] $values]
+    if {![string is list $values] || ![llength $values]} {
+        return -code error -errorcode $code "a table needs at least one [string trimright $kind s]"
     }
     set previous 0
-    foreach length $lengths {
-        if {![mapgm::ngspice::Finite $length] || $length <= $previous} {
-            return -code error -errorcode [list MAPGM CHAR LENGTHS $lengths] \
-                "lengths \"$lengths\" are not positive numbers in increasing order"
+    foreach value $values {
+        if {![mapgm::ngspice::Finite $value] || $value <= $previous} {
+            return -code error -errorcode $code \
+                "$kind \"$values\" are not positive numbers in increasing order"
         }
-        set previous $length
+        set previous $value
     }
 }
 
@@ -109,13 +115,14 @@ proc mapgm::char::Bulks {vsb} {
 # Decks
 # ----------------------------------------------------------------------------
 
-# saved model outputs
-proc mapgm::char::Vectors {device lengths} {
+# saved model outputs, instances by width, then length
+proc mapgm::char::Vectors {device widths lengths} {
     variable quantities
 
     set model [mapgm::kit::model $device]
     set vectors {}
-    for {set index 1} {$index <= [llength $lengths]} {incr index} {
+    set count [expr {[llength $widths] * [llength $lengths]}]
+    for {set index 1} {$index <= $count} {incr index} {
         foreach quantity $quantities {
             lappend vectors "@m.x$index.m$model\[$quantity\]"
         }
@@ -125,17 +132,17 @@ proc mapgm::char::Vectors {device lengths} {
 
 # Deck of one device and corner. The bulk is driven below the source of
 # an nfet and above that of a pfet, so every VSB reverse-biases it.
-proc mapgm::char::deck {device conditions lengths vsb data} {
-    variable width
+proc mapgm::char::deck {device conditions widths lengths vsb data} {
     variable vgsStep
     variable vgsStop
     variable vds
 
     set sign [Polarity $device]
-    Lengths $lengths
+    Sizes widths $widths
+    Sizes lengths $lengths
     Bulks $vsb
     set model [mapgm::kit::model $device]
-    set vectors [Vectors $device $lengths]
+    set vectors [Vectors $device $widths $lengths]
     set drains [lmap value $vds {expr {$sign * $value}}]
     set bulks  [lmap value $vsb {format %.10g [expr {-$sign * $value + 0.0}]}]
 
@@ -147,10 +154,12 @@ proc mapgm::char::deck {device conditions lengths vsb data} {
         "Vg g 0 0" \
         "Vd d 0 [lindex $drains 0]" \
         "Vb b 0 [lindex $bulks 0]" \
-        "" "* one instance per length"
+        "" "* one instance per width and length"
     set index 0
-    foreach length $lengths {
-        lappend lines "X[incr index] d g 0 b $model W=$width L=$length"
+    foreach width $widths {
+        foreach length $lengths {
+            lappend lines "X[incr index] d g 0 b $model W=$width L=$length"
+        }
     }
     lappend lines ".save [join $vectors]" \
         "" ".control" \
@@ -176,10 +185,10 @@ proc mapgm::char::deck {device conditions lengths vsb data} {
 
 # Data file to table curves. The file holds one sweep per VSB and VDS,
 # VDS running fastest. Lines from # are notes of a test case.
-proc mapgm::char::parse {path device lengths vgs vds vsb} {
+proc mapgm::char::parse {path device widths lengths vgs vds vsb} {
     set lines [mapgm::lines $path "ngspice data" {MAPGM CHAR DATA}]
     set sign [Polarity $device]
-    set names [Vectors $device $lengths]
+    set names [Vectors $device $widths $lengths]
     set columns [expr {[llength $names] + 1}]
 
     # blocks of rows
@@ -229,33 +238,44 @@ proc mapgm::char::parse {path device lengths vgs vds vsb} {
         }
     }
 
-    # length, then VSB, then VDS
-    set sweeps [lmap block $blocks {Sweep $path $block [llength $lengths] $sign $vgs}]
+    # width, then length, then VSB, then VDS
+    set instances {}
+    foreach width $widths {
+        foreach length $lengths {
+            lappend instances $width
+        }
+    }
+    set sweeps [lmap block $blocks {Sweep $path $block $instances $sign $vgs}]
     set table {}
     foreach quantity {id_w gm_id gds_id} position {0 1 2} {
         set perQuantity {}
-        for {set index 0} {$index < [llength $lengths]} {incr index} {
-            set perLength {}
-            set block 0
-            foreach bulk $vsb {
-                set perBulk {}
-                foreach drain $vds {
-                    lappend perBulk [lindex $sweeps $block $index $position]
-                    incr block
+        set index 0
+        foreach width $widths {
+            set perWidth {}
+            foreach length $lengths {
+                set perLength {}
+                set block 0
+                foreach bulk $vsb {
+                    set perBulk {}
+                    foreach drain $vds {
+                        lappend perBulk [lindex $sweeps $block $index $position]
+                        incr block
+                    }
+                    lappend perLength $perBulk
                 }
-                lappend perLength $perBulk
+                lappend perWidth $perLength
+                incr index
             }
-            lappend perQuantity $perLength
+            lappend perQuantity $perWidth
         }
         dict set table $quantity $perQuantity
     }
     return $table
 }
 
-# one sweep of every instance, as {id_w gm_id gds_id} curves per instance
-proc mapgm::char::Sweep {path block count sign vgs} {
-    variable width
-
+# one sweep of every instance, as {id_w gm_id gds_id} curves per instance,
+# each instance given by its width
+proc mapgm::char::Sweep {path block instances sign vgs} {
     foreach row $block gate $vgs {
         lassign $row number words
         if {abs([lindex $words 0] - $sign * $gate) > 1e-6} {
@@ -265,8 +285,10 @@ proc mapgm::char::Sweep {path block count sign vgs} {
 
     set pattern [string trim [string repeat "%.7g " [llength $vgs]]]
     set curves {}
-    for {set index 0} {$index < $count} {incr index} {
+    set index 0
+    foreach width $instances {
         set column [expr {3 * $index + 1}]
+        incr index
         set direction 0
         set idW   {}
         set gmId  {}
@@ -298,33 +320,22 @@ proc mapgm::char::Fail {path number reason} {
 # table file: comment lines, then the dict
 proc mapgm::char::Write {path table command} {
     set keys {kit library device model polarity corner section temp vdd options
-              width lengths vsb vds vgs units}
+              widths lengths vsb vds vgs units}
     set lines [list \
         "# [dict get $table device] at [dict get $table corner], written by mapgm char.\
             Generated file, do not edit." \
         "# Regenerate with:" \
         "#   $command" \
-        "# id_w, gm_id and gds_id hold one list per length, of one list per VSB," \
-        "# of one list per VDS, each over VGS. Every voltage and value is a" \
-        "# magnitude, so pfet tables read as nfet. The source is at 0 V and the" \
-        "# bulk at VSB below it (nfet) or above it (pfet)."]
+        "# id_w, gm_id and gds_id hold one list per width, of one list per length," \
+        "# of one list per VSB, of one list per VDS, each over VGS. A width is" \
+        "# that of one finger. Every voltage and value is a magnitude, so pfet" \
+        "# tables read as nfet. The source is at 0 V and the bulk at VSB below" \
+        "# it (nfet) or above it (pfet)."]
     foreach key $keys {
         lappend lines [format "%-9s %s" $key [list [dict get $table $key]]]
     }
     foreach quantity {id_w gm_id gds_id} {
-        lappend lines "$quantity \{"
-        foreach perLength [dict get $table $quantity] {
-            lappend lines "    \{"
-            foreach perBulk $perLength {
-                lappend lines "        \{"
-                foreach curve $perBulk {
-                    lappend lines "            \{$curve\}"
-                }
-                lappend lines "        \}"
-            }
-            lappend lines "    \}"
-        }
-        lappend lines "\}"
+        lappend lines "$quantity \{" {*}[Nest [dict get $table $quantity] 4 1] "\}"
     }
 
     file mkdir [file dirname $path]
@@ -334,21 +345,33 @@ proc mapgm::char::Write {path table command} {
     return $path
 }
 
+# lines of a nested list, one curve a line, indented by depth
+proc mapgm::char::Nest {values levels depth} {
+    set indent [string repeat "    " $depth]
+    if {$levels == 1} {
+        return [lmap curve $values {string cat $indent "\{" $curve "\}"}]
+    }
+    set lines {}
+    foreach value $values {
+        lappend lines "$indent\{" {*}[Nest $value [expr {$levels - 1}] [expr {$depth + 1}]] "$indent\}"
+    }
+    return $lines
+}
+
 # batch of table runs
 proc mapgm::char::Run {entries runs command} {
-    variable width
     variable vds
     variable units
 
     set jobs {}
     foreach entry $entries {
-        lassign $entry device corner conditions lengths vsb path
+        lassign $entry device corner conditions widths lengths vsb path
         set name [file rootname [file tail $path]]
         set folder [file normalize [file join $runs $name]]
         set data [file join $folder data.txt]
         # the deck appends its sweeps, so data of an earlier run must go
         file delete $data
-        lappend jobs [list $name [deck $device $conditions $lengths $vsb $data] $folder]
+        lappend jobs [list $name [deck $device $conditions $widths $lengths $vsb $data] $folder]
     }
     if {[catch {mapgm::ngspice::batch $jobs} message]} {
         return -code error -errorcode {MAPGM CHAR RUN} "device tables not built: $message"
@@ -357,7 +380,7 @@ proc mapgm::char::Run {entries runs command} {
     set vgs [grid]
     set paths {}
     foreach entry $entries job $jobs {
-        lassign $entry device corner conditions lengths vsb path
+        lassign $entry device corner conditions widths lengths vsb path
         set data [file join [lindex $job 2] data.txt]
         set table [dict create \
             kit      [mapgm::kit::name] \
@@ -370,13 +393,13 @@ proc mapgm::char::Run {entries runs command} {
             temp     [dict get $conditions temp] \
             vdd      [dict get $conditions vdd] \
             options  $mapgm::ngspice::options \
-            width    $width \
+            widths   $widths \
             lengths  $lengths \
             vsb      $vsb \
             vds      $vds \
             vgs      $vgs \
             units    $units]
-        set table [dict merge $table [parse $data $device $lengths $vgs $vds $vsb]]
+        set table [dict merge $table [parse $data $device $widths $lengths $vgs $vds $vsb]]
         lappend paths [Write $path $table $command]
     }
     return $paths
@@ -384,12 +407,13 @@ proc mapgm::char::Run {entries runs command} {
 
 # One table at a corner of the locked limits file. Its run folder takes
 # the name of the table file.
-proc mapgm::char::table {device corner lengths vsb path {command ""}} {
+proc mapgm::char::table {device corner widths lengths vsb path {command ""}} {
     variable spec
     variable runFolder
 
     mapgm::kit::model $device
-    Lengths $lengths
+    Sizes widths $widths
+    Sizes lengths $lengths
     Bulks $vsb
     set corners [corners $spec]
     if {![dict exists $corners $corner]} {
@@ -397,9 +421,9 @@ proc mapgm::char::table {device corner lengths vsb path {command ""}} {
             "unknown corner $corner: the tables are at [join [dict keys $corners] {, }]"
     }
     if {$command eq ""} {
-        set command [list mapgm::char::table $device $corner $lengths $vsb $path]
+        set command [list mapgm::char::table $device $corner $widths $lengths $vsb $path]
     }
-    set entry [list $device $corner [dict get $corners $corner] $lengths $vsb \
+    set entry [list $device $corner [dict get $corners $corner] $widths $lengths $vsb \
         [file normalize $path]]
     return [lindex [Run [list $entry] $runFolder $command] 0]
 }
@@ -407,6 +431,7 @@ proc mapgm::char::table {device corner lengths vsb path {command ""}} {
 # every device at every corner
 proc mapgm::char::build {folder {kit sky130A} {limits ""}} {
     variable spec
+    variable widths
     variable lengths
     variable vsb
 
@@ -417,7 +442,7 @@ proc mapgm::char::build {folder {kit sky130A} {limits ""}} {
     set entries {}
     foreach device [mapgm::kit::devices] {
         dict for {corner conditions} [corners $limits] {
-            lappend entries [list $device $corner $conditions $lengths $vsb \
+            lappend entries [list $device $corner $conditions $widths $lengths $vsb \
                 [file normalize [file join $folder $device-$corner.tcl]]]
         }
     }

@@ -22,8 +22,10 @@ namespace eval mapgm::comparator {
         cmp_pair_w_max positive
         cmp_load_w     positive
         cmp_load_l     positive
+        cmp_load_m     whole
         cmp_tail_w     positive
         cmp_tail_l     positive
+        cmp_tail_m     whole
         rd_current     positive
         rep_ratio      whole
         rsink_w        positive
@@ -226,23 +228,24 @@ proc mapgm::comparator::Sigma {fit width length {fingers 1}} {
     return [expr {$value / sqrt($width * $length * $fingers)}]
 }
 
-# Gate voltage at which a device of total width W carries a current, at
-# one drain voltage. ID/W rises with VGS everywhere in the tables.
-proc mapgm::comparator::Gate {table length width current vds} {
+# Gate voltage at which count units of width W carry a current, at one
+# drain voltage. ID/W is read at the unit's width, since the kit bins its
+# models in width, and rises with VGS everywhere in the tables.
+proc mapgm::comparator::Gate {table width count length current vds} {
     set grid [dict get $table vgs]
     set low  [lindex $grid 0]
     set high [lindex $grid end]
-    set density [expr {$current / $width}]
-    set least [Lut [list mapgm::lut::lookup $table id_w $length $low $vds]]
-    set most  [Lut [list mapgm::lut::lookup $table id_w $length $high $vds]]
+    set density [expr {$current / ($width * $count)}]
+    set least [Lut [list mapgm::lut::lookup $table id_w $width $length $low $vds]]
+    set most  [Lut [list mapgm::lut::lookup $table id_w $width $length $high $vds]]
     if {$density < $least || $density > $most} {
-        Refuse LUT DENSITY [format "%s at %s: %.3g A/um at L %g um lies outside the\
-            table's %.3g to %.3g A/um" [dict get $table device] [dict get $table corner] \
-            $density $length $least $most]
+        Refuse LUT DENSITY [format "%s at %s: %.3g A/um at W %g um, L %g um lies outside\
+            the table's %.3g to %.3g A/um" [dict get $table device] [dict get $table corner] \
+            $density $width $length $least $most]
     }
     for {set step 0} {$step < 50} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[mapgm::lut::lookup $table id_w $length $middle $vds] > $density} {
+        if {[mapgm::lut::lookup $table id_w $width $length $middle $vds] > $density} {
             set high $middle
         } else {
             set low $middle
@@ -252,18 +255,18 @@ proc mapgm::comparator::Gate {table length width current vds} {
 }
 
 # gm/ID of a saturated device at its current density
-proc mapgm::comparator::Gmid {table length width current} {
+proc mapgm::comparator::Gmid {table width count length current} {
     variable saturated
-    set gate [Gate $table $length $width $current $saturated]
-    return [Lut [list mapgm::lut::lookup $table gm_id $length $gate $saturated]]
+    set gate [Gate $table $width $count $length $current $saturated]
+    return [Lut [list mapgm::lut::lookup $table gm_id $width $length $gate $saturated]]
 }
 
 # largest gm/ID of the curve, the weak-inversion limit 1/(n UT)
-proc mapgm::comparator::Peak {table length} {
+proc mapgm::comparator::Peak {table width length} {
     variable saturated
     set peak 0.0
     foreach gate [dict get $table vgs] {
-        set value [Lut [list mapgm::lut::lookup $table gm_id $length $gate $saturated]]
+        set value [Lut [list mapgm::lut::lookup $table gm_id $width $length $gate $saturated]]
         set peak [expr {max($peak, $value)}]
     }
     return $peak
@@ -400,13 +403,13 @@ proc mapgm::comparator::Deck {sizes corner name levels} {
         "xmqs ref vbs 0   0 $nfet w=$rsink_w l=$rsink_l m=$rep_sink_m mult=$rep_sink_m" \
         "xmsb vbs vbs 0   0 $nfet w=$rsink_w l=$rsink_l m=$rsink_m mult=$rsink_m" \
         "ibs  vdd vbs $rd_current" \
-        "xmtb vbt vbt vdd vdd $pfet w=$cmp_tail_w l=$cmp_tail_l" \
+        "xmtb vbt vbt vdd vdd $pfet w=$cmp_tail_w l=$cmp_tail_l m=$cmp_tail_m mult=$cmp_tail_m" \
         "ibt  vbt 0   $cmp_tail" \
-        "xmt  cs  vbt vdd vdd $pfet w=$cmp_tail_w l=$cmp_tail_l" \
+        "xmt  cs  vbt vdd vdd $pfet w=$cmp_tail_w l=$cmp_tail_l m=$cmp_tail_m mult=$cmp_tail_m" \
         "xmp1 d1  rd  cs  $well $lvt w=$cmp_pair_w l=$cmp_pair_l" \
         "xmp2 out ref cs  $well $lvt w=$cmp_pair_w l=$cmp_pair_l" \
-        "xmn1 d1  d1  0   0 $nfet w=$cmp_load_w l=$cmp_load_l" \
-        "xmn2 out d1  0   0 $nfet w=$cmp_load_w l=$cmp_load_l" \
+        "xmn1 d1  d1  0   0 $nfet w=$cmp_load_w l=$cmp_load_l m=$cmp_load_m mult=$cmp_load_m" \
+        "xmn2 out d1  0   0 $nfet w=$cmp_load_w l=$cmp_load_l m=$cmp_load_m mult=$cmp_load_m" \
         .control
     set index 0
     foreach level $levels {
@@ -476,7 +479,7 @@ proc mapgm::comparator::Sizes {design pairWidth} {
     foreach name $fixed {
         dict set sizes $name [Fixed $design $name]
     }
-    foreach name {cmp_tail rd_current rep_ratio rsink_m cmp_well} {
+    foreach name {cmp_tail rd_current rep_ratio rsink_m cmp_load_m cmp_tail_m cmp_well} {
         dict set sizes $name [Input $design $name]
     }
     foreach name {cmp_pair_l cmp_load_w cmp_load_l cmp_tail_w cmp_tail_l rsink_w rsink_l} {
@@ -508,7 +511,30 @@ proc mapgm::comparator::Sizes {design pairWidth} {
     } {
         check $device $name [dict get $sizes $width] [dict get $sizes $length]
     }
+    Units $design $sizes
     return $sizes
+}
+
+# The kit bins its models in width, so a mirror or a pair matched in
+# current density holds its ratio only when both sides are units of one
+# device. A unit of another size than its reference is refused.
+proc mapgm::comparator::Units {design sizes} {
+    foreach {name unit reference} {
+        "comparator tail" {cmp_tail_w cmp_tail_l} {ptat_pb_w cmp_tail_l}
+        "gain stage load" {gain_p_w gain_p_l}     {ptat_pb_w cmp_tail_l}
+        "comparator load" {cmp_load_w cmp_load_l} {gain_n_w gain_n_l}
+    } {
+        set values {}
+        foreach size [concat $unit $reference] {
+            lappend values [expr {[dict exists $sizes $size] ? [dict get $sizes $size] : [Fixed $design $size]}]
+        }
+        lassign $values width length referenceWidth referenceLength
+        if {$width != $referenceWidth || $length != $referenceLength} {
+            Refuse UNIT $name [format "the %s's unit is %g / %g um and its reference (%s)\
+                %g / %g um: a mirror is drawn from units of one size" $name $width $length \
+                [join $reference {, }] $referenceWidth $referenceLength]
+        }
+    }
 }
 
 # Offset terms and headroom of one set of sizes at every corner and level.
@@ -538,7 +564,7 @@ proc mapgm::comparator::evaluate {sizes design limits} {
         readout_sink   [Sigma $nfetFit $rsink_w $rsink_l $rsink_m] \
         replica_sink   [Sigma $nfetFit $rsink_w $rsink_l $rep_sink_m] \
         pair           [Sigma $lvtFit $cmp_pair_w $cmp_pair_l] \
-        load           [Sigma $nfetFit $cmp_load_w $cmp_load_l] \
+        load           [Sigma $nfetFit $cmp_load_w $cmp_load_l $cmp_load_m] \
         select         [Sigma $nfetFit $sel_w $sel_l] \
         replica_select [Sigma $nfetFit $rep_sel_w $rep_sel_l $rep_sel_m]]
     set half [expr {$cmp_tail / 2.0}]
@@ -553,14 +579,14 @@ proc mapgm::comparator::evaluate {sizes design limits} {
         set lvtTable [Table pfet_01v8_lvt $name]
 
         # saturated gm/ID of the devices without body bias, from the tables
-        set sinkGmid [Gmid $nTable $rsink_l [expr {$rsink_w * $rsink_m}] $rd_current]
-        set loadGmid [Gmid $nTable $cmp_load_l $cmp_load_w $half]
-        set tailGmid [Gmid $pTable $cmp_tail_l $cmp_tail_w $cmp_tail]
-        set loadGate [Diode $nTable $cmp_load_l $cmp_load_w $half]
+        set sinkGmid [Gmid $nTable $rsink_w $rsink_m $rsink_l $rd_current]
+        set loadGmid [Gmid $nTable $cmp_load_w $cmp_load_m $cmp_load_l $half]
+        set tailGmid [Gmid $pTable $cmp_tail_w $cmp_tail_m $cmp_tail_l $cmp_tail]
+        set loadGate [Diode $nTable $cmp_load_w $cmp_load_m $cmp_load_l $half]
         set peaks [dict create \
-            sink [Peak $nTable $rsink_l] \
-            tail [Peak $pTable $cmp_tail_l] \
-            pair [Peak $lvtTable $cmp_pair_l]]
+            sink [Peak $nTable $rsink_w $rsink_l] \
+            tail [Peak $pTable $cmp_tail_w $cmp_tail_l] \
+            pair [Peak $lvtTable $cmp_pair_w $cmp_pair_l]]
 
         set index 0
         foreach point [Points [dict get $outputs $name] [llength $levels]] {
@@ -596,9 +622,7 @@ proc mapgm::comparator::evaluate {sizes design limits} {
                 shift_mv [expr {1e3 * ($ref - $rd)}] \
                 load_gate [dict create run $d1 table $loadGate]]
 
-            # Headroom at balance. The load's gate is the higher of the run's
-            # and the table's, which is drawn 1 um wide and sits up to 20 mV
-            # above the wide load.
+            # headroom at balance, from the higher of the run's and the table's load gate
             set loadTop [expr {max($d1, $loadGate)}]
             set entries [dict create \
                 pair         [list [expr {$cs - $loadTop}] [required $pairGmid [dict get $peaks pair] $temp $count]] \
@@ -614,11 +638,11 @@ proc mapgm::comparator::evaluate {sizes design limits} {
 }
 
 # gate voltage of a diode-connected device, VDS = VGS
-proc mapgm::comparator::Diode {table length width current} {
+proc mapgm::comparator::Diode {table width count length current} {
     variable saturated
-    set gate [Gate $table $length $width $current $saturated]
+    set gate [Gate $table $width $count $length $current $saturated]
     for {set step 0} {$step < 4} {incr step} {
-        set gate [Gate $table $length $width $current $gate]
+        set gate [Gate $table $width $count $length $current $gate]
     }
     return $gate
 }
@@ -782,7 +806,7 @@ proc mapgm::comparator::offset_deck {sizes seed count} {
     variable lvt
     variable loop
 
-    foreach name {cmp_pair_w cmp_pair_l cmp_load_w cmp_load_l cmp_tail cmp_mid_input cmp_well} {
+    foreach name {cmp_pair_w cmp_pair_l cmp_load_w cmp_load_l cmp_load_m cmp_tail cmp_mid_input cmp_well} {
         if {![dict exists $sizes $name]} {
             Refuse INPUT $name "the sizes have no $name"
         }
@@ -806,8 +830,8 @@ proc mapgm::comparator::offset_deck {sizes seed count} {
         "it   vdd cs $cmp_tail" \
         "xmp1 d1  cm  cs $well $lvt w=$cmp_pair_w l=$cmp_pair_l" \
         "xmp2 out inn cs $well $lvt w=$cmp_pair_w l=$cmp_pair_l" \
-        "xmn1 d1  d1  0  0 $nfet w=$cmp_load_w l=$cmp_load_l" \
-        "xmn2 out d1  0  0 $nfet w=$cmp_load_w l=$cmp_load_l" \
+        "xmn1 d1  d1  0  0 $nfet w=$cmp_load_w l=$cmp_load_l m=$cmp_load_m mult=$cmp_load_m" \
+        "xmn2 out d1  0  0 $nfet w=$cmp_load_w l=$cmp_load_l m=$cmp_load_m mult=$cmp_load_m" \
         "ebal inn cm  out d1 $loop" \
         .control "setseed $seed" reset "let k = 0" "while k < $count" \
         "  op" "  let offset = 1000 * (v(inn) - v(cm))" "  echo offset_mv = \$&offset" \

@@ -93,10 +93,10 @@ proc mapgm::hand::Follower {table sizes vgs vds vsb} {
     set width [mapgm::sizes::get $sizes fol_w]
     set length [mapgm::sizes::get $sizes fol_l]
     if {$vds >= 0.1} {
-        return [expr {$width * [mapgm::lut::lookup $table id_w $length $vgs $vds $vsb]}]
+        return [expr {$width * [mapgm::lut::lookup $table id_w $width $length $vgs $vds $vsb]}]
     }
     set factor [expr {1.0 - exp(-max(0.0, $vds) / $thermal)}]
-    return [expr {$factor * $width * [mapgm::lut::lookup $table id_w $length $vgs 0.45 $vsb]}]
+    return [expr {$factor * $width * [mapgm::lut::lookup $table id_w $width $length $vgs 0.45 $vsb]}]
 }
 
 # root of a falling function of v between low and high
@@ -143,10 +143,10 @@ proc mapgm::hand::distance {nfet pfet sizes unit tail x y vdd vz} {
     set length [mapgm::sizes::get $sizes dpair_l]
     set half [expr {$tail / 2.0}]
     set vsg [Root [list apply {{pfet width length half level vdd vz v} {
-        expr {$half - $width * [mapgm::lut::lookup $pfet id_w $length $v \
+        expr {$half - $width * [mapgm::lut::lookup $pfet id_w $width $length $v \
             [expr {$level + $v - $vz}] [expr {$vdd - $level - $v}]]}
     }} $pfet $width $length $half $level $vdd $vz] 0.0 [expr {$vdd - $level}]]
-    set gmid [mapgm::lut::lookup $pfet gm_id $length $vsg [expr {$level + $vsg - $vz}] \
+    set gmid [mapgm::lut::lookup $pfet gm_id $width $length $vsg [expr {$level + $vsg - $vz}] \
         [expr {$vdd - $level - $vsg}]]
     return [expr {$tail * tanh($gmid * ($smax - $smin) / 2.0)}]
 }

@@ -8,9 +8,9 @@ namespace eval mapgm::lut {
     variable tables [file join [file dirname [file dirname $mapgm::home]] build char]
 
     variable keys {kit library device model polarity corner section temp vdd options
-                   width lengths vsb vds vgs units id_w gm_id gds_id}
+                   widths lengths vsb vds vgs units id_w gm_id gds_id}
     variable quantities {id_w gm_id gds_id}
-    variable axes {lengths {L um} vsb {VSB V} vgs {VGS V} vds {VDS V}}
+    variable axes {widths {W um} lengths {L um} vsb {VSB V} vgs {VGS V} vds {VDS V}}
 
     # Within 5 % of its peak gm/ID hardly moves with VGS. In nfet_01v8 at
     # tt (L 1 um, VDS 0.9 V, VSB 0) a change of 1 % of gm/ID there moves
@@ -51,10 +51,10 @@ proc mapgm::lut::load {path} {
         Refuse $path "has model [dict get $table model] for device [dict get $table device]"
     }
 
-    foreach key {temp vdd width} {
+    foreach key {temp vdd} {
         Number $path $key [dict get $table $key]
     }
-    foreach axis {lengths vsb vgs vds} {
+    foreach axis {widths lengths vsb vgs vds} {
         Grid $path $table $axis
     }
     foreach quantity $quantities {
@@ -98,7 +98,7 @@ proc mapgm::lut::Number {path what value} {
     }
 }
 
-# finite, increasing, positive for lengths and from 0 for VSB
+# finite, increasing, positive for widths and lengths and from 0 for VSB
 proc mapgm::lut::Grid {path table axis} {
     set grid [dict get $table $axis]
     if {![string is list $grid] || [llength $grid] < ($axis eq "vgs" ? 2 : 1)} {
@@ -110,8 +110,8 @@ proc mapgm::lut::Grid {path table axis} {
         if {$previous ne "" && $value <= $previous} {
             Refuse $path "has $axis \"$grid\", not increasing"
         }
-        if {$axis eq "lengths" && $value <= 0} {
-            Refuse $path "has lengths \"$grid\", not positive"
+        if {$axis in {widths lengths} && $value <= 0} {
+            Refuse $path "has $axis \"$grid\", not positive"
         }
         if {$axis eq "vsb" && $value < 0} {
             Refuse $path "has vsb \"$grid\", not magnitudes from 0 V"
@@ -120,27 +120,40 @@ proc mapgm::lut::Grid {path table axis} {
     }
 }
 
-# one list per length, of one list per VSB, of one list per VDS, each over VGS
+# One list per width, of one list per length, of one list per VSB, of
+# one list per VDS, each over VGS. A curve whose least and greatest are
+# finite, and positive for ID/W, holds numbers only; any other curve is
+# read value by value for the place of the first bad one.
 proc mapgm::lut::Values {path table quantity} {
+    set widths  [dict get $table widths]
     set lengths [dict get $table lengths]
     set vsb     [dict get $table vsb]
     set vds     [dict get $table vds]
     set vgs     [dict get $table vgs]
 
     set curves [dict get $table $quantity]
-    Count $path $curves $lengths "$quantity has" lengths
-    foreach length $lengths perLength $curves {
-        Count $path $perLength $vsb "$quantity at L $length um has" "VSB values"
-        foreach bulk $vsb perBulk $perLength {
-            set where "$quantity at L $length um, VSB $bulk V"
-            Count $path $perBulk $vds "$where has" "VDS values"
-            foreach drain $vds curve $perBulk {
-                set at "$where, VDS $drain V"
-                Count $path $curve $vgs "$at has" "VGS values"
-                foreach gate $vgs value $curve {
-                    Number $path "$at, VGS $gate V" $value
-                    if {$quantity eq "id_w" && $value <= 0} {
-                        Refuse $path "has $at, VGS $gate V of $value, not positive"
+    Count $path $curves $widths "$quantity has" widths
+    foreach width $widths perWidth $curves {
+        Count $path $perWidth $lengths "$quantity at W $width um has" lengths
+        foreach length $lengths perLength $perWidth {
+            Count $path $perLength $vsb "$quantity at W $width um, L $length um has" "VSB values"
+            foreach bulk $vsb perBulk $perLength {
+                set where "$quantity at W $width um, L $length um, VSB $bulk V"
+                Count $path $perBulk $vds "$where has" "VDS values"
+                foreach drain $vds curve $perBulk {
+                    set at "$where, VDS $drain V"
+                    Count $path $curve $vgs "$at has" "VGS values"
+                    if {![catch {tcl::mathfunc::min {*}$curve} least]
+                            && ![catch {tcl::mathfunc::max {*}$curve} most]
+                            && abs($least) < 1e300 && abs($most) < 1e300
+                            && ($quantity ne "id_w" || $least > 0)} {
+                        continue
+                    }
+                    foreach gate $vgs value $curve {
+                        Number $path "$at, VGS $gate V" $value
+                        if {$quantity eq "id_w" && $value <= 0} {
+                            Refuse $path "has $at, VGS $gate V of $value, not positive"
+                        }
                     }
                 }
             }
@@ -196,7 +209,9 @@ proc mapgm::lut::Bracket {table axis value} {
         return [list $index 1.0]
     }
     set high [lindex $grid $index+1]
-    if {$axis eq "lengths"} {
+    if {$axis eq "widths"} {
+        set weight [expr {(1.0 / $value - 1.0 / $low) / (1.0 / $high - 1.0 / $low)}]
+    } elseif {$axis eq "lengths"} {
         set weight [expr {log($value / $low) / log($high / $low)}]
     } else {
         set weight [expr {($value - $low) / ($high - $low)}]
@@ -204,23 +219,33 @@ proc mapgm::lut::Bracket {table axis value} {
     return [list $index [expr {1.0 - $weight}] [expr {$index + 1}] $weight]
 }
 
-# Linear in VGS, ln(L), VSB and VDS. ID/W is blended as its logarithm,
-# since it grows exponentially with VGS below threshold.
-proc mapgm::lut::lookup {table quantity length vgs vds {vsb 0}} {
+# Linear in 1/W, VGS, ln(L), VSB and VDS. Within one bin the kit's model
+# parameters go as 1/W, and the width axis holds every bin edge. ID/W is
+# blended as its logarithm, since it grows exponentially with VGS below
+# threshold. The width is that of one finger.
+proc mapgm::lut::lookup {table quantity width length vgs vds {vsb 0}} {
     Quantity $quantity
 
     set curves [dict get $table $quantity]
+    set widths  [Bracket $table widths $width]
+    set lengths [Bracket $table lengths $length]
+    set bulks   [Bracket $table vsb $vsb]
+    set drains  [Bracket $table vds $vds]
+    set gates   [Bracket $table vgs $vgs]
     set sum 0.0
-    foreach {l lengthWeight} [Bracket $table lengths $length] {
-        foreach {b bulkWeight} [Bracket $table vsb $vsb] {
-            foreach {d drainWeight} [Bracket $table vds $vds] {
-                foreach {g gateWeight} [Bracket $table vgs $vgs] {
-                    set value [lindex $curves $l $b $d $g]
-                    if {$quantity eq "id_w"} {
-                        set value [expr {log($value)}]
+    foreach {w widthWeight} $widths {
+        foreach {l lengthWeight} $lengths {
+            foreach {b bulkWeight} $bulks {
+                foreach {d drainWeight} $drains {
+                    foreach {g gateWeight} $gates {
+                        set value [lindex $curves $w $l $b $d $g]
+                        if {$quantity eq "id_w"} {
+                            set value [expr {log($value)}]
+                        }
+                        set weight [expr {$widthWeight * $lengthWeight * $bulkWeight
+                            * $drainWeight * $gateWeight}]
+                        set sum [expr {$sum + $weight * $value}]
                     }
-                    set weight [expr {$lengthWeight * $bulkWeight * $drainWeight * $gateWeight}]
-                    set sum [expr {$sum + $weight * $value}]
                 }
             }
         }
@@ -235,8 +260,8 @@ proc mapgm::lut::lookup {table quantity length vgs vds {vsb 0}} {
 # VGS at a gm/ID
 # ----------------------------------------------------------------------------
 
-# gm/ID over VGS at one grid length and any VSB and VDS
-proc mapgm::lut::Curve {table l bulks drains} {
+# gm/ID over VGS at one grid width and length and any VSB and VDS
+proc mapgm::lut::Curve {table w l bulks drains} {
     set curves [dict get $table gm_id]
     set curve {}
     for {set g 0} {$g < [llength [dict get $table vgs]]} {incr g} {
@@ -244,7 +269,7 @@ proc mapgm::lut::Curve {table l bulks drains} {
         foreach {b bulkWeight} $bulks {
             foreach {d drainWeight} $drains {
                 set weight [expr {$bulkWeight * $drainWeight}]
-                set value [expr {$value + $weight * [lindex $curves $l $b $d $g]}]
+                set value [expr {$value + $weight * [lindex $curves $w $l $b $d $g]}]
             }
         }
         lappend curve $value
@@ -322,9 +347,9 @@ proc mapgm::lut::Solve {table curve top gmid} {
     }
 }
 
-# VGS at which gm/ID equals gmid, solved on each neighbouring length and
-# blended in ln(L)
-proc mapgm::lut::vgs {table gmid length vds {vsb 0}} {
+# VGS at which gm/ID equals gmid, solved on each neighbouring width and
+# length and blended in 1/W and ln(L)
+proc mapgm::lut::vgs {table gmid width length vds {vsb 0}} {
     if {![mapgm::ngspice::Finite $gmid] || $gmid <= 0} {
         return -code error -errorcode [list MAPGM LUT VALUE gm/ID $gmid] \
             "gm/ID \"$gmid\" is not a positive number"
@@ -336,16 +361,19 @@ proc mapgm::lut::vgs {table gmid length vds {vsb 0}} {
     set peak   Inf
     set lowest 0.0
     set ranges {{-Inf Inf}}
-    foreach {l weight} [Bracket $table lengths $length] {
-        set curve [Curve $table $l $bulks $drains]
-        lassign [Branch $curve] top curvePeak curveLowest curveRanges
-        lappend solves $curve $top $weight
-        set peak   [expr {min($peak, $curvePeak)}]
-        set lowest [expr {max($lowest, $curveLowest)}]
-        set ranges [Common $ranges $curveRanges]
+    set lengths [Bracket $table lengths $length]
+    foreach {w widthWeight} [Bracket $table widths $width] {
+        foreach {l lengthWeight} $lengths {
+            set curve [Curve $table $w $l $bulks $drains]
+            lassign [Branch $curve] top curvePeak curveLowest curveRanges
+            lappend solves $curve $top [expr {$widthWeight * $lengthWeight}]
+            set peak   [expr {min($peak, $curvePeak)}]
+            set lowest [expr {max($lowest, $curveLowest)}]
+            set ranges [Common $ranges $curveRanges]
+        }
     }
-    set at [format "gm/ID %g 1/V at L %g um, VDS %g V, VSB %g V" \
-        $gmid $length $vds $vsb]
+    set at [format "gm/ID %g 1/V at W %g um, L %g um, VDS %g V, VSB %g V" \
+        $gmid $width $length $vds $vsb]
     Check $table $at $gmid $peak $lowest $ranges
 
     set sum 0.0
@@ -388,7 +416,7 @@ proc mapgm::lut::Outside {table kind message} {
 }
 
 # a quantity at a gm/ID
-proc mapgm::lut::at_gmid {table quantity gmid length vds {vsb 0}} {
+proc mapgm::lut::at_gmid {table quantity gmid width length vds {vsb 0}} {
     Quantity $quantity
-    return [lookup $table $quantity $length [vgs $table $gmid $length $vds $vsb] $vds $vsb]
+    return [lookup $table $quantity $width $length [vgs $table $gmid $width $length $vds $vsb] $vds $vsb]
 }

@@ -29,8 +29,8 @@ namespace eval mapgm::size {
     }
 
     # comparator sizes written to the sizing file
-    variable comparatorSizes {cmp_pair_w cmp_pair_l cmp_load_w cmp_load_l
-        cmp_tail_w cmp_tail_l cmp_tail rep_w rep_l rep_m rep_sel_w rep_sel_l
+    variable comparatorSizes {cmp_pair_w cmp_pair_l cmp_load_w cmp_load_l cmp_load_m
+        cmp_tail_w cmp_tail_l cmp_tail_m cmp_tail rep_w rep_l rep_m rep_sel_w rep_sel_l
         rep_sel_m rsink_w rsink_l rsink_m rep_sink_m rd_current rep_current}
 
     # Boltzmann constant over the electron charge, V/K
@@ -141,23 +141,25 @@ proc mapgm::size::minimum {device name w l} {
 # Mirror
 # ----------------------------------------------------------------------------
 
-# Gate voltage of a diode-connected master of total width W at current I.
-# ID/W rises with VGS everywhere in the tables, so bisection holds.
-proc mapgm::size::master {table width length current {bulk 0}} {
+# Gate voltage of a diode-connected master of count units, each of width
+# W, at current I. ID/W rises with VGS everywhere in the tables, so
+# bisection holds.
+proc mapgm::size::master {table width count length current {bulk 0}} {
     set low 0.1
     set high [lindex [dict get $table vgs] end]
-    if {[Current $table $width $length $low $low $bulk] > $current} {
+    if {[Current $table $width $count $length $low $low $bulk] > $current} {
         return -code error -errorcode {MAPGM SIZE MASTER LOW} \
-            "[Where $table]: a master of W $width um already carries more than\
-             [format %.3g $current] A at the table's lowest diode voltage"
+            "[Where $table]: a master of $count units of W $width um already carries\
+             more than [format %.3g $current] A at the table's lowest diode voltage"
     }
-    if {[Current $table $width $length $high $high $bulk] < $current} {
+    if {[Current $table $width $count $length $high $high $bulk] < $current} {
         return -code error -errorcode {MAPGM SIZE MASTER} \
-            "[Where $table]: a master of W $width um cannot carry [format %.3g $current] A"
+            "[Where $table]: a master of $count units of W $width um cannot carry\
+             [format %.3g $current] A"
     }
     for {set step 0} {$step < 50} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[Current $table $width $length $middle $middle $bulk] > $current} {
+        if {[Current $table $width $count $length $middle $middle $bulk] > $current} {
             set high $middle
         } else {
             set low $middle
@@ -166,8 +168,9 @@ proc mapgm::size::master {table width length current {bulk 0}} {
     return [expr {($low + $high) / 2.0}]
 }
 
-proc mapgm::size::Current {table width length vgs vds {bulk 0}} {
-    return [expr {$width * [mapgm::lut::lookup $table id_w $length $vgs $vds $bulk]}]
+# current of count units of one width
+proc mapgm::size::Current {table width count length vgs vds {bulk 0}} {
+    return [expr {$count * $width * [mapgm::lut::lookup $table id_w $width $length $vgs $vds $bulk]}]
 }
 
 proc mapgm::size::Where {table} {
@@ -194,8 +197,8 @@ proc mapgm::size::source {table pump path vdd y iref masterLength} {
     set units  [dict get $pump units]
     set length [dict get $pump length]
     set bulk [Bulk $path $vdd]
-    set gate [master $table [expr {$units * $width}] $masterLength $iref $bulk]
-    return [Current $table $width $length $gate [Drain $path $vdd $y] $bulk]
+    set gate [master $table $width $units $masterLength $iref $bulk]
+    return [Current $table $width 1 $length $gate [Drain $path $vdd $y] $bulk]
 }
 
 # ----------------------------------------------------------------------------
@@ -204,14 +207,15 @@ proc mapgm::size::source {table pump path vdd y iref masterLength} {
 
 # Current of a source at level y over its current at 1.0 V, from the
 # integral of gds/ID over its drain voltage.
-proc mapgm::size::Ratio {table length gate path vdd y} {
+proc mapgm::size::Ratio {table width length gate path vdd y} {
     set from [Drain $path $vdd 1.0]
     set to   [Drain $path $vdd $y]
     set steps 20
     set sum 0.0
     for {set k 0} {$k < $steps} {incr k} {
         set drain [expr {$from + ($k + 0.5) * ($to - $from) / $steps}]
-        set sum [expr {$sum + [mapgm::lut::lookup $table gds_id $length $gate $drain [Bulk $path $vdd]]}]
+        set sum [expr {$sum + [mapgm::lut::lookup $table gds_id $width $length $gate $drain \
+            [Bulk $path $vdd]]}]
     }
     return [expr {exp($sum * ($to - $from) / $steps)}]
 }
@@ -223,8 +227,10 @@ proc mapgm::size::Ratio {table length gate path vdd y} {
 proc mapgm::size::spread {table fits pumps gates levels masterLength vdd} {
     set systematic {}
     foreach y $levels {
-        set up   [Ratio [dict get $table up] [dict get $pumps up length] [dict get $gates up] up $vdd $y]
-        set down [Ratio [dict get $table down] [dict get $pumps down length] [dict get $gates down] down $vdd $y]
+        set up   [Ratio [dict get $table up] [dict get $pumps up width] [dict get $pumps up length] \
+            [dict get $gates up] up $vdd $y]
+        set down [Ratio [dict get $table down] [dict get $pumps down width] [dict get $pumps down length] \
+            [dict get $gates down] down $vdd $y]
         lappend systematic [expr {200.0 * ($up - $down) / ($up + $down)}]
     }
 
@@ -232,7 +238,7 @@ proc mapgm::size::spread {table fits pumps gates levels masterLength vdd} {
     foreach path {up down} {
         set pump [dict get $pumps $path]
         set width [dict get $pump width]
-        set gmid [mapgm::lut::lookup [dict get $table $path] gm_id [dict get $pump length] \
+        set gmid [mapgm::lut::lookup [dict get $table $path] gm_id $width [dict get $pump length] \
             [dict get $gates $path] [Drain $path $vdd 1.0] [Bulk $path $vdd]]
         set fit [dict get $fits $path]
         set source [mapgm::pelgrom::sigma $fit $width [dict get $pump length]]
@@ -280,13 +286,21 @@ proc mapgm::size::Normal {x} {
 # Pump
 # ----------------------------------------------------------------------------
 
-# Sizes one path for a gate voltage: the source's width from ID/W at that
-# gate and the target current at 1.0 V, the master's units from the
-# reference current at the same gate.
+# Sizes one path for a gate voltage. The kit bins its models in width,
+# and a narrow source in weak inversion carries more than its share, so
+# the current of one source is not proportional to its width: between
+# 0.56 and 2 um a pfet_01v8 of L 16 um carries less as it widens. Every
+# width on the 0.01 um step from the device's minimum to the stack's
+# widest is therefore read at its own width, and each width where the
+# current crosses the target at 1.0 V gives one candidate. Its master is
+# units of the source's width, counted from the reference current at the
+# same gate.
 proc mapgm::size::path {table path gate target design} {
     variable paths
+    variable minimum
 
     set names [dict get $paths $path]
+    set device [dict get $names device]
     set length [Input $design [dict get $names length]]
     set masterLength [Input $design master_l]
     set iref [Input $design iref]
@@ -294,16 +308,47 @@ proc mapgm::size::path {table path gate target design} {
     set vdd 1.8
 
     set bulk [Bulk $path $vdd]
-    set density [mapgm::lut::lookup $table id_w $length $gate [Drain $path $vdd 1.0] $bulk]
-    set width [width [expr {$target / $density}]]
-    minimum [dict get $names device] [dict get $names width] $width $length
-    if {$width > $widest} {
-        return -code error -errorcode [list MAPGM SIZE WIDE $path] \
-            "the $path source would be $width um wide, more than the stack's $widest um"
+    set drain [Drain $path $vdd 1.0]
+    set least [width [dict get $minimum $device w]]
+    set widths {}
+    set currents {}
+    for {set step 0} {$least + $step * 0.01 <= $widest + 1e-9} {incr step} {
+        set width [format %g [format %.2f [expr {$least + $step * 0.01}]]]
+        lappend widths $width
+        lappend currents [Current $table $width 1 $length $gate $drain $bulk]
     }
-    set unit [mapgm::lut::lookup $table id_w $masterLength $gate $gate $bulk]
-    set units [expr {max(1, int(round($iref / ($unit * $width))))}]
-    return [dict create width $width length $length units $units]
+
+    set found {}
+    foreach width [lrange $widths 0 end-1] next [lrange $widths 1 end] \
+            current [lrange $currents 0 end-1] following [lrange $currents 1 end] {
+        if {($current - $target) * ($following - $target) > 0} {
+            continue
+        }
+        set chosen $next
+        if {abs($current - $target) <= abs($following - $target)} {
+            set chosen $width
+        }
+        if {$chosen in $found} {
+            continue
+        }
+        lappend found $chosen
+    }
+    if {![llength $found]} {
+        set low [tcl::mathfunc::min {*}$currents]
+        set high [tcl::mathfunc::max {*}$currents]
+        set code [expr {$target > $high ? "WIDE" : "NARROW"}]
+        return -code error -errorcode [list MAPGM SIZE $code $path] [format \
+            "no $path source from %g to %g um carries %.3g A at %.3f V of gate: %.3g to %.3g A" \
+            $least $widest $target $gate $low $high]
+    }
+
+    set pumps {}
+    foreach width $found {
+        set unit [Current $table $width 1 $masterLength $gate $gate $bulk]
+        set units [expr {max(1, int(round($iref / $unit)))}]
+        lappend pumps [dict create width $width length $length units $units]
+    }
+    return $pumps
 }
 
 # Chooses the gate voltages of both paths. Of the pairs that meet the
@@ -329,27 +374,29 @@ proc mapgm::size::pump {tables hot fits design rows capacitance} {
         set found {}
         for {set k 0} {0.1 + $k * $step < 1.2} {incr k} {
             set gate [expr {0.1 + $k * $step}]
-            if {[catch {path $table $path $gate $target $design} pump options]} {
-                if {[lindex [dict get $options -errorcode] 2] in {MINIMUM WIDE}} {
+            if {[catch {path $table $path $gate $target $design} pumps options]} {
+                if {[lindex [dict get $options -errorcode] 2] in {NARROW WIDE}} {
                     continue
                 }
-                return -options $options $pump
+                return -options $options $pumps
             }
-            # a master whose gate lies under the table at ff_hot has no headroom
-            if {[catch {master [dict get $hot table $path] \
-                    [expr {[dict get $pump units] * [dict get $pump width]}] \
-                    $masterLength $iref [Bulk $path [dict get $hot vdd]]} hotGate options]} {
-                if {[dict get $options -errorcode] eq {MAPGM SIZE MASTER LOW}} {
+            foreach pump $pumps {
+                # a master whose gate lies under the table at ff_hot has no headroom
+                if {[catch {master [dict get $hot table $path] [dict get $pump width] \
+                        [dict get $pump units] $masterLength $iref [Bulk $path [dict get $hot vdd]]} \
+                        hotGate options]} {
+                    if {[dict get $options -errorcode] eq {MAPGM SIZE MASTER LOW}} {
+                        continue
+                    }
+                    return -options $options $hotGate
+                }
+                if {$hotGate < $headroom} {
                     continue
                 }
-                return -options $options $hotGate
+                dict set pump gate $gate
+                dict set pump hot_gate $hotGate
+                lappend found $pump
             }
-            if {$hotGate < $headroom} {
-                continue
-            }
-            dict set pump gate $gate
-            dict set pump hot_gate $hotGate
-            lappend found $pump
         }
         if {![llength $found]} {
             return -code error -errorcode [list MAPGM SIZE PUMP $path] \

@@ -9,11 +9,12 @@ section   tt
 temp      27
 vdd       1.8
 options   {gmin=1e-15 abstol=1e-15}
-width     1
+widths    1
 lengths   {1 4}
 vsb       0
 vds       {0.45 0.9}
 vgs       {0 0.5 1}
-units     {width um lengths um vsb V vgs V vds V id_w A/um gm_id 1/V gds_id 1/V}
+units     {widths um lengths um vsb V vgs V vds V id_w A/um gm_id 1/V gds_id 1/V}
 id_w {
-    {{{1e-12 1e-8 1e-5}
+    {
+        {{{1e-12 1e-8 1e-5}

@@ -83,3 +83,21 @@ writePatch comparator_pair_l_cut.patch {
     "pair's gate area falls to under a quarter and its mismatch grows by more"
     "than twice. The offset row must fail."
 } [unified $path $before $cut]
+
+# look-up returning ID/gm for gm/ID
+set path lib/mapgm/lut.tcl
+set before [readFile [file join $root $path]]
+set tail "        return \[expr {exp(\$sum)}\]\n    \}\n    return \$sum\n\}"
+set first [string first $tail $before]
+if {$first < 0 || $first != [string last $tail $before]} {
+    error "$path has no single end of the look-up to swap"
+}
+set swapped [string map [list $tail [string cat \
+    "        return \[expr {exp(\$sum)}\]\n    \}\n" \
+    "    if {\$quantity eq \"gm_id\"} {\n        return \[expr {1.0 / \$sum}\]\n    \}\n" \
+    "    return \$sum\n\}"]] $before]
+writePatch gmid_swapped.patch {
+    "Deliberate test bug for the faults check: the look-up returns ID/gm"
+    "where gm/ID is asked for. The prediction check must fail with its own"
+    "message."
+} [unified $path $before $swapped]

@@ -4,41 +4,44 @@
 
 The template cell stores y on a cap_mim_m3_1 and moves it in steps of one 1 ms pump pulse. The down source is an nfet on VBN and the up source a pfet on VBP, each fed from a diode-connected master in lvq_pumpbias that mirrors a 1 nA reference down to about 3.5 pA. `mapgm size` solves every size of the pump, the store and the comparator front end from the device tables and Pelgrom fits of `make char`, the design inputs in spice/lvq_design.tcl and the locked specification, and writes spice/lvq_sizes.spice. `make size` fails when the committed sizing file differs from the solver's output.
 
-The solver's figures of sections 2 to 5 come from `make size` of 2026-12-20 at commit 1cefef7, which the solver gives again after the column circuit's sizes were added to the design inputs; the predictions of section 8 from `make predict` of 2026-12-20 with the column circuit; the distance figures of section 6 from `signoff run signoff/lvq_column.toml` at commit fd92e11; the column circuit's figures of section 7 from the runs named there. The sign-off figures come from `signoff run signoff/lvq_column.toml` at the same commit (after) and from the sign-off stage of `.ci/run` at commit 64f3433 on 2026-12-19 (before, the first-cut sizes).
+The solver's figures of sections 2 to 5 come from `make size` of 2026-12-20 on the device tables with the width axis (design review T7); the figures of the earlier solution, on tables of 1 µm only, from `make size` at commit 1cefef7. The predictions of section 8 come from `make predict` of 2026-12-20 on the width-axis sizes, the column circuit's figures of section 7 from the runs named there, and the sign-off figures of sections 6, 7 and 9 from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes (after) and from the sign-off stage of `.ci/run` on a clean clone at commit f8412ba (before). Section 9 also keeps the first cut's figures, from the sign-off stage of `.ci/run` at commit 64f3433 on 2026-12-19.
 
 ## 2. Solved sizes
 
-The sizes that the solver chose are given below beside the first cut.
+The sizes that the solver chose are given below beside the first cut and the earlier solution on tables of 1 µm only.
 
-| size | first cut | solved | rule |
-|---|---|---|---|
-| store | 20 × 20 µm | 20.7 × 20.7 µm | noise and the leak of four cycles (section 4) |
-| down source | 0.6 / 16 µm | 0.96 / 16 µm | ID/W at the chosen gate voltage |
-| down master | 132 units of 0.6 / 8 µm | 163 units of 0.96 / 8 µm | reference at the same gate voltage |
-| up source | 2 / 16 µm | 1.27 / 16 µm | ID/W at the chosen gate voltage |
-| up master | 121 units of 2 / 8 µm | 152 units of 1.27 / 8 µm | centred on the down step in the step bench |
-| drain on y, down and up source | 0.75 and 0.29 µm | 0.29 and 0.85 µm | hold leak centred on zero at ff_hot |
-| select switch | 2 / 0.15 µm | 8 / 0.15 µm | offset at ss_cold and y = 1.5 V (design review D4) |
+| size | first cut | solved, 1 µm tables | solved, width axis | rule |
+|---|---|---|---|---|
+| store | 20 × 20 µm | 20.7 × 20.7 µm | 20.7 × 20.7 µm | noise and the leak of four cycles (section 4) |
+| down source | 0.6 / 16 µm | 0.96 / 16 µm | 0.49 / 16 µm | current at the chosen gate voltage, read at each width |
+| down master | 132 units of 0.6 / 8 µm | 163 units of 0.96 / 8 µm | 173 units of 0.49 / 8 µm | reference at the same gate voltage |
+| up source | 2 / 16 µm | 1.27 / 16 µm | 0.57 / 16 µm | current at the chosen gate voltage, read at each width |
+| up master | 121 units of 2 / 8 µm | 152 units of 1.27 / 8 µm | 147 units of 0.57 / 8 µm | centred on the down step in the step bench |
+| drain on y, down and up source | 0.75 and 0.29 µm | 0.29 and 0.85 µm | 0.29 and 0.705 µm | hold leak centred on zero at ff_hot |
+| select switch | 2 / 0.15 µm | 8 / 0.15 µm | 8 / 0.15 µm | offset at ss_cold and y = 1.5 V (design review D4) |
+| comparator pair | | 52.62 / 1.5 µm | 51.92 / 1.5 µm | offset budget (section 5) |
+| comparator load | | 60 / 1 µm | 5 units of 12 / 1 µm | units of the gain stage's nfet |
+| comparator tail | | 40 / 1 µm | 10 units of 4 / 1 µm | units of the PB diode |
 
 The source lengths of 16 µm, the master length of 8 µm and the switch sizes are design inputs. Transistor widths are rounded to 0.01 µm, the step in which the kit's generators draw them, and every other size to the 0.005 µm grid.
 
 ## 3. Pump
 
-The pump current is the aim of 4 mV times the store's capacitance at tt, from the kit's MiM model, over the 1 ms pulse. For each path the solver steps the sources' gate voltage in 5 mV steps. At each gate voltage the source's width follows from ID/W at y = 1.0 V, and the master's unit count from the reference current at the same gate voltage, both with the body bias of the down rail for the nfets. A gate voltage is kept only if the source fits the stack (1 µm for the nfet, 2 µm for the pfet) and the master keeps 4·UT of gate at ff_hot. Of the pairs of gate voltages whose expected asymmetry holds, the one with the least master area is taken.
+The pump current is the aim of 4 mV times the store's capacitance at tt, from the kit's MiM model, over the 1 ms pulse. For each path the solver steps the sources' gate voltage in 5 mV steps. The kit bins its models in width, and in weak inversion a narrow source carries more than its share: at a gate voltage of 0.565 V and L = 16 µm a pfet_01v8 source of 0.56 µm carries 6.3 pA and one of 2 µm only 1.7 pA (tables of `make char`, tt). The current of a source is therefore not proportional to its width, so at each gate voltage the solver reads the current at every width of its stack on the 0.01 µm step, from the device's minimum to 1 µm for the nfet and 2 µm for the pfet, and each width at which the current crosses the target at y = 1.0 V is a candidate. The master's unit count follows from the reference current at the same gate voltage, with the master's units of the source's width. Both are read with the body bias of the down rail for the nfets. A candidate is kept only if its master keeps 4·UT of gate at ff_hot. Of the pairs of candidates whose expected asymmetry holds, the one with the least master area is taken.
 
 The asymmetry is taken in two parts. The systematic part over y = 0.5 to 1.5 V is the integral of gds/ID of each source over its drain voltage, with up and down equal at 1.0 V. The mismatch part is σ(ΔI/I) = (gm/ID)·√(σVT,source² + σVT,master²) for each path, and the two paths add in quadrature. The expected worst of 40 samples is then held within 80 % of the 30 % limit.
 
-The solver's pump figures are given below.
+The solver's pump figures are given below, on the width axis and, for comparison, on the tables of 1 µm only.
 
-| figure | down | up |
-|---|---|---|
-| gate voltage at tt | 0.275 V | 0.565 V |
-| master gate at ff_hot, 4·UT needed | 164 mV | 412 mV |
-| σ(ΔI/I) from mismatch | 3.40 % | 3.58 % |
+| figure | down, width axis | up, width axis | down, 1 µm tables | up, 1 µm tables |
+|---|---|---|---|---|
+| gate voltage at tt | 0.290 V | 0.540 V | 0.275 V | 0.565 V |
+| master gate at ff_hot, 4·UT needed | 178 mV | 392 mV | 164 mV | 412 mV |
+| σ(ΔI/I) from mismatch | 4.67 % | 4.67 % | 3.40 % | 3.58 % |
 
-The systematic asymmetry is 12.6 %, 0 and −10.7 % at 0.5, 1.0 and 1.5 V, the mismatch σ of the asymmetry is 4.94 %, and the expected worst of 40 samples is 23.9 % against the 24 % allowed.
+On the width axis the systematic asymmetry is 7.2 %, 0 and −5.9 % at 0.5, 1.0 and 1.5 V, the mismatch σ of the asymmetry is 6.61 %, and the expected worst of 40 samples is 22.6 % against the 24 % allowed. On the tables of 1 µm only the same figures were 12.6 %, 0 and −10.7 %, 4.94 % and 23.9 %. The narrow sources leave less drain-induced barrier lowering and more mismatch, and their masters take 1,348 µm² of gate where the earlier solution took 2,800 µm².
 
-The tables give the mirror's DC current within 2 % of a direct operating point of the drawn widths. The step bench on the schematic, however, gave an up step 5 % above the down step at 1.0 V with the units from the tables, because the strobe edges move charge as well. The solver therefore runs the step bench at tt and sets the up master's units until both steps at 1.0 V agree within 1 %. It took two runs, from 145 to 152 units.
+The step also takes charge from the switches' edges, so the solver runs the step bench at tt on the schematic and sets the up master's units until both steps at 1.0 V agree within 1 %. With the width axis the units from the tables gave 3.79 and 3.77 mV at once, and the 147 units stand. On the tables of 1 µm only the up step had lain 5 % above the down step, and it took two runs, from 145 to 152 units.
 
 ## 4. Store
 
@@ -50,9 +53,9 @@ The store figures are given below.
 
 | figure | value |
 |---|---|
-| worst hold leak at ff_hot, after centring | 0.119 pA (POLB high, y = 0.5 V) |
-| Q_leak over four cycles | 1.15 fC |
-| store needed, leak bound | 861 fF |
+| worst hold leak at ff_hot, after centring | 0.120 pA (POLB high, y = 0.5 V) |
+| Q_leak over four cycles | 1.16 fC |
+| store needed, leak bound | 869 fF |
 | store drawn, kit model at tt | 869 fF (20.7 × 20.7 µm) |
 
 A store of 20 × 20 µm fell short by 6 %, so the solver grew the side in steps of 0.1 µm and sized the pump again for each store.
@@ -63,9 +66,9 @@ The comparator pair and load are sized now and drawn with the column circuit. On
 
 | readout | replica | readout sink | replica sink | pair | load | total |
 |---|---|---|---|---|---|---|
-| 0.89 | 0.63 | 0.56 | 0.40 | 1.96 | 1.00 | 2.55 |
+| 0.89 | 0.63 | 0.58 | 0.41 | 1.98 | 0.97 | 2.55 |
 
-The pair dominates. It is 52.62 / 1.5 µm per side, with its n-well on VDD, on a 100 nA tail of pfet_01v8 40 / 1 µm, over an nfet load of 60 / 1 µm. Every device keeps at least 4·UT of drain-source voltage beyond its saturation voltage at y = 0.5 and 1.5 V at every corner. The narrowest margins are 22 mV for both follower sinks at ss_cold and y = 0.5 V, 38 mV for the tail at ss_cold and y = 1.5 V, and 61 mV for the pair at fs and y = 0.5 V.
+The pair dominates. It is 51.92 / 1.5 µm per side, with its n-well on VDD, on a 100 nA tail of ten units of pfet_01v8 4 / 1 µm, over an nfet load of five units of 12 / 1 µm each side. The tail's units are those of the PB diode and the load's those of the gain stage's nfet, so both hold their ratio within one width bin, and the solver refuses a unit of another size. Every device keeps at least 4·UT of drain-source voltage beyond its saturation voltage at y = 0.5 and 1.5 V at every corner. The narrowest margins are 23 mV for both follower sinks at ss_cold and y = 0.5 V, 38 mV for the tail at ss_cold and y = 1.5 V, and 73 mV for the pair at fs and y = 0.5 V.
 
 ## 6. Distance stage
 
@@ -84,7 +87,7 @@ The bias is made in lvq_pumpbias from one reference current of 1 nA fed into VBF
 
 The tables ruled out the two other forms that the plan names. A MOS form of the reference's output conductance has nfet_01v8 at L = 4 µm in weak inversion give gds/ID of 0.12 V⁻¹ at VDS = 0.9 V and tt, so a 0.1 V distance moves 1.2 % of the standing current while the mismatch of two such devices, (gm/ID)·σVT ≈ 6 %, refers to about 0.5 V at the input; and the follower outputs fall to about 0.1 V at y = 0.5 V, where gds/ID of the same device at VDS = 0.2 V is 0.45 to 0.55 V⁻¹ over the corners, four times its value in saturation. A resistor-degenerated stage at these currents needs about 10 MΩ, thousands of squares of xhigh_po. The tail of the pair chosen is pfet_01v8 at L = 4 µm, whose gds/ID in saturation is 0.03 to 0.05 V⁻¹ over the corners, so the tail moves by a few percent over the range of levels.
 
-The figures of the extracted cells at each corner are given below, each at y = 0.5 / 1.0 / 1.5 V. The slopes are secants from x = y to x = y ± 0.1 V.
+The figures of the extracted cells at each corner are given below, each at y = 0.5 / 1.0 / 1.5 V. The slopes are secants from x = y to x = y ± 0.1 V. The sign-off runs before and after the width axis give the same figures to the digits shown, because the distance stage and its bias did not change.
 
 | corner | minimum at x − y (mV) | z at +0.1 V (nA) | z at +0.3 V (nA) | slope right (nA/V) | slope left (nA/V) | level ratio, x above / below | row of 16 cells (µA) |
 |---|---|---|---|---|---|---|---|
@@ -94,7 +97,7 @@ The figures of the extracted cells at each corner are given below, each at y = 0
 | sf | −2.9 / −1.7 / −0.4 | 7.63 / 7.64 / 7.44 | 14.4 / 14.3 / 14.1 | 73 / 74 / 73 | 64 / 68 / 70 | 0.97 / 1.05 | 0.233 to 0.235 |
 | fs | −3.1 / −1.8 / −0.6 | 7.41 / 7.46 / 7.33 | 14.4 / 14.3 / 14.2 | 71 / 72 / 72 | 61 / 65 / 68 | 0.99 / 1.07 | 0.233 to 0.235 |
 
-Over 40 mismatch samples at tt the minimum lies from −6.8 to +2.4 mV from y, against ±15 mV. The equivalent input offset of one cell, σ of z at x = y over the 40 samples divided by the mean slope at y = 1.0 V, is 12.2 mV. That is the offset the winner-take-all of the next release must allow for in each component, and it is set by the pair (4 / 2 µm of pfet_01v8_lvt at 9.8 mV·µm).
+Over 40 mismatch samples at tt the minimum lies from −5.96 to +3.55 mV from y, against ±15 mV. The equivalent input offset of one cell, σ of z at x = y over the 40 samples divided by the mean slope at y = 1.0 V, is 14.5 mV. The run before the width axis gave −6.80 to +2.35 mV and 12.2 mV over its own 40 samples: the pump bias has fewer master units now, so the kit draws the distance stage's mismatch from other numbers of its sequence, and a σ from 40 samples is known to about ±11 %. That is the offset the winner-take-all of the next release must allow for in each component, and it is set by the pair (4 / 2 µm of pfet_01v8_lvt at 9.8 mV·µm).
 
 The level ratio stays within 0.97 to 1.09 against the limit of 0.8 to 1.25. What is left of it comes from the followers, whose gain falls with level through their body bias. The distance itself is compressed: z at 0.3 V is 1.9 times z at 0.1 V, not three times, because the pair is in weak inversion and runs out of tail current beyond about 0.2 V. A row's sum is therefore a compressed L1 distance.
 
@@ -110,7 +113,7 @@ lvq_learn in spice/lvq_learn.spice is the column's learn and refresh circuit, wi
 | replica follower | readout device at twice the cell's current, with two always-on select units | 8 fingers of 5 / 1 µm, 2 × 8 / 0.15 µm |
 | follower sinks | RD and the replica output, on NB | 2 and 4 units of 4 / 4 µm |
 | ARM discharge | RD, and the replica output with one switch for each select unit | 0.42 / 0.5 µm |
-| comparator | pfet_01v8_lvt pair, its n-well on VDD, nfet mirror load, pfet tail on PB | 52.62 / 1.5, 60 / 1 and 40 / 1 µm |
+| comparator | pfet_01v8_lvt pair, its n-well on VDD, nfet mirror load, pfet tail on PB | 51.92 / 1.5 µm, 5 units of 12 / 1 µm and 10 units of 4 / 1 µm |
 | gain stage | nfet on the pair's output at the load's current density, pfet load on PB | 12 / 1 and 4 / 1 µm |
 | output and logic | inverters, clock and data selects, six-NAND latch with ARM as preset | 0.42 and 0.84 / 0.15 µm |
 | VBF reference | two sink units into a pfet mirror, into the diode of lvq_pumpbias | 4 / 4 and 2 / 4 µm |
@@ -118,102 +121,135 @@ lvq_learn in spice/lvq_learn.spice is the column's learn and refresh circuit, wi
 
 The pair's output swings only up to its common source, near 0.4 V at y = 0.5 V, so a gain stage at the load's current density sits between the pair and the output inverter and trips where the pair balances. In learning the latch samples NOT CMP at STROBE; in refresh it captures LSB when CMP rises. The latch is edge-triggered and built of six NAND gates, so a slow edge of CMP in refresh cannot corrupt it, and ARM presets POLB high, a down step.
 
-The PTAT core puts UT·ln 8 across an nfet_01v8_lvt of 0.42 / 20 µm with its gate on VDD. Its mirror is 20 units of pfet_01v8_lvt 1 / 2 µm and its nfets lvt 20 / 2 µm, because with standard devices the core had no headroom at ss_cold (design review D6). One mirror unit feeds the grounded diode NB of 16 sink units; a copy of 16 units feeds the standard pfet diode PB of 4 / 1 µm, which the tail and the gain load mirror. The start-up senses a copy of the core current (design review D7). The bias of the ptat study of doc/studies/run.sh (output of 2026-12-20), read 450 µs after a ramp from a dead supply, is given below.
+The PTAT core puts UT·ln 8 across an nfet_01v8_lvt of 0.42 / 20 µm with its gate on VDD. Its mirror is 20 units of pfet_01v8_lvt 1 / 2 µm and its nfets lvt 20 / 2 µm, because with standard devices the core had no headroom at ss_cold (design review D6). One mirror unit feeds the grounded diode NB of 16 sink units; a copy of 16 units feeds the standard pfet diode PB of 4 / 1 µm, which the tail's ten units and the gain load mirror. The start-up senses a copy of the core current (design review D7). The bias of the ptat study of doc/studies/run.sh (output of 2026-12-20), read 450 µs after a ramp from a dead supply, is given below, with the tail of one 40 µm device (before) and of ten 4 µm units (after).
 
-| corner | comparator tail | sink unit | supply of the bias | tail at 99 % after |
-|---|---|---|---|---|
-| tt | 78.6 nA | 0.71 nA | 456 nA | 63 µs |
-| ss, −40 °C, 1.62 V | 20.1 nA | 0.19 nA | 132 nA | 212 µs |
-| ff, 85 °C, 1.98 V | 158 nA | 1.36 nA | 912 nA | 36 µs |
-| sf | 82.1 nA | 0.71 nA | 464 nA | 60 µs |
-| fs | 76.4 nA | 0.71 nA | 452 nA | 65 µs |
+| corner | comparator tail, before | comparator tail, after | sink unit | supply of the bias, after | tail at 99 % after |
+|---|---|---|---|---|---|
+| tt | 78.6 nA | 120.9 nA | 0.71 nA | 498 nA | 62 µs |
+| ss, −40 °C, 1.62 V | 20.1 nA | 31.8 nA | 0.19 nA | 144 nA | 213 µs |
+| ff, 85 °C, 1.98 V | 158 nA | 239 nA | 1.36 nA | 993 nA | 36 µs |
+| sf | 82.1 nA | 121.0 nA | 0.71 nA | 503 nA | 60 µs |
+| fs | 76.4 nA | 122.4 nA | 0.71 nA | 498 nA | 66 µs |
 
-At tt the tail is 79 nA against the 100 nA of the offset budget and the readout sink 1.41 nA against its 1 nA; both followers and their sinks scale together, and the offset predicted with the budget's currents lies within 3 % of the bench (section 7.1). The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 38 and 26 µs after ARM, and the trip lags a ramp by about 23 µs at tt. The bias bench starts the column with one cell from a dead supply: in `signoff sim signoff/lvq_column.toml bias` of 2026-12-20 it draws 1.28 µA at tt, sf and fs, 0.74 µA at ss_cold and 2.31 µA at ff_hot, and 4 ms after the ramp its supply current lies within 0.02 % of the operating point at full supply at every corner. ARM at the end of the ramp presets the latch (design review D10).
+At tt the tail is 121 nA against the 100 nA of the offset budget and the readout sink 1.43 nA against its 1 nA; both followers and their sinks scale together, and the offset predicted with the budget's currents is held against the bench in section 7.1. The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 38 and 26 µs after ARM, and the trip lags a ramp by 17 to 19 µs at tt (section 7.1). The bias bench starts the column with one cell from a dead supply: in `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes it draws 1.32 µA at tt and sf, 1.33 µA at fs, 0.75 µA at ss_cold and 2.39 µA at ff_hot (1.28, 1.28, 1.29, 0.74 and 2.31 µA before, with the tail of one 40 µm device), and 4 ms after the ramp its supply current lies within 0.02 % of the operating point at full supply at every corner. ARM at the end of the ramp presets the latch (design review D10).
 
 ### 7.1 Offset
 
-The offset bench ramps x from y − 20 mV to y + 20 mV at 10 mV/ms in learning mode, at y = 0.5, 1.0 and 1.5 V, and prints the trip point less y at each level. The locked row takes one value a sample, so the bench prints the level with the largest offset of each sample as offset_mv, and three own rows hold each level's σ. The figures below come from `signoff run signoff/lvq_column.toml` of 2026-12-20 at tt, 40 mismatch samples, on the schematic of lvq_learn with the extracted lvq_cell.
+The offset bench ramps x from y − 20 mV to y + 20 mV at 10 mV/ms in learning mode, at y = 0.5, 1.0 and 1.5 V, and prints the trip point less y at each level. The locked row takes one value a sample, so the bench prints the level with the largest offset of each sample as offset_mv, and three own rows hold each level's σ. The figures below come from `signoff run signoff/lvq_column.toml` of 2026-12-20 at tt, 40 mismatch samples, on the schematic of lvq_learn with the extracted lvq_cell, after the width axis and before it (commit f8412ba).
 
-| y | σ | mean | least and greatest | limit of σ |
-|---|---|---|---|---|
-| 0.5 V | 2.16 mV | 0.89 mV | −3.23 to +6.70 mV | 3 mV |
-| 1.0 V | 2.07 mV | 0.84 mV | −3.09 to +6.40 mV | 3 mV |
-| 1.5 V | 2.02 mV | 0.82 mV | −2.99 to +6.30 mV | 3 mV |
-| worst level of each sample | 2.16 mV | 0.89 mV | −3.23 to +6.70 mV | 3 mV (locked row) |
+| y | σ | mean | least and greatest | σ before | limit of σ |
+|---|---|---|---|---|---|
+| 0.5 V | 2.36 mV | 0.45 mV | −5.10 to +5.85 mV | 2.16 mV | 3 mV |
+| 1.0 V | 2.28 mV | 0.48 mV | −4.90 to +5.69 mV | 2.07 mV | 3 mV |
+| 1.5 V | 2.24 mV | 0.49 mV | −4.70 to +5.55 mV | 2.02 mV | 3 mV |
+| worst level of each sample | 2.37 mV | 0.46 mV | −5.10 to +5.85 mV | 2.16 mV | 3 mV (locked row) |
 
-The sign-off run draws mismatch at tt only. The same 40 samples at each corner, from `signoff sim signoff/lvq_column.toml offset --corner CORNER --samples 40` of 2026-12-20 on the same cells, give the σ and mean below, in mV at y = 0.5 / 1.0 / 1.5 V.
+The σ is a tenth higher than before, and the tail's current does not explain it: the budget of `mapgm::comparator::evaluate` at tt and y = 1.0 V, on the sizes above, gives 2.411, 2.415 and 2.418 mV for tails of 78.6, 100 and 120.9 nA. The tail's and the load's units change the order in which the kit draws the column's mismatch, so the 40 samples are other samples, and a σ from 40 samples is known to about ±11 %. Section 8 holds the predicted σ against a Monte Carlo of the bench.
+
+The sign-off run draws mismatch at tt only. The same 40 samples at each corner, from `signoff sim signoff/lvq_column.toml offset --corner CORNER --samples 40` of 2026-12-20 on the width-axis sizes, give the σ and mean below, in mV at y = 0.5 / 1.0 / 1.5 V.
 
 | corner | σ | mean | σ of the worst level of each sample |
 |---|---|---|---|
-| tt | 2.16 / 2.07 / 2.02 | 0.89 / 0.84 / 0.82 | 2.16 |
-| ss_cold | 2.20 / 2.09 / 2.16 | 0.94 / 0.88 / −0.06 | 2.56 |
-| ff_hot | 2.13 / 2.06 / 2.01 | 0.34 / 0.34 / 0.40 | 2.13 |
-| sf | 2.18 / 2.08 / 2.03 | 0.84 / 0.80 / 0.79 | 2.18 |
-| fs | 2.14 / 2.07 / 2.02 | 1.12 / 0.88 / 0.85 | 2.19 |
+| tt | 2.36 / 2.28 / 2.24 | 0.45 / 0.48 / 0.49 | 2.37 |
+| ss_cold | 2.41 / 2.31 / 2.34 | 0.55 / 0.55 / −0.25 | 2.72 |
+| ff_hot | 2.34 / 2.27 / 2.23 | −0.18 / −0.09 / 0.00 | 2.37 |
+| sf | 2.38 / 2.30 / 2.25 | 0.50 / 0.52 / 0.53 | 2.38 |
+| fs | 2.35 / 2.28 / 2.23 | 0.34 / 0.44 / 0.46 | 2.37 |
 
-At ss_cold and y = 1.5 V the mean falls by 0.9 mV, where the tail has least headroom. There the level of largest offset changes from sample to sample, so the σ of the worst level exceeds that of each level.
+At ss_cold and y = 1.5 V the mean falls by 0.8 mV, where the tail has least headroom. There the level of largest offset changes from sample to sample, so the σ of the worst level, 2.72 mV, exceeds that of each level.
 
-`make predict` holds the predicted σ of the whole budget at tt against a Monte Carlo of the same bench on the schematic cells, 40 samples, and checks the ramp against a DC search of one sample: the search deck keeps the bench's devices in their order, so the seed draws the same sample, holds ARM low and y at each level, and halves a window of ±20 mV on x sixteen times by operating points until CMP crosses half the supply. A ramp read on the wrong edge or in the wrong sense differs from the search by far more than the 0.5 mV allowed. These runs are the longest of the check, so they follow only when the other predictions hold; otherwise the check fails and says that they were not run. The figures of `make predict` of 2026-12-20 are given below.
+`make predict` holds the predicted σ of the whole budget at tt against a Monte Carlo of the same bench on the schematic cells, 40 samples, and checks the ramp against a DC search of one sample: the search deck keeps the bench's devices in their order, so the seed draws the same sample, holds ARM low and y at each level, and halves a window of ±20 mV on x sixteen times by operating points until CMP crosses half the supply. A ramp read on the wrong edge or in the wrong sense differs from the search by far more than the 0.5 mV allowed. These runs are the longest of the check, so they follow only when the other predictions hold; otherwise the check fails and says that they were not run. The figures of `make predict` of 2026-12-20 on the width-axis sizes are given below.
 
 | y | predicted σ at tt | σ of the bench, 40 samples | ratio | mean of the bench | ramp, seed 1 | search, seed 1 | difference |
 |---|---|---|---|---|---|---|---|
-| 0.5 V | 2.50 mV | 2.44 mV | 1.024 | 1.02 mV | −0.813 mV | −1.032 mV | 0.218 mV |
-| 1.0 V | 2.42 mV | 2.36 mV | 1.024 | 0.97 mV | −0.810 mV | −1.042 mV | 0.231 mV |
-| 1.5 V | 2.37 mV | 2.32 mV | 1.025 | 0.95 mV | −0.803 mV | −1.035 mV | 0.232 mV |
+| 0.5 V | 2.49 mV | 2.45 mV | 1.019 | 0.46 mV | −1.402 mV | −1.569 mV | 0.167 mV |
+| 1.0 V | 2.42 mV | 2.38 mV | 1.016 | 0.49 mV | −1.314 mV | −1.500 mV | 0.187 mV |
+| 1.5 V | 2.37 mV | 2.33 mV | 1.014 | 0.51 mV | −1.300 mV | −1.465 mV | 0.165 mV |
 
-The difference of ramp and search is the ramp's lag, 23 µs at 10 mV/ms. The schematic cell and the extracted one draw different samples, since extraction renumbers the devices, which is within the spread of a σ from 40 samples (±11 %).
+The difference of ramp and search is the ramp's lag, 17 to 19 µs at 10 mV/ms, where it was 22 to 23 µs with the tail of one 40 µm device. The schematic cell and the extracted one draw different samples, since extraction renumbers the devices, which is within the spread of a σ from 40 samples (±11 %).
 
 ### 7.2 Learning step in the column
 
-The learn bench runs one learning cycle in two columns, each of one cell and its lvq_learn: x is 20 mV above y = 1.0 V in one and 20 mV below in the other. ARM, a settle of 100 µs, STROBE, and a 1 ms pump strobe follow, and y is read with the row selected before and 90 µs after the pump. The bench integrates by Gear, because the trapezoidal rule flipped the latch with no clock edge in a refresh study (design review D11). The figures of the extracted cell from `signoff sim signoff/lvq_column.toml learn` of 2026-12-20 are given below.
+The learn bench runs one learning cycle in two columns, each of one cell and its lvq_learn: x is 20 mV above y = 1.0 V in one and 20 mV below in the other. ARM, a settle of 100 µs, STROBE, and a 1 ms pump strobe follow, and y is read with the row selected before and 90 µs after the pump. The bench integrates by Gear, because the trapezoidal rule flipped the latch with no clock edge in a refresh study (design review D11). The figures of the extracted cell from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes are given below.
 
 | corner | step, x above y | step, x below y | POLB at STROBE and at the pump's end, x above | the same, x below | shift of y at select and ARM |
 |---|---|---|---|---|---|
-| tt | +3.58 mV | −3.33 mV | 0, 0 | 1, 1 | −1.88 / −2.03 mV |
-| ss_cold | +2.97 mV | −3.16 mV | 0, 0 | 1, 1 | −1.68 / −1.74 mV |
-| ff_hot | +3.26 mV | −3.55 mV | 0, 0 | 1, 1 | −1.16 / −1.29 mV |
-| sf | +3.50 mV | −3.43 mV | 0, 0 | 1, 1 | −1.61 / −1.71 mV |
-| fs | +3.37 mV | −3.39 mV | 0, 0 | 1, 1 | −2.07 / −2.19 mV |
+| tt | +3.65 mV | −3.46 mV | 0, 0 | 1, 1 | −1.54 / −1.71 mV |
+| ss_cold | +3.08 mV | −3.95 mV | 0, 0 | 1, 1 | −1.67 / −1.74 mV |
+| ff_hot | +3.62 mV | −3.27 mV | 0, 0 | 1, 1 | −1.02 / −1.30 mV |
+| sf | +3.54 mV | −3.54 mV | 0, 0 | 1, 1 | −1.51 / −1.71 mV |
+| fs | +3.52 mV | −3.56 mV | 0, 0 | 1, 1 | −2.06 / −2.19 mV |
 
-Every cell steps with the sign of x − y and no POLB changes between STROBE and the pump's end, at every corner. Selecting the row and ARM move y down by 1.2 to 2.2 mV while the row is selected (design review D9). The learn rows are stretch rows until lvq_learn is drawn, because the pending list holds only the locked rows and tool rows.
+Every cell steps with the sign of x − y and no POLB changes between STROBE and the pump's end, at every corner. Selecting the row and ARM move y down by 1.0 to 2.2 mV while the row is selected (design review D9). The learn rows are stretch rows until lvq_learn is drawn, because the pending list holds only the locked rows and tool rows.
+
+### 7.3 Mirrors
+
+Every mirror of the column's bias is drawn from units of one width, because the kit bins its models in width (design review T7). The designed and simulated ratio of each, from one operating point of lvq_learn with one lvq_cell at tt, y = 1.0 V and 1 nA on IREFN and IREFP (mirrors study of doc/studies/run.sh, output of 2026-12-20), are given below. The column before is the same study on the sizes and netlists of commit f8412ba, with the tail of one 40 µm device and the load of one 60 µm device each side.
+
+| mirror, input to output | designed | simulated | simulated before |
+|---|---|---|---|
+| PTAT core, XMP2 to XMP1 | 1 | 1.080 | 1.080 |
+| PTAT core to NB, XMP2 to XMP3 | 0.05 | 0.0646 | 0.0646 |
+| NB diode to the PB feed, XMNB to XMNP | 1 | 1.095 | 1.095 |
+| NB diode to the RD sink, XMNB to XMRS | 0.125 | 0.130 | 0.130 |
+| NB diode to the replica sink, XMNB to XMQS | 0.25 | 0.260 | 0.260 |
+| NB diode to the follower reference, XMNB to XMFN | 0.125 | 0.137 | 0.137 |
+| PB diode to the comparator tail, XMPB to XMT | 10 | 9.99 | 6.50 |
+| PB diode to the gain load, XMPB to XMGL | 1 | 1.020 | 0.803 |
+| follower reference, XMFD to XMFC | 1 | 1.014 | 1.014 |
+| VBF diode to the cell's max sink, XMBF to XMSX | 0.1 | 0.105 | 0.105 |
+| VBF diode to the cell's min sink, XMBF to XMSN | 0.025 | 0.0263 | 0.0263 |
+| VBF diode to its copy, XMBF to XMBC | 1 | 1.084 | 1.084 |
+| chain of twenty tail units to the cell's tail, XMBT to XMZT | 20 | 13.7 | 13.7 |
+| comparator load, XMN1 to XMN2 | 1 | 1.000 | 1.000 |
+
+The pump masters feed picoamperes. A copy of each pump source with its drain at 1.0 V carries 3.43 pA (down) and 3.42 pA (up) for the 1 nA reference, against the solver's target of 3.48 pA, where the sources of the earlier sizes carried 3.47 and 3.29 pA.
+
+Only the tail's ratio moved with the units, from 6.5 to 10, and its current at tt from 78 to 120 nA. The gain load read 0.80 before, with the single 60 µm comparator load at 0.65 nA/µm and the gain nfet at 1 nA/µm; with the load drawn from the gain nfet's units both run at one density, and the gain load reads 1.02. The other mirrors were already drawn from units, and their ratios did not change. The PTAT core's outputs run 8 to 29 % above their design, so PB carries 12 nA where the core's twentieth would give 8.5 nA. The chain of twenty tail units in weak inversion carries its copy 13.7 times, not twenty times, as section 6 gives. The comparator load reads 1 because the pair is balanced at this point, which says nothing of its accuracy.
 
 ## 8. Predictions
 
-`make predict` solves again and holds each prediction against an independent ngspice run within 25 %. The results of `make predict` of 2026-12-20 are given below, with the steps in mV at y = 0.6, 1.0 and 1.4 V.
+`make predict` solves again and holds each prediction against an independent ngspice run within 25 %. The results of `make predict` of 2026-12-20 on the width-axis sizes are given below, with the steps in mV at y = 0.6, 1.0 and 1.4 V, and beside them the ratios of the run before the width axis (the predict stage of `.ci/run` at commit f8412ba).
 
-| prediction | predicted | run | ratio |
-|---|---|---|---|
-| up step at tt | 3.83 / 3.79 / 3.75 | 3.58 / 3.56 / 3.49 (step bench) | 1.065 to 1.075 |
-| down step at tt | 3.72 / 4.01 / 4.28 | 3.29 / 3.56 / 3.78 (step bench) | 1.126 to 1.132 |
-| up step at ss_cold | 3.40 / 3.36 / 3.29 | 3.22 / 3.19 / 3.12 (step bench) | 1.054 to 1.057 |
-| down step at ss_cold | 3.29 / 3.57 / 3.84 | 2.97 / 3.24 / 3.47 (step bench) | 1.102 to 1.109 |
-| up step at ff_hot | 3.13 / 3.09 / 3.06 | 3.57 / 3.54 / 3.45 (step bench) | 0.873 to 0.887 |
-| down step at ff_hot | 2.92 / 3.25 / 3.54 | 3.06 / 3.34 / 3.55 (step bench) | 0.957 to 0.997 |
-| σ of the asymmetry | 4.94 % | 4.70 % (step bench, 100 samples) | 1.052 |
-| kT/C noise of the store | 69.0 µV | 69.0 µV (.noise of the store and its off pump) | 1.001 |
-| offset σ of pair and load | 1.72 mV | 1.78 mV (Monte Carlo of the stage, 100 samples) | 0.964 |
-| offset σ of the budget at tt | 2.50 / 2.42 / 2.37 at y = 0.5 / 1.0 / 1.5 V | 2.44 / 2.36 / 2.32 (offset bench, 40 samples) | 1.024 to 1.025 |
+| prediction | predicted | run | ratio | ratio before |
+|---|---|---|---|---|
+| up step at tt | 4.00 / 3.94 / 3.88 | 3.83 / 3.79 / 3.69 (step bench) | 1.038 to 1.050 | 1.065 to 1.075 |
+| down step at tt | 3.89 / 4.00 / 4.09 | 3.67 / 3.77 / 3.80 (step bench) | 1.060 to 1.075 | 1.126 to 1.132 |
+| up step at ss_cold | 3.54 / 3.48 / 3.39 | 3.41 / 3.36 / 3.25 (step bench) | 1.036 to 1.041 | 1.054 to 1.057 |
+| down step at ss_cold | 3.96 / 4.07 / 4.16 | 3.97 / 4.09 / 4.14 (step bench) | 0.994 to 1.003 | 1.102 to 1.109 |
+| up step at ff_hot | 3.52 / 3.41 / 3.37 | 3.54 / 3.50 / 3.40 (step bench) | 0.976 to 0.996 | 0.873 to 0.887 |
+| down step at ff_hot | 2.96 / 3.09 / 3.20 | 2.79 / 2.88 / 2.92 (step bench) | 1.062 to 1.095 | 0.957 to 0.997 |
+| σ of the asymmetry | 6.61 % | 6.56 % (step bench, 100 samples) | 1.007 | 1.052 |
+| kT/C noise of the store | 69.0 µV | 69.0 µV (.noise of the store and its off pump) | 1.001 | 1.001 |
+| offset σ of pair and load | 1.71 mV | 1.79 mV (Monte Carlo of the stage, 100 samples) | 0.952 | 0.964 |
+| offset σ of the budget at tt | 2.49 / 2.42 / 2.37 at y = 0.5 / 1.0 / 1.5 V | 2.45 / 2.38 / 2.33 (offset bench, 40 samples) | 1.014 to 1.019 | 1.024 to 1.025 |
 
-Each step is predicted from the source current of the tables less the leak of the blocked path during the strobe, which an operating point gives at each corner. At ff_hot that leak is 0.85 to 1.0 pA in the schematic (design review D5), and the schematic's wiring-free store is slightly smaller than the drawn one, which is why the tt and ss_cold predictions lie high. The prediction check has three faults planted against it and the step rows (section 10).
+The steps at tt and ss_cold lie closer to the bench than before, because the tables now read each source at its own width. The up step at tt and y = 1.0 V is the one on which the solver centres the up master, so its agreement is tuned and not independent.
+
+Each step is predicted from the source current of the tables less the leak of the blocked path during the strobe, which an operating point gives at each corner. At ff_hot that leak is 0.77 to 0.91 pA in the schematic (design review D5, `make size` of 2026-12-20), and the schematic's wiring-free store is slightly smaller than the drawn one, which is why the tt and ss_cold predictions lie high. The prediction check has three faults planted against it and the step rows (section 10).
 
 ## 9. Sign-off figures
 
-The figures of the extracted cells before and after the sizing are given below, each a range over y = 0.6, 1.0 and 1.4 V.
+The figures of the extracted cells for the first cut, for the sizes solved on tables of 1 µm only (before) and for the sizes solved on the width axis (after) are given below, each a range over y = 0.6, 1.0 and 1.4 V. The first cut's come from the sign-off stage of `.ci/run` at commit 64f3433, the figures before from the sign-off stage of `.ci/run` on a clean clone at commit f8412ba, and the figures after from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes.
 
-| figure | before (first cut) | after (solved) | limit |
-|---|---|---|---|
-| up step, tt | 4.50 to 4.54 mV | 3.34 to 3.39 mV | 1 to 10 mV |
-| down step, tt | 4.25 to 4.49 mV | 3.11 to 3.60 mV | 1 to 10 mV |
-| up step, ss_cold | 4.07 to 4.08 mV | 2.99 to 3.06 mV | 1 to 10 mV |
-| down step, ss_cold | 3.81 to 4.00 mV | 2.87 to 3.37 mV | 1 to 10 mV |
-| up step, ff_hot | 4.80 to 4.84 mV | 3.86 to 3.93 mV | 1 to 10 mV |
-| down step, ff_hot | 4.71 to 4.99 mV | 3.30 to 3.78 mV | 1 to 10 mV |
-| asymmetry, worst of 40 samples | 21.28 % | 22.34 % | 30 % |
-| droop at 85 °C | 0.137 mV/ms | 0.204 mV/ms | 5 mV/ms (stretch) |
-| change of y at a POLB edge | 0.23 mV | 0.20 mV | 1 mV (own row) |
-| cell area | 528.56 µm² | 528.16 µm² | 600 µm² |
+| figure | first cut | before | after | limit |
+|---|---|---|---|---|
+| up step, tt | 4.50 to 4.54 mV | 3.28 to 3.36 mV | 3.47 to 3.60 mV | 1 to 10 mV |
+| down step, tt | 4.25 to 4.49 mV | 3.08 to 3.56 mV | 3.45 to 3.58 mV | 1 to 10 mV |
+| up step, ss_cold | 4.07 to 4.08 mV | 2.94 to 3.04 mV | 3.06 to 3.21 mV | 1 to 10 mV |
+| down step, ss_cold | 3.81 to 4.00 mV | 2.85 to 3.33 mV | 3.69 to 3.85 mV | 1 to 10 mV |
+| up step, ff_hot | 4.80 to 4.84 mV | 3.79 to 3.89 mV | 3.81 to 3.94 mV | 1 to 10 mV |
+| down step, ff_hot | 4.71 to 4.99 mV | 3.27 to 3.73 mV | 3.27 to 3.38 mV | 1 to 10 mV |
+| up step, sf | | 3.26 to 3.35 mV | 3.46 to 3.59 mV | 1 to 10 mV |
+| down step, sf | | 3.13 to 3.60 mV | 3.45 to 3.58 mV | 1 to 10 mV |
+| up step, fs | | 3.30 to 3.38 mV | 3.50 to 3.62 mV | 1 to 10 mV |
+| down step, fs | | 3.08 to 3.55 mV | 3.46 to 3.60 mV | 1 to 10 mV |
+| asymmetry, worst of 40 samples | 21.28 % | 20.37 % | 23.11 % | 30 % |
+| droop at 85 °C, worst corner | 0.137 mV/ms | 0.202 mV/ms | 0.174 mV/ms | 5 mV/ms (stretch) |
+| change of y at a POLB edge | 0.23 mV | 0.19 mV | 0.17 mV | 1 mV (own row) |
+| cell area | 528.56 µm² | 528.16 µm² | 528.16 µm² | 600 µm² |
 
-The steps are lower than before because the solver aims at 4 mV on the MiM alone, while the extracted cell adds some 50 fF of wiring on y. The asymmetry is close to the first cut's, with sources of smaller area and a pump centred by the bench, and it lies 7.7 points under the limit.
+The narrower sources leave less drain-induced barrier lowering, so the down step spans 0.1 to 0.2 mV over the levels where it spanned 0.4 to 0.5 mV, and the up and down steps lie closer at every corner. The asymmetry of 40 samples is 2.7 points higher, from the sources' smaller area, and lies 6.9 points under the limit, close to the solver's expected worst of 22.6 %. The cell keeps its outline, since the stacks lie under the store. The pump bias shrinks from 121.85 × 70.25 µm (8,561 µm²) to 121.85 × 52.24 µm (6,366 µm²), with its masters' gate area halved (GDS of `make layouts` at commit f8412ba and after).
 
 ## 10. Faults
 
@@ -221,9 +257,9 @@ Four faults are planted by the sign-off run against these parts. Each is a patch
 
 | fault | patch | must fail | result in the sign-off run |
 |---|---|---|---|
-| up source W doubled | pump_p_w of the sizing file | spec:step_asymmetry | caught |
-| MiM top contact opened | the store's via3 left out of the layout script | spec:step_up | caught |
-| gm/ID swapped for ID/gm | the look-up | `make predict`, "prediction check failed" | caught |
-| comparator pair L cut | cmp_pair_l of the sizing file cut from 1.5 to 0.35 µm | spec:offset | caught |
+| up source W doubled | pump_p_w of the sizing file | spec:step_asymmetry | caught: 88 to 111 % over the 40 samples |
+| MiM top contact opened | the store's via3 left out of the layout script | spec:step_up | caught: 0.009 to 0.012 mV |
+| gm/ID swapped for ID/gm | the look-up | `make predict`, "prediction check failed" | caught: predicted σ of the asymmetry 0.0105 % against 6.56 % |
+| comparator pair L cut | cmp_pair_l of the sizing file cut from 1.5 to 0.35 µm | spec:offset | caught: σ 4.27 mV |
 
-Under the cut pair the offset bench gives σ of 3.95, 3.86 and 3.77 mV at y = 0.5, 1.0 and 1.5 V over the same 40 samples, 4.50 mV for the worst level of each sample against the limit of 3 mV, and its mean at y = 0.5 V moves to 3.4 mV (sign-off run of 2026-12-20, on the schematic of lvq_learn).
+The results are those of `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes. Under the cut pair the offset bench gives σ of 4.11, 4.01 and 3.92 mV at y = 0.5, 1.0 and 1.5 V over the same 40 samples, 4.27 mV for the worst level of each sample against the limit of 3 mV, on the schematic of lvq_learn. The step of the opened store is read on the capacitor's side of the removed via3, which the repair of design review T8 moves.
