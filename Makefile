@@ -105,13 +105,21 @@ signoff: | build
 	cat $(FIGURES)/table.md
 	grep -E '^(row|step_|droop|cell_area|distance_|row_current|offset|learn_|bias_)' $(FIGURES)/values.csv
 
-# The stages run one after another, also under make -j.
+# The stages run one after another, also under make -j, and each prints
+# its time; a failed stage stops the test with its name.
+STAGES := char tcltest size netlists layouts predict signoff
+
 test:
-	$(MAKE) char
-	$(MAKE) tcltest
-	$(MAKE) all
-	$(MAKE) predict
-	$(MAKE) signoff
+	@started=$$SECONDS; \
+	for stage in $(STAGES); do \
+	    begun=$$SECONDS; \
+	    if ! $(MAKE) $$stage; then \
+	        echo "stage $$stage $$((SECONDS - begun)) s FAILED"; \
+	        exit 1; \
+	    fi; \
+	    echo "stage $$stage $$((SECONDS - begun)) s"; \
+	done; \
+	echo "make test $$((SECONDS - started)) s"
 
 # folders
 build build/gds build/magic build/netcheck:

@@ -4,22 +4,29 @@ lvq distance bench: z over x at three stored levels
 * ============================================================================
 
 .param vdd  = 1.8
-.param iref = 1n
 .param vz   = 0.3
+.param rest = 0.453125
 
-* Supplies, references and hold state. The pump gets no reference, so
-* its sources are off while y is held: the stacks' floating inner nodes
-* otherwise cost four times the iterations at each point of the sweep.
-Vdd   vdd  0 {vdd}
-Irefn vdd  vbn 0
-Irefp vbp  0   0
-Irefd vdd  vbf {iref}
-Vsn   sn   0 0
-Vspb  spb  0 {vdd}
-Vpolb polb 0 0
-Vsel  sel  0 0
-Vrd   rd   0 0
-Xpb   vbn vbp vdn vbf vbt vdd 0 lvq_pumpbias
+* Supply and references. The pump gets no reference, so its sources are
+* off while y is held: the stacks' floating inner nodes otherwise cost
+* four times the iterations at each point of the sweep.
+Vdd   vdd   0 {vdd}
+Irefn vdd   irefn 0
+Irefp irefp 0     0
+Vsn   sn    0 0
+Vspb  spb   0 {vdd}
+Vpolb polb  0 0
+Vsel  sel   0 0
+
+* The column's own bias, VBF and VBT, comes from its learn circuit, held
+* in learning mode with ARM low and x on the middle level.
+Vlearn learn  0 {vdd}
+Varm   arm    0 0
+Vstb   strobe 0 0
+Vyda   yda    0 {rest}
+Vlsb   lsb    0 0
+Vxl    xl     0 1.0
+Xl     xl yda lsb learn arm strobe rd lpolb cmp irefn irefp vbn vbp vdn vbf vbt vdd 0 lvq_learn
 
 * One cell at each level, x = y + d. Each cell has its own supply and row
 * wires, which the row sense holds at vz, so its currents can be read.
@@ -43,15 +50,20 @@ Vn3   zn3  0    {vz}
 Xc3   x3 vbn vbp vdn sn spb polb sel rd vbf vbt zp3 zn3 s3 0 lvq_cell
 Vy3   xc3.y 0   1.5
 
+* At x = y a cell draws its tail and its sink units from its supply,
+* while its readout and pump are off.
+.csparam sinks = {sink_max_m+sink_min_m}
+
 * The sweep over the whole distance gives z at 0.1 and 0.3 V and the row
 * current; a fine one near x = y gives the minimum, where the slope of z
-* crosses zero between points. Few points keep the run short, because the
-* kit's HSPICE compatibility mode takes hundreds of iterations at each
-* point of this deck. A row of 16 cells draws 16 times a cell's supply
-* current and whatever its row wires give into it.
+* crosses zero between points. Each sweep moves all three cells, so each
+* runs once and is read for every cell. Few points keep the run short,
+* because the kit's HSPICE compatibility mode takes hundreds of
+* iterations at each point of this deck. A row of 16 cells draws 16 times
+* a cell's supply current and whatever its row wires give into it.
 .control
+dc Vd -0.35 0.35 50m
 foreach k 1 2 3
-  dc Vd -0.35 0.35 50m
   let z = (i(vp$k) - i(vn$k)) * 1e9
   meas dc z0  find z at=0
   meas dc zr1 find z at=0.1
@@ -63,6 +75,8 @@ foreach k 1 2 3
   let rowmax = vecmax(row)
   let sum = (i(vp$k) + i(vn$k)) * 1e9
   meas dc tail find sum at=0
+  meas dc supply find i(vs$k) at=0
+  let unit = (-supply * 1e9 - tail) / $&sinks
   let right = (zr1 - z0) * 10
   let left = (zl1 - z0) * 10
   let equivalent = z0 / ((right + left) / 2) * 1e3
@@ -75,6 +89,7 @@ foreach k 1 2 3
   echo "z_zero_na = $&z0"
   echo "row_current_ua = $&rowmax"
   echo "tail_na = $&tail"
+  echo "sink_unit_na = $&unit"
   if $k = 1
     set lowright = "$&zr1"
     set lowleft = "$&zl1"
@@ -88,7 +103,9 @@ foreach k 1 2 3
     let ratio = zl1 / $lowleft
     echo "level_ratio = $&ratio"
   end
-  dc Vd -0.04 0.04 8m
+end
+dc Vd -0.04 0.04 8m
+foreach k 1 2 3
   let z = (i(vp$k) - i(vn$k)) * 1e9
   let slope = deriv(z)
   meas dc dmin find v(d) when slope=0

@@ -239,6 +239,23 @@ will bring it, and the open item stands in signoff/pending.
      - The benches that read the latch, learn and bias, integrate by
        Gear. The refresh bench will do the same.
      - row learn_polarity_held of the learn bench
+   * - T3
+     - high
+     - The distance, step and droop benches fed VBF an ideal 1 nA at every
+       corner, while in the column VBF is made from two PTAT sink units,
+       so the distance stage's tail, slopes and row current were signed
+       off 0.39 to 2.7 times off the column's.
+     - The three benches take VBN, VBP, VDN, VBF and VBT from lvq_learn,
+       held in learning mode, and their only ideal inputs are the supply,
+       IREFN, IREFP and stimuli. With the column's bias the cell's tail is
+       5.2, 22.7 and 50.9 nA at ss_cold, tt and ff_hot where the ideal
+       reference gave 13.9, 14.4 and 16.1 nA, and a row of 16 cells draws
+       0.08 to 0.82 uA. Until lvq_learn is drawn these benches run it on
+       its schematic, so the step and distance rows stand in the pending
+       list, met on the schematic.
+     - distance, step and droop benches at every corner in the sign-off
+       run; hand slope of test distance-3.1 on the bench's own tail and
+       sink unit
    * - T7
      - high
      - The device tables held W = 1 um only, while the kit bins its models
@@ -259,3 +276,15 @@ will bring it, and the open item stands in signoff/pending.
        of 2026-12-20).
      - tests lut-8.1 to lut-8.3, comparator-4.7 to 4.10 and 7.7a,
        size-8.1 to 8.5; mirrors study of doc/studies/run.sh
+   * - T10
+     - high
+     - On two cores the sign-off run took 4,544 s of a 45-minute budget
+       and CI 90 minutes of 60, before the refresh, column and pattern
+       benches exist. The distance bench ran one DC sweep three times,
+       once for each cell, though each sweep moves all three cells.
+     - The distance bench runs each sweep once and reads all three cells
+       from it. .ci/run runs `make test`, which prints each stage's time.
+       A clean clone at commit f8412ba took 3,361 s for the sign-off
+       stage and 3,987 s in all on two cores.
+     - stage times printed by `make test` in .ci/run, measured on a clean
+       clone held to two cores

@@ -55,12 +55,15 @@ test distance-2.3 {sizes without the pair fail by name} -body {
 set corners [mapgm::ngspice::corners [file join $root signoff lvq_column.limits.toml]]
 set deck [mapgm::ngspice::deck [file join $root benches distance.sp] \
     [mapgm::ngspice::corner $corners tt] \
-    [list [file join $root spice lvq_cell.spice] [file join $root spice lvq_pumpbias.spice]]]
+    [lmap cell {lvq_cell lvq_pumpbias lvq_learn} {file join $root spice $cell.spice}]]
 
+# The bench's tail and sink unit come from the column's bias, so the hand
+# calculation takes both from the bench.
 test distance-3.1 {the slope at y = 1.0 V agrees with the hand calculation} -body {
     set folder [file join $root build tests distance]
     set figures [mapgm::ngspice::figures [mapgm::ngspice::run $deck $folder]]
     set tail [expr {1e-9 * [lindex [mapgm::ngspice::values $figures tail_na] 1]}]
+    set unit [expr {1e-9 * [lindex [mapgm::ngspice::values $figures sink_unit_na] 1]}]
     set bench [lindex [mapgm::ngspice::values $figures slope_right_na_per_v] 1]
     set middle [mapgm::hand::distance $nfet $pfet $sizes $unit $tail 1.0 1.0 1.8 0.3]
     set above [mapgm::hand::distance $nfet $pfet $sizes $unit $tail 1.1 1.0 1.8 0.3]

@@ -220,7 +220,7 @@ proc mapgm::predict::Jobs {folder solved} {
     variable groups
 
     set spice [file join $repository spice]
-    set netlists [list [file join $spice lvq_cell.spice] [file join $spice lvq_pumpbias.spice]]
+    set netlists [lmap cell {lvq_cell lvq_pumpbias lvq_learn} {file join $spice $cell.spice}]
     set bench [file join $repository benches step.sp]
     set limits [mapgm::ngspice::corners [file join $repository signoff lvq_column.limits.toml]]
 

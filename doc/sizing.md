@@ -4,7 +4,7 @@
 
 The template cell stores y on a cap_mim_m3_1 and moves it in steps of one 1 ms pump pulse. The down source is an nfet on VBN and the up source a pfet on VBP, each fed from a diode-connected master in lvq_pumpbias that mirrors a 1 nA reference down to about 3.5 pA. `mapgm size` solves every size of the pump, the store and the comparator front end from the device tables and Pelgrom fits of `make char`, the design inputs in spice/lvq_design.tcl and the locked specification, and writes spice/lvq_sizes.spice. `make size` fails when the committed sizing file differs from the solver's output.
 
-The solver's figures of sections 2 to 5 come from `make size` of 2026-12-20 on the device tables with the width axis (design review T7); the figures of the earlier solution, on tables of 1 µm only, from `make size` at commit 1cefef7. The predictions of section 8 come from `make predict` of 2026-12-20 on the width-axis sizes, the column circuit's figures of section 7 from the runs named there, and the sign-off figures of sections 6, 7 and 9 from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes (after) and from the sign-off stage of `.ci/run` on a clean clone at commit f8412ba (before). Section 9 also keeps the first cut's figures, from the sign-off stage of `.ci/run` at commit 64f3433 on 2026-12-19.
+The solver's figures of sections 2 to 5 come from `make size` of 2026-12-20 on the device tables with the width axis (design review T7); the figures of the earlier solution, on tables of 1 µm only, from `make size` at commit 1cefef7. The predictions of section 8 come from `make predict` of 2026-12-20 on the width-axis sizes, the column circuit's figures of section 7 from the runs named there, and the sign-off figures of sections 6, 7 and 9 from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes (after) and from the sign-off stage of `.ci/run` on a clean clone at commit f8412ba (before). Sections 6 and 9 also give the figures of the step, droop and distance benches fed by the column's own bias (design review T3), from `signoff run signoff/lvq_column.toml` of 2026-12-20 after that change. Section 9 also keeps the first cut's figures, from the sign-off stage of `.ci/run` at commit 64f3433 on 2026-12-19.
 
 ## 2. Solved sizes
 
@@ -78,16 +78,26 @@ The sizes are design inputs and are given below.
 
 | device | size | current at tt |
 |---|---|---|
-| followers, four | 2 / 2 µm | 100 pA (max branch), 25 pA (min branch) |
-| sinks | 1 / 4 µm, four units and one | 25 pA a unit |
-| tail | pfet_01v8 2 / 4 µm | 14.4 nA |
+| followers, four | 2 / 2 µm | 160 pA (max branch), 40 pA (min branch) |
+| sinks | 1 / 4 µm, four units and one | 38 to 42 pA a unit |
+| tail | pfet_01v8 2 / 4 µm | 22.7 nA |
 | pair | pfet_01v8_lvt 4 / 2 µm each | |
 
-The bias is made in lvq_pumpbias from one reference current of 1 nA fed into VBF. A master of 40 sink units sets VBF, a copy of 40 units draws the same current through twenty tail devices in series, and that chain sets VBT. The chain carries the tail 14 times rather than twenty times its current, because a long stack in weak inversion does not divide like one device.
+The bias comes from the column. Two sink units on NB of the PTAT bias in lvq_learn feed a pfet mirror, which drives 1.53 nA at tt into VBF of lvq_pumpbias (mirrors study, section 7.3). There a master of 40 sink units sets VBF, a copy of 40 units draws the same current through twenty tail devices in series, and that chain sets VBT. The chain carries the tail 14 times rather than twenty times its current, because a long stack in weak inversion does not divide like one device. The PTAT current follows the temperature and the supply, so the tail is 5.2 nA at ss_cold and 50.9 nA at ff_hot (design review T3). The benches feed the cells from lvq_learn itself, and until lvq_learn is drawn its schematic runs with the extracted cells.
 
 The tables ruled out the two other forms that the plan names. A MOS form of the reference's output conductance has nfet_01v8 at L = 4 µm in weak inversion give gds/ID of 0.12 V⁻¹ at VDS = 0.9 V and tt, so a 0.1 V distance moves 1.2 % of the standing current while the mismatch of two such devices, (gm/ID)·σVT ≈ 6 %, refers to about 0.5 V at the input; and the follower outputs fall to about 0.1 V at y = 0.5 V, where gds/ID of the same device at VDS = 0.2 V is 0.45 to 0.55 V⁻¹ over the corners, four times its value in saturation. A resistor-degenerated stage at these currents needs about 10 MΩ, thousands of squares of xhigh_po. The tail of the pair chosen is pfet_01v8 at L = 4 µm, whose gds/ID in saturation is 0.03 to 0.05 V⁻¹ over the corners, so the tail moves by a few percent over the range of levels.
 
-The figures of the extracted cells at each corner are given below, each at y = 0.5 / 1.0 / 1.5 V. The slopes are secants from x = y to x = y ± 0.1 V. The sign-off runs before and after the width axis give the same figures to the digits shown, because the distance stage and its bias did not change.
+The figures of the extracted cells on the column's bias at each corner are given below, each at y = 0.5 / 1.0 / 1.5 V, from `signoff run signoff/lvq_column.toml` of 2026-12-20 with the benches on lvq_learn. The slopes are secants from x = y to x = y ± 0.1 V.
+
+| corner | minimum at x − y (mV) | z at +0.1 V (nA) | z at +0.3 V (nA) | slope right (nA/V) | slope left (nA/V) | level ratio, x above / below | row of 16 cells (µA) |
+|---|---|---|---|---|---|---|---|
+| tt | −3.0 / −1.8 / −0.5 | 11.4 / 11.5 / 11.2 | 22.5 / 22.5 / 22.3 | 109 / 111 / 111 | 94 / 101 / 104 | 0.98 / 1.07 | 0.366 to 0.369 |
+| ss_cold | −3.6 / −2.4 / −1.1 | 3.38 / 3.41 / 3.33 | 5.18 / 5.14 / 5.05 | 32 / 33 / 33 | 28 / 30 / 31 | 0.98 / 1.06 | 0.083 to 0.084 |
+| ff_hot | −2.4 / −1.2 / +0.1 | 20.9 / 20.9 / 20.4 | 49.4 / 49.3 / 49.0 | 198 / 201 / 200 | 171 / 182 / 188 | 0.98 / 1.06 | 0.821 to 0.824 |
+| sf | −3.0 / −1.7 / −0.4 | 11.6 / 11.6 / 11.3 | 22.6 / 22.5 / 22.3 | 111 / 113 / 112 | 96 / 102 / 106 | 0.98 / 1.06 | 0.366 to 0.370 |
+| fs | −3.1 / −1.9 / −0.6 | 11.3 / 11.4 / 11.2 | 22.8 / 22.7 / 22.6 | 108 / 110 / 111 | 93 / 100 / 104 | 0.99 / 1.07 | 0.370 to 0.373 |
+
+The same figures with an ideal reference of 1 nA into VBF at every corner, from the sign-off run on the width-axis sizes before the benches took the column's bias, are given below; the distance stage did not change between the two runs.
 
 | corner | minimum at x − y (mV) | z at +0.1 V (nA) | z at +0.3 V (nA) | slope right (nA/V) | slope left (nA/V) | level ratio, x above / below | row of 16 cells (µA) |
 |---|---|---|---|---|---|---|---|
@@ -97,11 +107,13 @@ The figures of the extracted cells at each corner are given below, each at y = 0
 | sf | −2.9 / −1.7 / −0.4 | 7.63 / 7.64 / 7.44 | 14.4 / 14.3 / 14.1 | 73 / 74 / 73 | 64 / 68 / 70 | 0.97 / 1.05 | 0.233 to 0.235 |
 | fs | −3.1 / −1.8 / −0.6 | 7.41 / 7.46 / 7.33 | 14.4 / 14.3 / 14.2 | 71 / 72 / 72 | 61 / 65 / 68 | 0.99 / 1.07 | 0.233 to 0.235 |
 
-Over 40 mismatch samples at tt the minimum lies from −5.96 to +3.55 mV from y, against ±15 mV. The equivalent input offset of one cell, σ of z at x = y over the 40 samples divided by the mean slope at y = 1.0 V, is 14.5 mV. The run before the width axis gave −6.80 to +2.35 mV and 12.2 mV over its own 40 samples: the pump bias has fewer master units now, so the kit draws the distance stage's mismatch from other numbers of its sequence, and a σ from 40 samples is known to about ±11 %. That is the offset the winner-take-all of the next release must allow for in each component, and it is set by the pair (4 / 2 µm of pfet_01v8_lvt at 9.8 mV·µm).
+On the column's bias the tail, the slopes and z follow the PTAT current, 0.37, 1.58 and 3.2 times the ideal reference's tail at ss_cold, tt and ff_hot, and z at 0.3 V is 1.5 to 2.4 times z at 0.1 V. The minimum, which the ratio of the sinks sets, moves by 0.4 mV at most, and the level ratio by 0.03 at most. The row of 16 cells draws 0.08 to 0.82 µA against the stretch limit of 2 µA.
 
-The level ratio stays within 0.97 to 1.09 against the limit of 0.8 to 1.25. What is left of it comes from the followers, whose gain falls with level through their body bias. The distance itself is compressed: z at 0.3 V is 1.9 times z at 0.1 V, not three times, because the pair is in weak inversion and runs out of tail current beyond about 0.2 V. A row's sum is therefore a compressed L1 distance.
+Over 40 mismatch samples at tt the minimum lies from −7.99 to +2.43 mV from y, against ±15 mV. The equivalent input offset of one cell, σ of z at x = y over the 40 samples divided by the mean slope at y = 1.0 V, is 9.6 mV. The runs on the ideal reference gave −5.96 to +3.55 mV and 14.5 mV on the width-axis sizes and −6.80 to +2.35 mV and 12.2 mV at commit f8412ba, each over its own 40 samples: a change of the bias's netlist changes the order in which the kit draws the mismatch, and a σ from 40 samples is known to about ±11 %. That is the offset the winner-take-all of the next release must allow for in each component, and it is set by the pair (4 / 2 µm of pfet_01v8_lvt at 9.8 mV·µm).
 
-The slope is held against a hand calculation from the tables in the test distance-3.1. The followers are solved from the tables with their body bias, and z = I_tail·tanh((gm/ID)·(SMAX − SMIN)/2) with gm/ID of the pair at balance. At tt and y = 1.0 V it gives 72.7 nA/V against 73.2 nA/V from the distance bench on the schematic, for the bench's tail of 14.4 nA.
+The level ratio stays within 0.98 to 1.07 against the limit of 0.8 to 1.25. What is left of it comes from the followers, whose gain falls with level through their body bias. The distance itself is compressed: z at 0.3 V is 2.0 times z at 0.1 V at tt, not three times, because the pair is in weak inversion and runs out of tail current beyond about 0.2 V. A row's sum is therefore a compressed L1 distance.
+
+The slope is held against a hand calculation from the tables in the test distance-3.1. The followers are solved from the tables with their body bias at the bench's own sink unit, and z = I_tail·tanh((gm/ID)·(SMAX − SMIN)/2) with gm/ID of the pair at balance and the bench's own tail. At tt and y = 1.0 V it gives 108.1 nA/V against 111.0 nA/V from the distance bench on the schematic, for the bench's tail of 22.7 nA and sink unit of 40 pA (a hand run of `mapgm::hand::distance` on 2026-12-20). On the ideal reference it gave 72.7 nA/V against 73.2 nA/V for a tail of 14.4 nA.
 
 ## 7. Column circuit
 
@@ -209,17 +221,17 @@ Only the tail's ratio moved with the units, from 6.5 to 10, and its current at t
 
 ## 8. Predictions
 
-`make predict` solves again and holds each prediction against an independent ngspice run within 25 %. The results of `make predict` of 2026-12-20 on the width-axis sizes are given below, with the steps in mV at y = 0.6, 1.0 and 1.4 V, and beside them the ratios of the run before the width axis (the predict stage of `.ci/run` at commit f8412ba).
+`make predict` solves again and holds each prediction against an independent ngspice run within 25 %. The results of `make predict` of 2026-12-20 on the width-axis sizes, with the step bench on the column's bias, are given below, with the steps in mV at y = 0.6, 1.0 and 1.4 V, and beside them the ratios of the run before the width axis (the predict stage of `.ci/run` at commit f8412ba).
 
 | prediction | predicted | run | ratio | ratio before |
 |---|---|---|---|---|
 | up step at tt | 4.00 / 3.94 / 3.88 | 3.83 / 3.79 / 3.69 (step bench) | 1.038 to 1.050 | 1.065 to 1.075 |
-| down step at tt | 3.89 / 4.00 / 4.09 | 3.67 / 3.77 / 3.80 (step bench) | 1.060 to 1.075 | 1.126 to 1.132 |
-| up step at ss_cold | 3.54 / 3.48 / 3.39 | 3.41 / 3.36 / 3.25 (step bench) | 1.036 to 1.041 | 1.054 to 1.057 |
-| down step at ss_cold | 3.96 / 4.07 / 4.16 | 3.97 / 4.09 / 4.14 (step bench) | 0.994 to 1.003 | 1.102 to 1.109 |
-| up step at ff_hot | 3.52 / 3.41 / 3.37 | 3.54 / 3.50 / 3.40 (step bench) | 0.976 to 0.996 | 0.873 to 0.887 |
-| down step at ff_hot | 2.96 / 3.09 / 3.20 | 2.79 / 2.88 / 2.92 (step bench) | 1.062 to 1.095 | 0.957 to 0.997 |
-| σ of the asymmetry | 6.61 % | 6.56 % (step bench, 100 samples) | 1.007 | 1.052 |
+| down step at tt | 3.89 / 4.00 / 4.09 | 3.67 / 3.76 / 3.80 (step bench) | 1.061 to 1.076 | 1.126 to 1.132 |
+| up step at ss_cold | 3.54 / 3.48 / 3.39 | 3.41 / 3.36 / 3.26 (step bench) | 1.035 to 1.040 | 1.054 to 1.057 |
+| down step at ss_cold | 3.96 / 4.07 / 4.16 | 3.97 / 4.09 / 4.15 (step bench) | 0.993 to 1.002 | 1.102 to 1.109 |
+| up step at ff_hot | 3.52 / 3.41 / 3.37 | 3.54 / 3.49 / 3.40 (step bench) | 0.977 to 0.996 | 0.873 to 0.887 |
+| down step at ff_hot | 2.96 / 3.09 / 3.20 | 2.79 / 2.87 / 2.92 (step bench) | 1.062 to 1.096 | 0.957 to 0.997 |
+| σ of the asymmetry | 6.61 % | 6.57 % (step bench, 100 samples) | 1.006 | 1.052 |
 | kT/C noise of the store | 69.0 µV | 69.0 µV (.noise of the store and its off pump) | 1.001 | 1.001 |
 | offset σ of pair and load | 1.71 mV | 1.79 mV (Monte Carlo of the stage, 100 samples) | 0.952 | 0.964 |
 | offset σ of the budget at tt | 2.49 / 2.42 / 2.37 at y = 0.5 / 1.0 / 1.5 V | 2.45 / 2.38 / 2.33 (offset bench, 40 samples) | 1.014 to 1.019 | 1.024 to 1.025 |
@@ -230,24 +242,26 @@ Each step is predicted from the source current of the tables less the leak of th
 
 ## 9. Sign-off figures
 
-The figures of the extracted cells for the first cut, for the sizes solved on tables of 1 µm only (before) and for the sizes solved on the width axis (after) are given below, each a range over y = 0.6, 1.0 and 1.4 V. The first cut's come from the sign-off stage of `.ci/run` at commit 64f3433, the figures before from the sign-off stage of `.ci/run` on a clean clone at commit f8412ba, and the figures after from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes.
+The figures of the extracted cells for the first cut, for the sizes solved on tables of 1 µm only (before) and for the sizes solved on the width axis (after) are given below, each a range over y = 0.6, 1.0 and 1.4 V. The last column gives the width-axis sizes with the benches fed by the column's own bias from lvq_learn, which runs on its schematic until it is drawn, so those figures are met on the schematic. The first cut's come from the sign-off stage of `.ci/run` at commit 64f3433, the figures before from the sign-off stage of `.ci/run` on a clean clone at commit f8412ba, and the figures after from `signoff run signoff/lvq_column.toml` of 2026-12-20, on the ideal reference and on the column's bias.
 
-| figure | first cut | before | after | limit |
-|---|---|---|---|---|
-| up step, tt | 4.50 to 4.54 mV | 3.28 to 3.36 mV | 3.47 to 3.60 mV | 1 to 10 mV |
-| down step, tt | 4.25 to 4.49 mV | 3.08 to 3.56 mV | 3.45 to 3.58 mV | 1 to 10 mV |
-| up step, ss_cold | 4.07 to 4.08 mV | 2.94 to 3.04 mV | 3.06 to 3.21 mV | 1 to 10 mV |
-| down step, ss_cold | 3.81 to 4.00 mV | 2.85 to 3.33 mV | 3.69 to 3.85 mV | 1 to 10 mV |
-| up step, ff_hot | 4.80 to 4.84 mV | 3.79 to 3.89 mV | 3.81 to 3.94 mV | 1 to 10 mV |
-| down step, ff_hot | 4.71 to 4.99 mV | 3.27 to 3.73 mV | 3.27 to 3.38 mV | 1 to 10 mV |
-| up step, sf | | 3.26 to 3.35 mV | 3.46 to 3.59 mV | 1 to 10 mV |
-| down step, sf | | 3.13 to 3.60 mV | 3.45 to 3.58 mV | 1 to 10 mV |
-| up step, fs | | 3.30 to 3.38 mV | 3.50 to 3.62 mV | 1 to 10 mV |
-| down step, fs | | 3.08 to 3.55 mV | 3.46 to 3.60 mV | 1 to 10 mV |
-| asymmetry, worst of 40 samples | 21.28 % | 20.37 % | 23.11 % | 30 % |
-| droop at 85 °C, worst corner | 0.137 mV/ms | 0.202 mV/ms | 0.174 mV/ms | 5 mV/ms (stretch) |
-| change of y at a POLB edge | 0.23 mV | 0.19 mV | 0.17 mV | 1 mV (own row) |
-| cell area | 528.56 µm² | 528.16 µm² | 528.16 µm² | 600 µm² |
+| figure | first cut | before | after | after, column's bias | limit |
+|---|---|---|---|---|---|
+| up step, tt | 4.50 to 4.54 mV | 3.28 to 3.36 mV | 3.47 to 3.60 mV | 3.46 to 3.59 mV | 1 to 10 mV |
+| down step, tt | 4.25 to 4.49 mV | 3.08 to 3.56 mV | 3.45 to 3.58 mV | 3.44 to 3.58 mV | 1 to 10 mV |
+| up step, ss_cold | 4.07 to 4.08 mV | 2.94 to 3.04 mV | 3.06 to 3.21 mV | 3.06 to 3.21 mV | 1 to 10 mV |
+| down step, ss_cold | 3.81 to 4.00 mV | 2.85 to 3.33 mV | 3.69 to 3.85 mV | 3.69 to 3.85 mV | 1 to 10 mV |
+| up step, ff_hot | 4.80 to 4.84 mV | 3.79 to 3.89 mV | 3.81 to 3.94 mV | 3.86 to 3.99 mV | 1 to 10 mV |
+| down step, ff_hot | 4.71 to 4.99 mV | 3.27 to 3.73 mV | 3.27 to 3.38 mV | 3.34 to 3.46 mV | 1 to 10 mV |
+| up step, sf | | 3.26 to 3.35 mV | 3.46 to 3.59 mV | 3.45 to 3.58 mV | 1 to 10 mV |
+| down step, sf | | 3.13 to 3.60 mV | 3.45 to 3.58 mV | 3.44 to 3.57 mV | 1 to 10 mV |
+| up step, fs | | 3.30 to 3.38 mV | 3.50 to 3.62 mV | 3.49 to 3.62 mV | 1 to 10 mV |
+| down step, fs | | 3.08 to 3.55 mV | 3.46 to 3.60 mV | 3.45 to 3.59 mV | 1 to 10 mV |
+| asymmetry, worst of 40 samples | 21.28 % | 20.37 % | 23.11 % | 24.36 % | 30 % |
+| droop at 85 °C, worst corner | 0.137 mV/ms | 0.202 mV/ms | 0.174 mV/ms | 0.175 mV/ms | 5 mV/ms (stretch) |
+| change of y at a POLB edge | 0.23 mV | 0.19 mV | 0.17 mV | 0.17 mV | 1 mV (own row) |
+| cell area | 528.56 µm² | 528.16 µm² | 528.16 µm² | 528.16 µm² | 600 µm² |
+
+On the column's bias the pump masters are lvq_learn's schematic copy of lvq_pumpbias, whose units are written with m and mult, where the runs before drew the extracted pump bias with each unit on its own. The steps at ff_hot rise by 0.05 to 0.08 mV with it, and the 40 samples of the asymmetry are other samples.
 
 The narrower sources leave less drain-induced barrier lowering, so the down step spans 0.1 to 0.2 mV over the levels where it spanned 0.4 to 0.5 mV, and the up and down steps lie closer at every corner. The asymmetry of 40 samples is 2.7 points higher, from the sources' smaller area, and lies 6.9 points under the limit, close to the solver's expected worst of 22.6 %. The cell keeps its outline, since the stacks lie under the store. The pump bias shrinks from 121.85 × 70.25 µm (8,561 µm²) to 121.85 × 52.24 µm (6,366 µm²), with its masters' gate area halved (GDS of `make layouts` at commit f8412ba and after).
 
@@ -257,9 +271,9 @@ Four faults are planted by the sign-off run against these parts. Each is a patch
 
 | fault | patch | must fail | result in the sign-off run |
 |---|---|---|---|
-| up source W doubled | pump_p_w of the sizing file | spec:step_asymmetry | caught: 88 to 111 % over the 40 samples |
+| up source W doubled | pump_p_w of the sizing file | spec:step_asymmetry | caught: 91 to 112 % over the 40 samples |
 | MiM top contact opened | the store's via3 left out of the layout script | spec:step_up | caught: 0.009 to 0.012 mV |
 | gm/ID swapped for ID/gm | the look-up | `make predict`, "prediction check failed" | caught: predicted σ of the asymmetry 0.0105 % against 6.56 % |
 | comparator pair L cut | cmp_pair_l of the sizing file cut from 1.5 to 0.35 µm | spec:offset | caught: σ 4.27 mV |
 
-The results are those of `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes. Under the cut pair the offset bench gives σ of 4.11, 4.01 and 3.92 mV at y = 0.5, 1.0 and 1.5 V over the same 40 samples, 4.27 mV for the worst level of each sample against the limit of 3 mV, on the schematic of lvq_learn. The step of the opened store is read on the capacitor's side of the removed via3, which the repair of design review T8 moves.
+The results are those of `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes, with the benches on the column's bias; each fault turns a row met on the schematic into one missed on the schematic. Under the cut pair the offset bench gives σ of 4.11, 4.01 and 3.92 mV at y = 0.5, 1.0 and 1.5 V over the same 40 samples, 4.27 mV for the worst level of each sample against the limit of 3 mV, on the schematic of lvq_learn. The step of the opened store is read on the capacitor's side of the removed via3, which the repair of design review T8 moves.
