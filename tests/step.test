@@ -79,7 +79,7 @@ set folder [file join $root build tests step]
 
 test step-3.1 {up and down steps of the cell agree with I t / C} -body {
     set deck [mapgm::ngspice::deck $bench [mapgm::ngspice::corner $corners tt] \
-        [list [file join $root spice lvq_cell.spice] [file join $root spice lvq_pumpbias.spice]]]
+        [lmap cell {lvq_cell lvq_pumpbias lvq_learn} {file join $root spice $cell.spice}]]
     set figures [mapgm::ngspice::figures [mapgm::ngspice::run $deck $folder]]
     set found {}
     foreach {figure path} {up_mv up down_mv down} {

@@ -4,7 +4,7 @@
 
 The template cell stores y on a cap_mim_m3_1 and moves it in steps of one 1 ms pump pulse. The down source is an nfet on VBN and the up source a pfet on VBP, each fed from a diode-connected master in lvq_pumpbias that mirrors a 1 nA reference down to about 3.5 pA. `mapgm size` solves every size of the pump, the store and the comparator front end from the device tables and Pelgrom fits of `make char`, the design inputs in spice/lvq_design.tcl and the locked specification, and writes spice/lvq_sizes.spice. `make size` fails when the committed sizing file differs from the solver's output.
 
-The solver's figures of sections 2 to 5 come from `make size` of 2026-12-20 on the device tables with the width axis (design review T7); the figures of the earlier solution, on tables of 1 µm only, from `make size` at commit 1cefef7. The predictions of section 8 come from `make predict` of 2026-12-20 on the width-axis sizes, the column circuit's figures of section 7 from the runs named there, and the sign-off figures of sections 6, 7 and 9 from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes (after) and from the sign-off stage of `.ci/run` on a clean clone at commit f8412ba (before). Sections 6 and 9 also give the figures of the step, droop and distance benches fed by the column's own bias (design review T3), from `signoff run signoff/lvq_column.toml` of 2026-12-20 after that change. Section 9 also keeps the first cut's figures, from the sign-off stage of `.ci/run` at commit 64f3433 on 2026-12-19.
+The solver's figures of sections 2 to 5 come from `make size` of 2026-12-20 on the device tables with the width axis (design review T7); the figures of the earlier solution, on tables of 1 µm only, from `make size` at commit 1cefef7. The predictions of section 8 come from `make predict` of 2026-12-20 on the width-axis sizes with the step bench on the column's bias, the column circuit's figures of section 7 from the runs named there, and the sign-off figures of sections 6, 7 and 9 from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes (after) and from the sign-off stage of `.ci/run` on a clean clone at commit f8412ba (before). Sections 6 and 9 also give the figures of the step, droop and distance benches fed by the column's own bias (design review T3), from `signoff run signoff/lvq_column.toml` of 2026-12-20 after that change. Section 9 also keeps the first cut's figures, from the sign-off stage of `.ci/run` at commit 64f3433 on 2026-12-19.
 
 ## 2. Solved sizes
 
