@@ -285,6 +285,11 @@ will bring it, and the open item stands in signoff/pending.
      - The distance bench runs each sweep once and reads all three cells
        from it. .ci/run runs `make test`, which prints each stage's time.
        A clean clone at commit f8412ba took 3,361 s for the sign-off
-       stage and 3,987 s in all on two cores.
+       stage and 3,987 s in all on two cores; at commit dc1302b, with the
+       benches on the column's bias, it took 1,223 s (327 s of benches
+       and 895 s of faults) and 2,162 s in all. The benches now run
+       lvq_learn's schematic copy of the pump bias, 31 devices, where they
+       ran the extracted pump bias of 497, so their time rises again when
+       lvq_learn is drawn.
      - stage times printed by `make test` in .ci/run, measured on a clean
        clone held to two cores

@@ -166,6 +166,14 @@ test lut-1.16 {a width axis from 0 um fails} -body {
     removeFile lut_small_changed.tcl
 } -match glob -result {1 {MAPGM LUT TABLE} {table *lut_small_changed.tcl has widths "0 4", not positive}}
 
+test lut-1.16a {an ID/W of zero and a gds/ID of Inf are refused by place} -body {
+    list [lindex [refusal {mapgm::lut::load [smallWith "{1e-12 1e-8 1e-5}" "{1e-12 0 1e-5}"]}] 2] \
+        [lindex [refusal {mapgm::lut::load [smallWith "{0.5 0.2 0.1}" "{0.5 Inf 0.1}"]}] 2]
+} -cleanup {
+    removeFile lut_small_changed.tcl
+} -match glob -result {{table *lut_small_changed.tcl has id_w at W 1 um, L 1 um, VSB 0 V, VDS 0.45 V, VGS 0.5 V of 0, not positive}\
+    {table *lut_small_changed.tcl has gds_id at W 1 um, L 1 um, VSB 0 V, VDS 0.45 V, VGS 0.5 V "Inf", not a number}}
+
 test lut-1.17 {curves of two widths read for three fail} -body {
     refusal {mapgm::lut::load [smallWith "widths    {1 4}" "widths    {1 4 8}"]}
 } -cleanup {

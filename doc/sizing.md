@@ -277,3 +277,34 @@ Four faults are planted by the sign-off run against these parts. Each is a patch
 | comparator pair L cut | cmp_pair_l of the sizing file cut from 1.5 to 0.35 µm | spec:offset | caught: σ 4.27 mV |
 
 The results are those of `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes, with the benches on the column's bias; each fault turns a row met on the schematic into one missed on the schematic. Under the cut pair the offset bench gives σ of 4.11, 4.01 and 3.92 mV at y = 0.5, 1.0 and 1.5 V over the same 40 samples, 4.27 mV for the worst level of each sample against the limit of 3 mV, on the schematic of lvq_learn. The step of the opened store is read on the capacitor's side of the removed via3, which the repair of design review T8 moves.
+
+## 11. Run time
+
+CI runs `make test`, whose stages are timed on a clean clone held to two cores with `taskset -c 0,1`. The stage times at commit f8412ba (before) and at commit dc1302b (after the width axis and the benches on the column's bias) are given below in seconds, against the budgets of the plan.
+
+| stage | before | after | budget |
+|---|---|---|---|
+| characterisation and Pelgrom fits | 114 | 222 | 360 |
+| tcltest suite | 95 | 160 | 180 |
+| sizing | 71 | 93 | |
+| netlists and layouts | 26 | 24 | 180 |
+| prediction check | 320 | 440 | |
+| sign-off run, faults included | 3,361 | 1,223 | 2,700 |
+| whole run | 3,987 | 2,162 | 3,600 |
+
+The sign-off run of the after column spent 327 s on the benches and 895 s on the faults. The time of each bench's runs, summed from the timestamps of their files, and of each fault, from its first to its last file, is given below in seconds.
+
+| bench or fault | runs | before | after |
+|---|---|---|---|
+| step | 45 | 881 | 278 |
+| droop | 5 | 22 | 13 |
+| distance | 45 | 2,736 | 175 |
+| offset | 40 | 128 | 120 |
+| learn | 5 | 35 | 37 |
+| bias | 5 | 17 | 18 |
+| fault up_source_w_doubled | | 1,436 | 379 |
+| fault gmid_swapped | | 303 | 359 |
+| fault comparator_pair_l_cut | | 127 | 187 |
+| fault mim_top_contact_open | | 121 | 28 |
+
+The distance bench now runs each of its two sweeps once for all three cells, where it ran each three times. The step, droop and distance benches now take the column's bias from lvq_learn, whose schematic carries the pump bias as 31 devices with m, where the benches before ran the extracted pump bias of 497 devices. One run of the step bench at tt took 23.8 s with the extracted pump bias and 8.4 s on lvq_learn's schematic, and one of the distance bench 54.5 s with three sweeps and the extracted pump bias and 5.5 s with one sweep on lvq_learn's schematic (`signoff sim` of 2026-12-20 on one core). That time returns when lvq_learn is drawn and extracted.
