@@ -247,10 +247,10 @@ will bring it, and the open item stands in signoff/pending.
        off 0.39 to 2.7 times off the column's.
      - The three benches take VBN, VBP, VDN, VBF and VBT from lvq_learn,
        held in learning mode, and their only ideal inputs are the supply,
-       IREFN, IREFP and stimuli. With the column's bias the cell's tail is
-       5.2, 22.7 and 50.9 nA at ss_cold, tt and ff_hot where the ideal
-       reference gave 13.9, 14.4 and 16.1 nA, and a row of 16 cells draws
-       0.08 to 0.82 uA. Until lvq_learn is drawn these benches run it on
+       IREFN, IREFP and stimuli. With the column's bias the cell's tail at
+       y = 1.0 V is 5.2, 22.7 and 50.7 nA at ss_cold, tt and ff_hot where
+       the ideal reference gave 13.8, 14.4 and 16.0 nA, and a row of 16
+       cells draws 0.08 to 0.82 uA (sign-off runs of 2026-12-20). Until lvq_learn is drawn these benches run it on
        its schematic, so the step and distance rows stand in the pending
        list, met on the schematic.
      - distance, step and droop benches at every corner in the sign-off

@@ -83,7 +83,7 @@ The sizes are design inputs and are given below.
 | tail | pfet_01v8 2 / 4 µm | 22.7 nA |
 | pair | pfet_01v8_lvt 4 / 2 µm each | |
 
-The bias comes from the column. Two sink units on NB of the PTAT bias in lvq_learn feed a pfet mirror, which drives 1.53 nA at tt into VBF of lvq_pumpbias (mirrors study, section 7.3). There a master of 40 sink units sets VBF, a copy of 40 units draws the same current through twenty tail devices in series, and that chain sets VBT. The chain carries the tail 14 times rather than twenty times its current, because a long stack in weak inversion does not divide like one device. The PTAT current follows the temperature and the supply, so the tail is 5.2 nA at ss_cold and 50.9 nA at ff_hot (design review T3). The benches feed the cells from lvq_learn itself, and until lvq_learn is drawn its schematic runs with the extracted cells.
+The bias comes from the column. Two sink units on NB of the PTAT bias in lvq_learn feed a pfet mirror, which drives 1.53 nA at tt into VBF of lvq_pumpbias (mirrors study, section 7.3). There a master of 40 sink units sets VBF, a copy of 40 units draws the same current through twenty tail devices in series, and that chain sets VBT. The chain carries the tail 14 times rather than twenty times its current, because a long stack in weak inversion does not divide like one device. The PTAT current follows the temperature and the supply, so the tail at y = 1.0 V is 5.2 nA at ss_cold and 50.7 nA at ff_hot (design review T3). The benches feed the cells from lvq_learn itself, and until lvq_learn is drawn its schematic runs with the extracted cells.
 
 The tables ruled out the two other forms that the plan names. A MOS form of the reference's output conductance has nfet_01v8 at L = 4 µm in weak inversion give gds/ID of 0.12 V⁻¹ at VDS = 0.9 V and tt, so a 0.1 V distance moves 1.2 % of the standing current while the mismatch of two such devices, (gm/ID)·σVT ≈ 6 %, refers to about 0.5 V at the input; and the follower outputs fall to about 0.1 V at y = 0.5 V, where gds/ID of the same device at VDS = 0.2 V is 0.45 to 0.55 V⁻¹ over the corners, four times its value in saturation. A resistor-degenerated stage at these currents needs about 10 MΩ, thousands of squares of xhigh_po. The tail of the pair chosen is pfet_01v8 at L = 4 µm, whose gds/ID in saturation is 0.03 to 0.05 V⁻¹ over the corners, so the tail moves by a few percent over the range of levels.
 
