@@ -9,8 +9,11 @@ The findings below were raised against the plan of the template column
 before any cell was drawn (R1 to R10), by a second reading of the plan and
 its specification (S1 to S3), while the template cell was being sized
 and drawn (D1 to D5), while the column circuit was being designed
-(D6 to D11), and by the third reading of the plan after the column
-circuit's schematic (T1 to T10, entered here as each is mended). Each row gives the failing case, its severity, the
+(D6 to D11), while the length axis of the device tables was repaired
+(D12 and D13), by the third reading of the plan after the column circuit's
+schematic (T1 to T10) and by the fourth reading after the tables by
+width (V1 and V2), the last two entered here as each is mended. Each row
+gives the failing case, its severity, the
 fix taken or the reason there is none yet, and the test or run that covers
 it. Where the covering part is not built yet, the row names the part that
 will bring it, and the open item stands in signoff/pending.
@@ -239,6 +242,54 @@ will bring it, and the open item stands in signoff/pending.
      - The benches that read the latch, learn and bias, integrate by
        Gear. The refresh bench will do the same.
      - row learn_polarity_held of the learn bench
+   * - D12
+     - medium
+     - At the ss and ff processes the kit's models step across their bin
+       edges, while at tt, sf and fs they join within 0.9 %. ID/W steps
+       by up to 3.7 % at L = 0.5 um and by up to 16 % and 5 % at
+       W = 0.55 and 1 um at ss_cold, and ngspice takes the edge itself
+       from the bin below (lookup study of doc/studies/lookup.tcl of
+       2026-12-20). The width axis held 0.56 um
+       only at the edge of 0.55 um, so the segment from 0.42 um took its
+       upper value from the bin above. On those tables test lut-10.6 read
+       an nfet_01v8 of 0.49 by 16 um, the down pump source, 4.3 % low at
+       ss_cold, and a pfet_01v8 of that size at VSG = 1.0 V 17 % low.
+     - The length axis holds 0.505 um, the start of the bin above 0.5 um,
+       and the width axis 0.5 um, the end of the bin below 0.55 um; at ff
+       pfet_01v8 from 0.51 to 0.55 um with L of 8 um or more stops ngspice
+       on a negative pclm, so no point lies closer. Both devices of 0.49
+       by 16 um now read within 1.2 % at ss_cold, and the solver moved the
+       down source to 0.48 um with 175 master units (make size of
+       2026-12-20). The edges at 1, 3,
+       5 and 7 um keep one point each: pfet_01v8_lvt of 1.5 um at
+       L = 0.7 um reads 4.3 % low at ss_cold and 2.2 % low at tt, where
+       ID/W also bends more than 1/W takes. No device of the design lies
+       between 1 and 2 um.
+     - tests lut-10.6 and char-2.1a and 2.1b; listed misses lut-10.5 to
+       lut-10.7 for the edge at 1 um
+   * - D13
+     - high
+     - At ngspice's default reltol of 1e-3 the step bench misreads the
+       pump's step, a few femtocoulombs on the store. On the schematic at
+       ff_hot the up step reads 3.53, 3.49 and 3.39 mV at y = 0.6, 1.0
+       and 1.4 V where reltol = 1e-5 gives 3.79, 3.74 and 3.64 mV, and
+       the asymmetry 23, 19 and 15 % where it is 29, 25 and 21 %; at tt
+       it reads 3.5, 0.1 and 3.7 % where it is 6.8, 3.1 and 0.5 %. The
+       extracted cell at ff_hot reads 17.5 % at y = 0.6 V where reltol of
+       3e-4 and 1e-5 give 28.3 and 28.0 %. The learn bench's up step at
+       ff_hot moved from 3.62 to 3.29 mV between two extracted cells that
+       differ by 10 nm of source width, and reads 3.47 mV at reltol 1e-4.
+       The step rows are therefore signed off on a reading several points
+       of asymmetry off (probes of 2026-12-20 on the decks of the sign-off
+       run, with only the reltol changed).
+     - None yet. The benches that read a step must run at a reltol at
+       which their figures have settled, which costs little time (6.5 s
+       against 8.1 s for one run of the step bench at 1e-5). The solver
+       centres the up master on the step bench at tt, so the centring and
+       the asymmetry budget must be taken again, and the nominal
+       asymmetry at ff_hot then lies about 2 points under the limit of
+       30 %.
+     - test step-4.1, a listed miss until the benches are converged
    * - T3
      - high
      - The distance, step and droop benches fed VBF an ideal 1 nA at every
@@ -293,3 +344,32 @@ will bring it, and the open item stands in signoff/pending.
        lvq_learn is drawn.
      - stage times printed by `make test` in .ci/run, measured on a clean
        clone held to two cores
+   * - V1
+     - high
+     - An integer length between two integer axis points read the lower
+       axis point, because the length weight was the logarithm of a
+       quotient of two integers, which Tcl divides as integers. `mapgm
+       lut nfet_01v8 tt 2 3 0.9 20` answered 214.9 nA/um, the answer for
+       L = 2 um, where L = 3.0 gave 144.2 nA/um.
+     - Every weight of the look-up is formed in real arithmetic, whatever
+       the form of its argument.
+     - tests lut-9.1 to lut-9.3: each axis of a table of integer points,
+       the VGS of a gm/ID and the command line, each with an integer and
+       the same value written as a real
+   * - V2
+     - medium
+     - Between the length axis points ID/W read 0.93 to 0.95 of the kit
+       at L = 0.7 um, about 3 % off at 3 um and 4.6 to 4.8 % off at
+       1.5 um, while the axis lacked the bin edge of pfet_01v8_lvt at
+       1.5 um and the look-up blended in ln L.
+     - The length axis holds every length bin edge of the three devices
+       from 0.35 to 8 um, the start of the bin above 0.5 um (D12) and
+       points inside the bins where ID.L/W bends most, 16 lengths in all,
+       and the look-up blends ln(ID.L/W), gm/ID and gds/ID linearly in
+       1/L. At the tests' points between the length points ID/W reads
+       within 1.8 % and gm/ID within 0.3 % of an operating point at tt
+       and ss_cold. Over the grid at widths on the axis the worst segment
+       reads ID/W up to 3.7 % and gm/ID up to 3.9 % off (lookup study of
+       doc/studies/lookup.tcl of 2026-12-20). `make char` took MEASURE s
+       on two cores.
+     - tests lut-10.1, lut-10.2, lut-8.4 and char-2.1b; lookup study

@@ -62,13 +62,13 @@ test char-2.1 {an nfet deck holds the section, temperature, options and grid} -b
         [lindex $lines 2] [lindex $lines 3] [llength $instances] \
         [lrange $instances 0 7] [lindex $instances end] \
         [control $lines]
-} -result {1 {.option gmin=1e-15 abstol=1e-15} {.temp -40} 70\
+} -result {1 {.option gmin=1e-15 abstol=1e-15} {.temp -40} 176\
     {{X1 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=0.35}\
-    {X2 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=0.5} {X3 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=1}\
-    {X4 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=2} {X5 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=4}\
-    {X6 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=8} {X7 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=16}\
-    {X8 d g 0 b sky130_fd_pr__nfet_01v8 W=0.56 L=0.35}}\
-    {X70 d g 0 b sky130_fd_pr__nfet_01v8 W=200 L=16}\
+    {X2 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=0.42} {X3 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=0.5}\
+    {X4 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=0.505} {X5 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=0.55}\
+    {X6 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=0.6} {X7 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=0.7}\
+    {X8 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=0.85}}\
+    {X176 d g 0 b sky130_fd_pr__nfet_01v8 W=200 L=16}\
     {{foreach vsb 0 -0.3 -0.6 -0.9 -1.2} {  alter vb dc = $vsb} {  foreach vds 0.1 0.45 0.9 1.8}\
     {    alter vd dc = $vds} {    dc vg 0 1.8 0.01} {wrdata /tmp/data.txt} {  end} end .endc}}
 
@@ -79,8 +79,14 @@ test char-2.1a {the width axis holds the minimum, each bin edge or 10 nm past it
             if {$width < $edge || $width > $edge + 0.0100001} continue
             set width
         }]
-    }]
-} -result {0.42 200 {1 1 1 1 1}}
+    }] [expr {0.5 in $widths}]
+} -result {0.42 200 {1 1 1 1 1} 1}
+
+test char-2.1b {the length axis holds every length bin edge of the three devices and the start of the bin above 0.5 um} -body {
+    set lengths $mapgm::char::lengths
+    list [lindex $lengths 0] [lindex $lengths end] \
+        [lmap edge {0.35 0.5 1 1.5 2 4 8} {expr {$edge in $lengths}}] [expr {0.505 in $lengths}]
+} -result {0.35 16 {1 1 1 1 1 1 1} 1}
 
 test char-2.3 {the deck saves and writes the model's own id, gm and gds} -body {
     set lines [deckLines nfet_01v8 tt]
@@ -88,7 +94,7 @@ test char-2.3 {the deck saves and writes the model's own id, gm and gds} -body {
     set write [lsearch -inline $lines "    wrdata *"]
     list [llength $save] [lindex $save 1] [lindex $save end] \
         [lindex $write 1] [expr {[lrange $write 2 end] eq [lrange $save 1 end]}]
-} -result {211 {@m.x1.msky130_fd_pr__nfet_01v8[id]} {@m.x70.msky130_fd_pr__nfet_01v8[gds]} /tmp/data.txt 1}
+} -result {529 {@m.x1.msky130_fd_pr__nfet_01v8[id]} {@m.x176.msky130_fd_pr__nfet_01v8[gds]} /tmp/data.txt 1}
 
 test char-2.4 {an unknown device is refused by name} -body {
     list [catch {mapgm::char::deck nfet_03v3 {process tt temp 27 vdd 1.8} {1} {1} {0} /tmp/data.txt} message] \

@@ -35,11 +35,12 @@ proc stored {table w l b d g} {
     lmap quantity {id_w gm_id gds_id} {lindex [dict get $table $quantity] $w $l $b $d $g}
 }
 
-# Operating points at tt in one ngspice run, as id, gm and gds magnitudes
-# of each. A bias is {device W L VGS VDS VSB} in magnitudes.
-proc operatingPoints {biases {folder lut}} {
+# Operating points at a table corner in one ngspice run, as id, gm and
+# gds magnitudes of each. A bias is {device W L VGS VDS VSB} in magnitudes.
+proc operatingPoints {biases {folder lut} {corner tt}} {
+    set conditions [dict get [mapgm::char::corners $mapgm::char::spec] $corner]
     set lines [list "lut check: operating points of both polarities" \
-        {*}[mapgm::ngspice::header tt 27]]
+        {*}[mapgm::ngspice::header [dict get $conditions process] [dict get $conditions temp]]]
     set index 0
     foreach bias $biases {
         lassign $bias device width length gate drain bulk
@@ -267,12 +268,12 @@ test lut-5.3 {between two lengths lies between their values} -body {
     }
 } -result {1 1 1}
 
-test lut-5.4 {ID/W is geometric in VGS and L, the others linear} -body {
+test lut-5.4 {ID/W is geometric in VGS, ID.L/W geometric in 1/L, the others linear} -body {
     list [format %.4g [mapgm::lut::lookup $small id_w 1 1 0.25 0.45]] \
         [format %.4g [mapgm::lut::lookup $small id_w 1 2 0.5 0.45]] \
         [format %.4g [mapgm::lut::lookup $small gds_id 1 1 0 0.675]] \
         [format %.4g [mapgm::lut::lookup $small gm_id 1 1 0.75 0.9]]
-} -result {1e-10 3.162e-09 0.4 12}
+} -result {1e-10 2.714e-09 0.4 12}
 
 test lut-5.5 {halfway between two VSB values lies between their values} -body {
     set found {}
@@ -290,7 +291,7 @@ test lut-5.6 {ID/W is geometric in VSB, the others linear} -body {
         [format %.4g [mapgm::lut::lookup $small id_w 1 2 0.5 0.45 0.15]] \
         [format %.4g [mapgm::lut::lookup $small gm_id 1 1 0.5 0.45 0.15]] \
         [format %.4g [mapgm::lut::lookup $small gds_id 1 1 0 0.45 0.15]]
-} -result {1e-09 3.162e-10 21 0.6}
+} -result {1e-09 2.714e-10 21 0.6}
 
 test lut-5.8 {ID/W is geometric in 1/W, the others linear, and the widths return their own} -body {
     list [format %.4g [mapgm::lut::lookup $small id_w 2 1 0.5 0.45]] \
@@ -456,8 +457,12 @@ set wide [dict create \
     nfet_01v8 [mapgm::lut::table nfet_01v8 tt] \
     pfet_01v8 [mapgm::lut::table pfet_01v8 tt]]
 
-proc byWidth {biases folder tolerance} {
+proc byWidth {biases folder tolerance {keep ""}} {
     set figures [operatingPoints $biases $folder]
+    if {$keep ne ""} {
+        upvar 1 $keep kept
+        set kept $figures
+    }
     set found {}
     set index 0
     foreach bias $biases {
@@ -474,8 +479,7 @@ proc byWidth {biases folder tolerance} {
 
 test lut-8.1 {pfet_01v8 at L 1 um and VSG 0.79 V reads ID/W and gm/ID at W 1, 4 and 40 um within 2 %} -body {
     set biases {{pfet_01v8 1 1 0.79 0.9 0} {pfet_01v8 4 1 0.79 0.9 0} {pfet_01v8 40 1 0.79 0.9 0}}
-    set figures [operatingPoints $biases lutwide]
-    list [byWidth $biases lutwide 0.02] [lmap index {1 2 3} width {1 4 40} {
+    list [byWidth $biases lutwide 0.02 figures] [lmap index {1 2 3} width {1 4 40} {
         format %.2f [expr {1e9 * [mapgm::ngspice::values $figures id$index] / $width}]
     }]
 } -result {{{1 1} {1 1} {1 1}} {8.83 2.94 1.90}}
@@ -495,9 +499,147 @@ test lut-8.3 {a width past either end of the axis is refused with its bounds} -b
 } -result {{pfet_01v8 at tt: W 0.41 um is outside the table's 0.42 to 200 um}\
     {pfet_01v8 at tt: W 201 um is outside the table's 0.42 to 200 um}}
 
-test lut-8.4 {pfet_01v8_lvt and nfet_01v8 at L 1.5 um, between the grid's lengths, read ID/W within 2 %} -body {
+test lut-8.4 {pfet_01v8_lvt and nfet_01v8 at L 1.5 um, a length bin edge of pfet_01v8_lvt, read ID/W within 2 %} -body {
     dict set wide pfet_01v8_lvt [mapgm::lut::table pfet_01v8_lvt tt]
     byWidth {{pfet_01v8_lvt 52.62 1.5 0.3 0.45 0} {nfet_01v8 1 1.5 0.3 0.45 0}} lutlength 0.02
 } -result {{1 1} {1 1}}
+
+# integer and real arguments
+# Every axis of this table has two integer points, and an integer between
+# them must read as the same value written as a real, and not as the
+# lower point. At W or L of 3 um the weight of the second point is 2/3.
+set integer [mapgm::lut::load [file join $cases lut_integer.tcl]]
+
+test lut-9.1 {each axis reads an integer between two integer points as the same value written as a real} -body {
+    set found {}
+    foreach {whole real} {
+        {3 2 0 1 0} {3.0 2 0 1 0}
+        {2 3 0 1 0} {2 3.0 0 1 0}
+        {2 2 1 1 0} {2 2 1.0 1 0}
+        {2 2 0 2 0} {2 2 0 2.0 0}
+        {2 2 0 1 1} {2 2 0 1 1.0}
+    } {
+        lassign $whole width length vgs vds vsb
+        set wholeValues [point $integer $width $length $vgs $vds $vsb]
+        lassign $real width length vgs vds vsb
+        set realValues [point $integer $width $length $vgs $vds $vsb]
+        lappend found [expr {$wholeValues eq $realValues}] [lmap value $wholeValues {format %.4g $value}]
+    }
+    set found
+} -result {1 {6.3e-10 22 0.7} 1 {6.667e-10 22 0.7} 1 {1e-08 15 0.7} 1 {1.414e-09 21 0.6} 1 {3.162e-10 21 0.55}}
+
+test lut-9.2 {the VGS of a gm/ID reads an integer width, length, VDS and VSB as the same value written as a real} -body {
+    lmap {whole real} {
+        {3 2 1 0} {3.0 2 1 0}
+        {2 3 1 0} {2 3.0 1 0}
+        {2 2 2 0} {2 2 2.0 0}
+        {2 2 1 1} {2 2 1 1.0}
+    } {
+        set wholeVgs [mapgm::lut::vgs $integer 15 {*}$whole]
+        list [expr {$wholeVgs == [mapgm::lut::vgs $integer 15 {*}$real]}] [format %.4g $wholeVgs]
+    }
+} -result {{1 1.4} {1 1.4} {1 1.2} {1 1.2}}
+
+test lut-9.3 {mapgm lut answers an integer length between two integer axis points as the real one} -body {
+    set command [file join $root bin mapgm]
+    set whole [exec tclsh $command lut nfet_01v8 tt 2 5 0.9 20]
+    list [expr {$whole eq [exec tclsh $command lut nfet_01v8 tt 2 5.0 0.9 20]}] \
+        [expr {$whole ne [exec tclsh $command lut nfet_01v8 tt 2 4 0.9 20]}]
+} -result {1 1}
+
+# lengths between the axis points against ngspice
+# Each device is read near the middle in 1/L of segments of the length
+# axis, at a width on the width axis and at widths between its points,
+# in weak and in moderate inversion, at tt and at ss_cold. Every point of
+# a corner is run in one deck. A result lists each point whose ID/W or
+# gm/ID is more than 2 % off, with both errors.
+set lengthPoints {
+    {1 0.38} {1 0.46} {1 0.52} {1 0.57} {1 0.65} {1 0.77} {1 0.92}
+    {1 1.2} {1 1.7} {1 2.4} {1 3.4} {1 4.8} {1 6.9} {1 10.7}
+}
+set bothPoints {{1.5 0.77} {6 2.4} {40 10.7} {0.5 4.8} {40 1.2}}
+set edgePoints {{0.49 16} {0.5 4} {1.5 0.7}}
+set gatesAt {
+    tt      {nfet_01v8 {0.4 0.6} pfet_01v8 {0.65 0.85} pfet_01v8_lvt {0.3 0.5}}
+    ss_cold {nfet_01v8 {0.5 0.7} pfet_01v8 {0.8 1.0} pfet_01v8_lvt {0.45 0.65}}
+}
+set built {}
+set measured {}
+
+# biases and operating points of every point at one corner
+proc measured {corner} {
+    if {![dict exists $::measured $corner]} {
+        set biases {}
+        foreach device {nfet_01v8 pfet_01v8 pfet_01v8_lvt} {
+            dict set ::built $corner $device [mapgm::lut::table $device $corner]
+            foreach gate [dict get $::gatesAt $corner $device] {
+                foreach point [concat $::lengthPoints $::bothPoints $::edgePoints] {
+                    lassign $point width length
+                    lappend biases [list $device $width $length $gate 0.9 0]
+                }
+            }
+        }
+        dict set ::measured $corner [list $biases [operatingPoints $biases lut$corner $corner]]
+    }
+    return [dict get $::measured $corner]
+}
+
+proc byLength {corner points} {
+    lassign [measured $corner] biases figures
+    set outside {}
+    set index 0
+    foreach bias $biases {
+        incr index
+        lassign $bias device width length gate drain bulk
+        if {[list $width $length] ni $points} {
+            continue
+        }
+        lassign [point [dict get $::built $corner $device] $width $length $gate $drain $bulk] idW gmId
+        set id [lindex [mapgm::ngspice::values $figures id$index] 0]
+        set gm [lindex [mapgm::ngspice::values $figures gm$index] 0]
+        set idError [expr {100.0 * ($idW * $width / $id - 1.0)}]
+        set gmError [expr {100.0 * ($gmId * $id / $gm - 1.0)}]
+        if {abs($idError) > 2.0 || abs($gmError) > 2.0} {
+            lappend outside [format "%s W %g L %g VGS %g: ID/W %+.1f %%, gm/ID %+.1f %%" \
+                $device $width $length $gate $idError $gmError]
+        }
+    }
+    return $outside
+}
+
+test lut-10.1 {at tt, ID/W and gm/ID between the length axis points are within 2 %} -body {
+    byLength tt $lengthPoints
+} -result {}
+
+test lut-10.2 {at ss_cold, ID/W and gm/ID between the length axis points are within 2 %} -body {
+    byLength ss_cold $lengthPoints
+} -result {}
+
+test lut-10.4 {at tt, ID/W and gm/ID between the points of both length and width are within 2 %} -body {
+    byLength tt $bothPoints
+} -result {}
+
+test lut-10.5 {at ss_cold, ID/W and gm/ID between the points of both length and width are within 2 %} -body {
+    byLength ss_cold $bothPoints
+} -result {}
+
+# At the ss and ff processes the kit's models step across a width bin
+# edge, by up to 16 % at 0.55 um and 5 % at 1 um at ss_cold. The width
+# axis holds the end of the bin below 0.55 um at 0.5 um and its start at
+# 0.56 um, and one point at 1 um. The down pump source is 0.49 um wide.
+test lut-10.6 {at ss_cold, widths between the axis points next to the bin edges at 0.55 and 1 um read within 2 %} -body {
+    byLength ss_cold $edgePoints
+} -result {}
+
+test lut-10.7 {at tt, widths between the axis points next to the bin edges at 0.55 and 1 um read within 2 %} -body {
+    byLength tt $edgePoints
+} -result {}
+
+test lut-10.3 {a length past either end of the axis is refused with its bounds} -body {
+    lmap length {0.34 16.1} {
+        lindex [refusal {mapgm::lut::lookup [dict get $wide pfet_01v8] id_w 1 $length 0.79 0.9}] 2
+    }
+} -result {{pfet_01v8 at tt: L 0.34 um is outside the table's 0.35 to 16 um}\
+    {pfet_01v8 at tt: L 16.1 um is outside the table's 0.35 to 16 um}}
 
 cleanupTests

@@ -134,6 +134,47 @@ test ngspice-4.5 {a vector that ngspice only warns about fails too} -body {
     removeDirectory batch
 } -output {*} -returnCodes error -match glob -result {*vector nowhere is not available*}
 
+test ngspice-4.6 {the command given as then takes each passed run by name, and not a failed one} -setup {
+    set ::handed {}
+    proc hand {tag name text} {
+        set channel [open [file join $::folder $name output.txt]]
+        set written [read $channel]
+        close $channel
+        lappend ::handed [list $tag $name [expr {$text eq $written}]]
+    }
+} -body {
+    set folder [makeDirectory batch]
+    catch {
+        mapgm::ngspice::batch [list \
+            [list one [tinyDeck one v(a)] [file join $folder one]] \
+            [list bad [tinyDeck bad v(nowhere)] [file join $folder bad]] \
+            [list two [tinyDeck two v(a)] [file join $folder two]]] 1 {hand seen}
+    }
+    set ::handed
+} -cleanup {
+    removeDirectory batch
+    rename hand {}
+} -output {*} -match glob -result {{seen one 1} {seen two 1}}
+
+test ngspice-4.7 {an error of the command given as then fails that run by name and keeps the others} -setup {
+    proc refuse {name text} {
+        if {$name eq "two"} {
+            error "table of $name not written"
+        }
+    }
+} -body {
+    set folder [makeDirectory batch]
+    list [catch {
+        mapgm::ngspice::batch [list \
+            [list one [tinyDeck one v(a)] [file join $folder one]] \
+            [list two [tinyDeck two v(a)] [file join $folder two]]] 2 refuse
+    } message] $message
+} -cleanup {
+    removeDirectory batch
+    rename refuse {}
+} -output {*} -match glob -result {1 {1 of 2 runs failed:
+two: table of two not written}}
+
 test ngspice-4.3 {a job name given twice is refused} -body {
     mapgm::ngspice::batch {{a deck /tmp/x} {a deck /tmp/y}} 1
 } -returnCodes error -result {batch job a is given twice}

@@ -91,4 +91,31 @@ test step-3.1 {up and down steps of the cell agree with I t / C} -body {
     set found
 } -result {1 1 1 1 1 1}
 
+# The pump moves a few femtocoulombs a step, so the steps are read to a
+# few percent only if the integration is tight enough. This case runs
+# the bench at ff_hot at the default reltol and at 1e-5.
+test step-4.1 {the step bench at ff_hot reads each step within 0.05 mV of the same bench at reltol 1e-5} -body {
+    set jobs {}
+    foreach tolerance {default 1e-5} {
+        set deck [mapgm::ngspice::deck $bench [mapgm::ngspice::corner $corners ff_hot] \
+            [lmap cell {lvq_cell lvq_pumpbias lvq_learn} {file join $root spice $cell.spice}]]
+        if {$tolerance ne "default"} {
+            set deck [string map [list "\n.temp " "\n.option reltol=$tolerance\n.temp "] $deck]
+        }
+        lappend jobs [list $tolerance $deck [file join $folder reltol-$tolerance]]
+    }
+    set results [mapgm::ngspice::batch $jobs]
+    set loose [mapgm::ngspice::figures [dict get $results default]]
+    set tight [mapgm::ngspice::figures [dict get $results 1e-5]]
+    set apart {}
+    foreach figure {up_mv down_mv} {
+        foreach a [mapgm::ngspice::values $loose $figure] b [mapgm::ngspice::values $tight $figure] {
+            if {abs($a - $b) > 0.05} {
+                lappend apart [format "%s %.3f against %.3f" $figure $a $b]
+            }
+        }
+    }
+    set apart
+} -output {*} -match glob -result {}
+
 cleanupTests

@@ -14,7 +14,10 @@ Xmp bp bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=121
 Vp y2 0 1.0
 Xp y2 bp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=16
 .control
+* The deck's first draw is taken before setseed, so the seeded draw of
+* the first sample comes from a reset.
 setseed 1
+reset
 let count = 200
 let down = vector(count)
 let up = vector(count)

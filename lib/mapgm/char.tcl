@@ -13,11 +13,20 @@ namespace eval mapgm::char {
     # The kit's models are binned in width at 0.55, 1, 3, 5 and 7 um, and
     # ID/W is smooth in 1/W within a bin. The widths hold each bin edge, a
     # point inside the bins where ID/W bends most, and the wide end. At ff
-    # ngspice stops on a negative pclm at pfet_01v8_lvt of 0.55 um with L
-    # of 1 um or more and at pfet_01v8 above 6.97 um up to 7 um with L of
-    # 8 um or more, so those two edges are taken 10 nm into the next bin.
-    variable widths  {0.42 0.56 0.7 1 2 3 4 5 7.01 200}
-    variable lengths {0.35 0.5 1 2 4 8 16}
+    # ngspice stops on a negative pclm at pfet_01v8_lvt from 0.543 to
+    # 0.55 um with L of 1 um or more, at pfet_01v8 from 0.51 to 0.55 um and
+    # above 6.97 um up to 7 um with L of 8 um or more, so those two edges
+    # are taken 10 nm into the next bin. At the ss and ff processes the
+    # models step by up to 16 % across the edge at 0.55 um, so 0.5 um holds
+    # the end of the bin below it.
+    # The lengths hold every length bin edge of the three devices from 0.35
+    # to 8 um (0.35 and 1.5 um of pfet_01v8_lvt only), and points inside
+    # the bins where ID.L/W bends most in 1/L, most of them below 1 um. At
+    # the ss and ff processes the models step by up to 4 % across the edge
+    # at 0.5 um, so 0.505 um holds the start of the bin above it. ngspice
+    # takes the edge itself from the bin below.
+    variable widths  {0.42 0.5 0.56 0.7 1 2 3 4 5 7.01 200}
+    variable lengths {0.35 0.42 0.5 0.505 0.55 0.6 0.7 0.85 1 1.5 2 3 4 6 8 16}
     variable vsb     {0 0.3 0.6 0.9 1.2}
     variable vgsStep 0.01
     variable vgsStop 1.8
@@ -273,8 +282,9 @@ proc mapgm::char::parse {path device widths lengths vgs vds vsb} {
     return $table
 }
 
-# one sweep of every instance, as {id_w gm_id gds_id} curves per instance,
-# each instance given by its width
+# One sweep of every instance, as {id_w gm_id gds_id} curves per instance,
+# each instance given by its width. Each row is read once across all the
+# instances, which takes a quarter less time than a pass per instance.
 proc mapgm::char::Sweep {path block instances sign vgs} {
     foreach row $block gate $vgs {
         lassign $row number words
@@ -283,29 +293,28 @@ proc mapgm::char::Sweep {path block instances sign vgs} {
         }
     }
 
-    set pattern [string trim [string repeat "%.7g " [llength $vgs]]]
-    set curves {}
-    set index 0
-    foreach width $instances {
-        set column [expr {3 * $index + 1}]
-        incr index
-        set direction 0
-        set idW   {}
-        set gmId  {}
-        set gdsId {}
-        foreach row $block {
-            lassign [lrange [lindex $row 1] $column $column+2] id gm gds
-            if {$id == 0 || ($direction && ($id > 0) != ($direction > 0))} {
+    # the first row sets each instance's sign of current
+    set signs [lmap {id gm gds} [lrange [lindex $block 0 1] 1 end] {expr {$id}}]
+    set idW   [lrepeat [llength $instances] {}]
+    set gmId  $idW
+    set gdsId $idW
+    foreach row $block {
+        set index 0
+        foreach {id gm gds} [lrange [lindex $row 1] 1 end] width $instances first $signs {
+            if {$id == 0 || ($id > 0) != ($first > 0)} {
                 Fail $path [lindex $row 0] "drain current $id changes sign or vanishes"
             }
-            set direction $id
-            lappend idW   [expr {abs($id) / $width}]
-            lappend gmId  [expr {abs($gm / $id)}]
-            lappend gdsId [expr {abs($gds / $id)}]
+            lset idW   $index end+1 [expr {abs($id) / $width}]
+            lset gmId  $index end+1 [expr {abs($gm / $id)}]
+            lset gdsId $index end+1 [expr {abs($gds / $id)}]
+            incr index
         }
-        lappend curves [lmap values [list $idW $gmId $gdsId] {format $pattern {*}$values}]
     }
-    return $curves
+
+    set pattern [string trim [string repeat "%.7g " [llength $vgs]]]
+    lmap id $idW gm $gmId gds $gdsId {
+        list [format $pattern {*}$id] [format $pattern {*}$gm] [format $pattern {*}$gds]
+    }
 }
 
 proc mapgm::char::Fail {path number reason} {
@@ -358,12 +367,11 @@ proc mapgm::char::Nest {values levels depth} {
     return $lines
 }
 
-# batch of table runs
+# Batch of table runs. Each table is parsed and written as its run ends,
+# beside the runs still going, so that the parse adds little time.
 proc mapgm::char::Run {entries runs command} {
-    variable vds
-    variable units
-
     set jobs {}
+    set tables {}
     foreach entry $entries {
         lassign $entry device corner conditions widths lengths vsb path
         set name [file rootname [file tail $path]]
@@ -372,37 +380,41 @@ proc mapgm::char::Run {entries runs command} {
         # the deck appends its sweeps, so data of an earlier run must go
         file delete $data
         lappend jobs [list $name [deck $device $conditions $widths $lengths $vsb $data] $folder]
+        dict set tables $name [list $entry $data]
     }
-    if {[catch {mapgm::ngspice::batch $jobs} message]} {
+    set then [list [namespace current]::Table $tables [grid] $command]
+    if {[catch {mapgm::ngspice::batch $jobs "" $then} message]} {
         return -code error -errorcode {MAPGM CHAR RUN} "device tables not built: $message"
     }
+    return [lmap entry $entries {lindex $entry end}]
+}
 
-    set vgs [grid]
-    set paths {}
-    foreach entry $entries job $jobs {
-        lassign $entry device corner conditions widths lengths vsb path
-        set data [file join [lindex $job 2] data.txt]
-        set table [dict create \
-            kit      [mapgm::kit::name] \
-            library  [mapgm::kit::relative] \
-            device   $device \
-            model    [mapgm::kit::model $device] \
-            polarity [expr {[Polarity $device] > 0 ? "n" : "p"}] \
-            corner   $corner \
-            section  [dict get $conditions process] \
-            temp     [dict get $conditions temp] \
-            vdd      [dict get $conditions vdd] \
-            options  $mapgm::ngspice::options \
-            widths   $widths \
-            lengths  $lengths \
-            vsb      $vsb \
-            vds      $vds \
-            vgs      $vgs \
-            units    $units]
-        set table [dict merge $table [parse $data $device $widths $lengths $vgs $vds $vsb]]
-        lappend paths [Write $path $table $command]
-    }
-    return $paths
+# table of one finished run, parsed from its data and written
+proc mapgm::char::Table {tables vgs command name output} {
+    variable vds
+    variable units
+
+    lassign [dict get $tables $name] entry data
+    lassign $entry device corner conditions widths lengths vsb path
+    set table [dict create \
+        kit      [mapgm::kit::name] \
+        library  [mapgm::kit::relative] \
+        device   $device \
+        model    [mapgm::kit::model $device] \
+        polarity [expr {[Polarity $device] > 0 ? "n" : "p"}] \
+        corner   $corner \
+        section  [dict get $conditions process] \
+        temp     [dict get $conditions temp] \
+        vdd      [dict get $conditions vdd] \
+        options  $mapgm::ngspice::options \
+        widths   $widths \
+        lengths  $lengths \
+        vsb      $vsb \
+        vds      $vds \
+        vgs      $vgs \
+        units    $units]
+    set table [dict merge $table [parse $data $device $widths $lengths $vgs $vds $vsb]]
+    Write $path $table $command
 }
 
 # One table at a corner of the locked limits file. Its run folder takes

@@ -121,9 +121,10 @@ proc mapgm::lut::Grid {path table axis} {
 }
 
 # One list per width, of one list per length, of one list per VSB, of
-# one list per VDS, each over VGS. A curve whose least and greatest are
-# finite, and positive for ID/W, holds numbers only; any other curve is
-# read value by value for the place of the first bad one.
+# one list per VDS, each over VGS. A curve that sorts as reals with its
+# least and greatest finite, and positive for ID/W, holds numbers only;
+# any other curve is read value by value for the place of the first bad
+# one. A sort takes less than half the time of min and max.
 proc mapgm::lut::Values {path table quantity} {
     set widths  [dict get $table widths]
     set lengths [dict get $table lengths]
@@ -143,10 +144,9 @@ proc mapgm::lut::Values {path table quantity} {
                 foreach drain $vds curve $perBulk {
                     set at "$where, VDS $drain V"
                     Count $path $curve $vgs "$at has" "VGS values"
-                    if {![catch {tcl::mathfunc::min {*}$curve} least]
-                            && ![catch {tcl::mathfunc::max {*}$curve} most]
-                            && abs($least) < 1e300 && abs($most) < 1e300
-                            && ($quantity ne "id_w" || $least > 0)} {
+                    if {![catch {lsort -real $curve} sorted]
+                            && abs([lindex $sorted 0]) < 1e300 && abs([lindex $sorted end]) < 1e300
+                            && ($quantity ne "id_w" || [lindex $sorted 0] > 0)} {
                         continue
                     }
                     foreach gate $vgs value $curve {
@@ -203,26 +203,28 @@ proc mapgm::lut::Bracket {table axis value} {
             "[Name $table]: $name $value $unit is outside the table's $first to $last $unit"
     }
 
+    # An integer argument between integer grid points would otherwise
+    # divide as integers and read the lower point.
     set index [lsearch -bisect -real $grid $value]
-    set low [lindex $grid $index]
+    set value [expr {double($value)}]
+    set low   [expr {double([lindex $grid $index])}]
     if {$value == $low} {
         return [list $index 1.0]
     }
-    set high [lindex $grid $index+1]
-    if {$axis eq "widths"} {
+    set high [expr {double([lindex $grid $index+1])}]
+    if {$axis in {widths lengths}} {
         set weight [expr {(1.0 / $value - 1.0 / $low) / (1.0 / $high - 1.0 / $low)}]
-    } elseif {$axis eq "lengths"} {
-        set weight [expr {log($value / $low) / log($high / $low)}]
     } else {
         set weight [expr {($value - $low) / ($high - $low)}]
     }
     return [list $index [expr {1.0 - $weight}] [expr {$index + 1}] $weight]
 }
 
-# Linear in 1/W, VGS, ln(L), VSB and VDS. Within one bin the kit's model
-# parameters go as 1/W, and the width axis holds every bin edge. ID/W is
-# blended as its logarithm, since it grows exponentially with VGS below
-# threshold. The width is that of one finger.
+# Linear in 1/W, 1/L, VGS, VSB and VDS. Within one bin the kit's model
+# parameters go as 1/W and 1/L, and both axes hold every bin edge. ID/W
+# is blended as the logarithm of ID·L/W, since it grows exponentially
+# with VGS below threshold and goes nearly as 1/L within a length bin.
+# The width is that of one finger.
 proc mapgm::lut::lookup {table quantity width length vgs vds {vsb 0}} {
     Quantity $quantity
 
@@ -232,6 +234,7 @@ proc mapgm::lut::lookup {table quantity width length vgs vds {vsb 0}} {
     set bulks   [Bracket $table vsb $vsb]
     set drains  [Bracket $table vds $vds]
     set gates   [Bracket $table vgs $vgs]
+    set grid    [dict get $table lengths]
     set sum 0.0
     foreach {w widthWeight} $widths {
         foreach {l lengthWeight} $lengths {
@@ -240,7 +243,7 @@ proc mapgm::lut::lookup {table quantity width length vgs vds {vsb 0}} {
                     foreach {g gateWeight} $gates {
                         set value [lindex $curves $w $l $b $d $g]
                         if {$quantity eq "id_w"} {
-                            set value [expr {log($value)}]
+                            set value [expr {log($value * [lindex $grid $l])}]
                         }
                         set weight [expr {$widthWeight * $lengthWeight * $bulkWeight
                             * $drainWeight * $gateWeight}]
@@ -251,7 +254,7 @@ proc mapgm::lut::lookup {table quantity width length vgs vds {vsb 0}} {
         }
     }
     if {$quantity eq "id_w"} {
-        return [expr {exp($sum)}]
+        return [expr {exp($sum) / $length}]
     }
     return $sum
 }
@@ -348,7 +351,7 @@ proc mapgm::lut::Solve {table curve top gmid} {
 }
 
 # VGS at which gm/ID equals gmid, solved on each neighbouring width and
-# length and blended in 1/W and ln(L)
+# length and blended in 1/W and 1/L
 proc mapgm::lut::vgs {table gmid width length vds {vsb 0}} {
     if {![mapgm::ngspice::Finite $gmid] || $gmid <= 0} {
         return -code error -errorcode [list MAPGM LUT VALUE gm/ID $gmid] \

@@ -324,8 +324,10 @@ proc mapgm::ngspice::cores {} {
 # Runs a list of {name deck folder} jobs, as many at once as there are
 # cores, each on one thread, and prints a line as each one ends. Returns
 # a dict name -> output text. Every run is waited for before a failure is
-# raised, so that the error lists all of them.
-proc mapgm::ngspice::batch {jobs {cores ""}} {
+# raised, so that the error lists all of them. A command prefix given as
+# then is called with the name and output of each run that passes, while
+# the later runs go on, and an error it raises fails that run.
+proc mapgm::ngspice::batch {jobs {cores ""} {then ""}} {
     variable Batch
 
     Tool
@@ -355,13 +357,25 @@ proc mapgm::ngspice::batch {jobs {cores ""}} {
     set Batch(total) [llength $jobs]
     set Batch(results) {}
     set Batch(errors) {}
+    set Batch(then) $then
+    set Batch(passed) {}
     set Batch(started) [clock milliseconds]
 
-    while {[llength $Batch(queue)] || $Batch(running)} {
+    # The next runs start before a passed run is handed on, so that they
+    # go on while the command works.
+    while {[llength $Batch(queue)] || $Batch(running) || [llength $Batch(passed)]} {
         while {$Batch(running) < $cores && [llength $Batch(queue)]} {
             set job [lindex $Batch(queue) 0]
             set Batch(queue) [lrange $Batch(queue) 1 end]
             Start {*}$job
+        }
+        if {[llength $Batch(passed)]} {
+            set Batch(passed) [lassign $Batch(passed) name text]
+            if {[catch {uplevel #0 [list {*}$then $name $text]} reason]} {
+                dict unset Batch(results) $name
+                lappend Batch(errors) "$name: $reason"
+            }
+            continue
         }
         vwait [namespace current]::Batch(running)
     }
@@ -418,6 +432,9 @@ proc mapgm::ngspice::Finish {channel name folder started} {
         set state failed
     } else {
         dict set Batch(results) $name $text
+        if {$Batch(then) ne ""} {
+            lappend Batch(passed) $name $text
+        }
         set state done
     }
     puts [format "%s %s in %.1f s (%d of %d)" $name $state $seconds $Batch(done) $Batch(total)]

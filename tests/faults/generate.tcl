@@ -87,13 +87,13 @@ writePatch comparator_pair_l_cut.patch {
 # look-up returning ID/gm for gm/ID
 set path lib/mapgm/lut.tcl
 set before [readFile [file join $root $path]]
-set tail "        return \[expr {exp(\$sum)}\]\n    \}\n    return \$sum\n\}"
+set tail "        return \[expr {exp(\$sum) / \$length}\]\n    \}\n    return \$sum\n\}"
 set first [string first $tail $before]
 if {$first < 0 || $first != [string last $tail $before]} {
     error "$path has no single end of the look-up to swap"
 }
 set swapped [string map [list $tail [string cat \
-    "        return \[expr {exp(\$sum)}\]\n    \}\n" \
+    "        return \[expr {exp(\$sum) / \$length}\]\n    \}\n" \
     "    if {\$quantity eq \"gm_id\"} {\n        return \[expr {1.0 / \$sum}\]\n    \}\n" \
     "    return \$sum\n\}"]] $before]
 writePatch gmid_swapped.patch {

@@ -44,7 +44,7 @@ The targets used while designing are listed below. Each uses every core unless M
 
 After `make resize` the fault patches are written again by `tclsh tests/faults/generate.tcl`. CI (.ci/run) runs `make test`, which runs its stages one at a time and prints the time of each. Every ngspice run uses gmin = 1e-15 and abstol = 1e-15, because the pump currents are a few picoamperes.
 
-While designing, `bin/mapgm bench NAME CORNER` runs benches/NAME.sp on the schematic netlists (lvq_cell, lvq_pumpbias and lvq_learn) at one sign-off corner and prints its figures, and `signoff sim signoff/lvq_column.toml NAME` does the same on the extracted cells, with lvq_learn on its schematic until it is drawn. The device studies behind the first-cut sizes are rerun by `doc/studies/run.sh`.
+While designing, `bin/mapgm bench NAME CORNER` runs benches/NAME.sp on the schematic netlists (lvq_cell, lvq_pumpbias and lvq_learn) at one sign-off corner and prints its figures, and `signoff sim signoff/lvq_column.toml NAME` does the same on the extracted cells, with lvq_learn on its schematic until it is drawn. The device studies behind the first-cut sizes are rerun by `doc/studies/run.sh`, and the study of the look-up between the length axis points and of the kit's bin edges by `tclsh doc/studies/lookup.tcl` after `make char`.
 
 ## 4. Repository
 

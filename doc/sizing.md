@@ -4,24 +4,26 @@
 
 The template cell stores y on a cap_mim_m3_1 and moves it in steps of one 1 ms pump pulse. The down source is an nfet on VBN and the up source a pfet on VBP, each fed from a diode-connected master in lvq_pumpbias that mirrors a 1 nA reference down to about 3.5 pA. `mapgm size` solves every size of the pump, the store and the comparator front end from the device tables and Pelgrom fits of `make char`, the design inputs in spice/lvq_design.tcl and the locked specification, and writes spice/lvq_sizes.spice. `make size` fails when the committed sizing file differs from the solver's output.
 
-The solver's figures of sections 2 to 5 come from `make size` of 2026-12-20 on the device tables with the width axis (design review T7); the figures of the earlier solution, on tables of 1 µm only, from `make size` at commit 1cefef7. The predictions of section 8 come from `make predict` of 2026-12-20 on the width-axis sizes with the step bench on the column's bias, the column circuit's figures of section 7 from the runs named there, and the sign-off figures of sections 6, 7 and 9 from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes (after) and from the sign-off stage of `.ci/run` on a clean clone at commit f8412ba (before). Sections 6 and 9 also give the figures of the step, droop and distance benches fed by the column's own bias (design review T3), from `signoff run signoff/lvq_column.toml` of 2026-12-20 after that change. Section 9 also keeps the first cut's figures, from the sign-off stage of `.ci/run` at commit 64f3433 on 2026-12-19.
+The solver's figures of sections 2 to 5 come from `make size` of 2026-12-20 on the device tables with the width axis (design review T7), and those marked as on the length axis from `make size` of 2026-12-20 after the length axis was set at the kit's bins and the width axis gained the end of the bin below 0.55 µm (design review V2 and D12); the figures of the earlier solution, on tables of 1 µm only, from `make size` at commit 1cefef7. The predictions of section 8 come from `make predict` of 2026-12-20 on the width-axis sizes with the step bench on the column's bias, the column circuit's figures of section 7 from the runs named there, and the sign-off figures of sections 6, 7 and 9 from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes (after) and from the sign-off stage of `.ci/run` on a clean clone at commit f8412ba (before). Sections 6 and 9 also give the figures of the step, droop and distance benches fed by the column's own bias (design review T3), from `signoff run signoff/lvq_column.toml` of 2026-12-20 after that change. Section 9 also keeps the first cut's figures, from the sign-off stage of `.ci/run` at commit 64f3433 on 2026-12-19.
 
 ## 2. Solved sizes
 
 The sizes that the solver chose are given below beside the first cut and the earlier solution on tables of 1 µm only.
 
-| size | first cut | solved, 1 µm tables | solved, width axis | rule |
-|---|---|---|---|---|
-| store | 20 × 20 µm | 20.7 × 20.7 µm | 20.7 × 20.7 µm | noise and the leak of four cycles (section 4) |
-| down source | 0.6 / 16 µm | 0.96 / 16 µm | 0.49 / 16 µm | current at the chosen gate voltage, read at each width |
-| down master | 132 units of 0.6 / 8 µm | 163 units of 0.96 / 8 µm | 173 units of 0.49 / 8 µm | reference at the same gate voltage |
-| up source | 2 / 16 µm | 1.27 / 16 µm | 0.57 / 16 µm | current at the chosen gate voltage, read at each width |
-| up master | 121 units of 2 / 8 µm | 152 units of 1.27 / 8 µm | 147 units of 0.57 / 8 µm | centred on the down step in the step bench |
-| drain on y, down and up source | 0.75 and 0.29 µm | 0.29 and 0.85 µm | 0.29 and 0.705 µm | hold leak centred on zero at ff_hot |
-| select switch | 2 / 0.15 µm | 8 / 0.15 µm | 8 / 0.15 µm | offset at ss_cold and y = 1.5 V (design review D4) |
-| comparator pair | | 52.62 / 1.5 µm | 51.92 / 1.5 µm | offset budget (section 5) |
-| comparator load | | 60 / 1 µm | 5 units of 12 / 1 µm | units of the gain stage's nfet |
-| comparator tail | | 40 / 1 µm | 10 units of 4 / 1 µm | units of the PB diode |
+| size | first cut | solved, 1 µm tables | solved, width axis | solved, length axis | rule |
+|---|---|---|---|---|---|
+| store | 20 × 20 µm | 20.7 × 20.7 µm | 20.7 × 20.7 µm | 20.7 × 20.7 µm | noise and the leak of four cycles (section 4) |
+| down source | 0.6 / 16 µm | 0.96 / 16 µm | 0.49 / 16 µm | 0.48 / 16 µm | current at the chosen gate voltage, read at each width |
+| down master | 132 units of 0.6 / 8 µm | 163 units of 0.96 / 8 µm | 173 units of 0.49 / 8 µm | 175 units of 0.48 / 8 µm | reference at the same gate voltage |
+| up source | 2 / 16 µm | 1.27 / 16 µm | 0.57 / 16 µm | 0.57 / 16 µm | current at the chosen gate voltage, read at each width |
+| up master | 121 units of 2 / 8 µm | 152 units of 1.27 / 8 µm | 147 units of 0.57 / 8 µm | 147 units of 0.57 / 8 µm | centred on the down step in the step bench |
+| drain on y, down and up source | 0.75 and 0.29 µm | 0.29 and 0.85 µm | 0.29 and 0.705 µm | 0.29 and 0.69 µm | hold leak centred on zero at ff_hot |
+| select switch | 2 / 0.15 µm | 8 / 0.15 µm | 8 / 0.15 µm | 8 / 0.15 µm | offset at ss_cold and y = 1.5 V (design review D4) |
+| comparator pair | | 52.62 / 1.5 µm | 51.92 / 1.5 µm | 51.92 / 1.5 µm | offset budget (section 5) |
+| comparator load | | 60 / 1 µm | 5 units of 12 / 1 µm | 5 units of 12 / 1 µm | units of the gain stage's nfet |
+| comparator tail | | 40 / 1 µm | 10 units of 4 / 1 µm | 10 units of 4 / 1 µm | units of the PB diode |
+
+On the width axis the down source of 0.49 µm was read between the width points 0.42 and 0.56 µm, across the kit's bin edge at 0.55 µm, where at the ss and ff processes the models step by up to 16 %. Its current at ss_cold read 4 % low (test lut-10.6 on those tables, design review D12). With the end of the bin below the edge on the width axis at 0.5 µm, the solver's predicted down step (`make size` at commit 5333d68 against `make size` on the length axis) rose from 3.92 to 4.18 mV to 4.22 to 4.52 mV at ss_cold and fell from 2.91 to 3.22 mV to 2.79 to 3.05 mV at ff_hot, over y = 0.5 to 1.5 V, and of the candidates whose expected asymmetry holds, 0.48 µm with 175 master units now has the least master area. The comparator pair of 1.5 µm now lies on the length axis, at the bin edge of pfet_01v8_lvt, and its size did not move.
 
 The source lengths of 16 µm, the master length of 8 µm and the switch sizes are design inputs. Transistor widths are rounded to 0.01 µm, the step in which the kit's generators draw them, and every other size to the 0.005 µm grid.
 
@@ -39,7 +41,7 @@ The solver's pump figures are given below, on the width axis and, for comparison
 | master gate at ff_hot, 4·UT needed | 178 mV | 392 mV | 164 mV | 412 mV |
 | σ(ΔI/I) from mismatch | 4.67 % | 4.67 % | 3.40 % | 3.58 % |
 
-On the width axis the systematic asymmetry is 7.2 %, 0 and −5.9 % at 0.5, 1.0 and 1.5 V, the mismatch σ of the asymmetry is 6.61 %, and the expected worst of 40 samples is 22.6 % against the 24 % allowed. On the tables of 1 µm only the same figures were 12.6 %, 0 and −10.7 %, 4.94 % and 23.9 %. The narrow sources leave less drain-induced barrier lowering and more mismatch, and their masters take 1,348 µm² of gate where the earlier solution took 2,800 µm².
+On the width axis the systematic asymmetry is 7.2 %, 0 and −5.9 % at 0.5, 1.0 and 1.5 V, the mismatch σ of the asymmetry is 6.61 %, and the expected worst of 40 samples is 22.6 % against the 24 % allowed. On the length axis the same figures are 7.0 %, 0 and −5.7 %, 6.63 % and 22.6 %. On the tables of 1 µm only the same figures were 12.6 %, 0 and −10.7 %, 4.94 % and 23.9 %. The narrow sources leave less drain-induced barrier lowering and more mismatch, and their masters take 1,348 µm² of gate where the earlier solution took 2,800 µm².
 
 The step also takes charge from the switches' edges, so the solver runs the step bench at tt on the schematic and sets the up master's units until both steps at 1.0 V agree within 1 %. With the width axis the units from the tables gave 3.79 and 3.77 mV at once, and the 147 units stand. On the tables of 1 µm only the up step had lain 5 % above the down step, and it took two runs, from 145 to 152 units.
 
@@ -87,7 +89,7 @@ The bias comes from the column. Two sink units on NB of the PTAT bias in lvq_lea
 
 The tables ruled out the two other forms that the plan names. A MOS form of the reference's output conductance has nfet_01v8 at L = 4 µm in weak inversion give gds/ID of 0.12 V⁻¹ at VDS = 0.9 V and tt, so a 0.1 V distance moves 1.2 % of the standing current while the mismatch of two such devices, (gm/ID)·σVT ≈ 6 %, refers to about 0.5 V at the input; and the follower outputs fall to about 0.1 V at y = 0.5 V, where gds/ID of the same device at VDS = 0.2 V is 0.45 to 0.55 V⁻¹ over the corners, four times its value in saturation. A resistor-degenerated stage at these currents needs about 10 MΩ, thousands of squares of xhigh_po. The tail of the pair chosen is pfet_01v8 at L = 4 µm, whose gds/ID in saturation is 0.03 to 0.05 V⁻¹ over the corners, so the tail moves by a few percent over the range of levels.
 
-The figures of the extracted cells on the column's bias at each corner are given below, each at y = 0.5 / 1.0 / 1.5 V, from `signoff run signoff/lvq_column.toml` of 2026-12-20 with the benches on lvq_learn. The slopes are secants from x = y to x = y ± 0.1 V.
+The figures of the extracted cells on the column's bias at each corner are given below, each at y = 0.5 / 1.0 / 1.5 V, from `signoff run signoff/lvq_column.toml` of 2026-12-20 with the benches on lvq_learn. The run on the length-axis sizes gave the same minimum at every corner and level to the printed digit. The slopes are secants from x = y to x = y ± 0.1 V.
 
 | corner | minimum at x − y (mV) | z at +0.1 V (nA) | z at +0.3 V (nA) | slope right (nA/V) | slope left (nA/V) | level ratio, x above / below | row of 16 cells (µA) |
 |---|---|---|---|---|---|---|---|
@@ -109,7 +111,7 @@ The same figures with an ideal reference of 1 nA into VBF at every corner, from 
 
 On the column's bias the tail, the slopes and z follow the PTAT current, 0.37, 1.58 and 3.2 times the ideal reference's tail at ss_cold, tt and ff_hot, and z at 0.3 V is 1.5 to 2.4 times z at 0.1 V. The minimum, which the ratio of the sinks sets, moves by 0.4 mV at most, and the level ratio by 0.03 at most. The row of 16 cells draws 0.08 to 0.82 µA against the stretch limit of 2 µA.
 
-Over 40 mismatch samples at tt the minimum lies from −7.99 to +2.43 mV from y, against ±15 mV. The equivalent input offset of one cell, σ of z at x = y over the 40 samples divided by the mean slope at y = 1.0 V, is 9.6 mV. The runs on the ideal reference gave −5.96 to +3.55 mV and 14.5 mV on the width-axis sizes and −6.80 to +2.35 mV and 12.2 mV at commit f8412ba, each over its own 40 samples: a change of the bias's netlist changes the order in which the kit draws the mismatch, and a σ from 40 samples is known to about ±11 %. That is the offset the winner-take-all of the next release must allow for in each component, and it is set by the pair (4 / 2 µm of pfet_01v8_lvt at 9.8 mV·µm).
+Over 40 mismatch samples at tt the minimum lies from −6.94 to +2.78 mV from y, against ±15 mV, on the length-axis sizes. The equivalent input offset of one cell, σ of z at x = y over the 40 samples divided by the mean slope at y = 1.0 V, is 11.6 mV. The run on the width-axis sizes gave −7.99 to +2.43 mV and 9.6 mV, and the runs on the ideal reference gave −5.96 to +3.55 mV and 14.5 mV on the width-axis sizes and −6.80 to +2.35 mV and 12.2 mV at commit f8412ba, each over its own 40 samples: a change of the bias's netlist changes the order in which the kit draws the mismatch, and a σ from 40 samples is known to about ±11 %. That is the offset the winner-take-all of the next release must allow for in each component, and it is set by the pair (4 / 2 µm of pfet_01v8_lvt at 9.8 mV·µm).
 
 The level ratio stays within 0.98 to 1.07 against the limit of 0.8 to 1.25. What is left of it comes from the followers, whose gain falls with level through their body bias. The distance itself is compressed: z at 0.3 V is 2.0 times z at 0.1 V at tt, not three times, because the pair is in weak inversion and runs out of tail current beyond about 0.2 V. A row's sum is therefore a compressed L1 distance.
 
@@ -182,17 +184,17 @@ The difference of ramp and search is the ramp's lag, 17 to 19 µs at 10 mV/ms, w
 
 ### 7.2 Learning step in the column
 
-The learn bench runs one learning cycle in two columns, each of one cell and its lvq_learn: x is 20 mV above y = 1.0 V in one and 20 mV below in the other. ARM, a settle of 100 µs, STROBE, and a 1 ms pump strobe follow, and y is read with the row selected before and 90 µs after the pump. The bench integrates by Gear, because the trapezoidal rule flipped the latch with no clock edge in a refresh study (design review D11). The figures of the extracted cell from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes are given below.
+The learn bench runs one learning cycle in two columns, each of one cell and its lvq_learn: x is 20 mV above y = 1.0 V in one and 20 mV below in the other. ARM, a settle of 100 µs, STROBE, and a 1 ms pump strobe follow, and y is read with the row selected before and 90 µs after the pump. The bench integrates by Gear, because the trapezoidal rule flipped the latch with no clock edge in a refresh study (design review D11). The figures of the extracted cell from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the length-axis sizes are given below, with the steps of the same run on the width-axis sizes in brackets.
 
 | corner | step, x above y | step, x below y | POLB at STROBE and at the pump's end, x above | the same, x below | shift of y at select and ARM |
 |---|---|---|---|---|---|
-| tt | +3.65 mV | −3.46 mV | 0, 0 | 1, 1 | −1.54 / −1.71 mV |
-| ss_cold | +3.08 mV | −3.95 mV | 0, 0 | 1, 1 | −1.67 / −1.74 mV |
-| ff_hot | +3.62 mV | −3.27 mV | 0, 0 | 1, 1 | −1.02 / −1.30 mV |
-| sf | +3.54 mV | −3.54 mV | 0, 0 | 1, 1 | −1.51 / −1.71 mV |
-| fs | +3.52 mV | −3.56 mV | 0, 0 | 1, 1 | −2.06 / −2.19 mV |
+| tt | +3.65 (+3.65) mV | −3.49 (−3.46) mV | 0, 0 | 1, 1 | −1.54 / −1.71 mV |
+| ss_cold | +3.08 (+3.08) mV | −4.03 (−3.95) mV | 0, 0 | 1, 1 | −1.67 / −1.74 mV |
+| ff_hot | +3.29 (+3.62) mV | −3.28 (−3.27) mV | 0, 0 | 1, 1 | −1.14 / −1.30 mV |
+| sf | +3.62 (+3.54) mV | −3.57 (−3.54) mV | 0, 0 | 1, 1 | −1.45 / −1.71 mV |
+| fs | +3.52 (+3.52) mV | −3.59 (−3.56) mV | 0, 0 | 1, 1 | −2.06 / −2.19 mV |
 
-Every cell steps with the sign of x − y and no POLB changes between STROBE and the pump's end, at every corner. Selecting the row and ARM move y down by 1.0 to 2.2 mV while the row is selected (design review D9). The learn rows are stretch rows until lvq_learn is drawn, because the pending list holds only the locked rows and tool rows.
+Every cell steps with the sign of x − y and no POLB changes between STROBE and the pump's end, at every corner. The up step at ff_hot fell by 0.33 mV between the two extracted cells, which differ by 10 nm of the down source's width and 15 nm of the up source's drain, while the schematic cell reads 2.70 mV with both sizes (`mapgm bench learn ff_hot`). The bench has not settled at ngspice's default reltol: the same deck reads 3.47 mV at reltol 1e-4 (design review D13). Selecting the row and ARM move y down by 1.0 to 2.2 mV while the row is selected (design review D9). The learn rows are stretch rows until lvq_learn is drawn, because the pending list holds only the locked rows and tool rows.
 
 ### 7.3 Mirrors
 
@@ -215,51 +217,53 @@ Every mirror of the column's bias is drawn from units of one width, because the 
 | chain of twenty tail units to the cell's tail, XMBT to XMZT | 20 | 13.7 | 13.7 |
 | comparator load, XMN1 to XMN2 | 1 | 1.000 | 1.000 |
 
-The pump masters feed picoamperes. A copy of each pump source with its drain at 1.0 V carries 3.43 pA (down) and 3.42 pA (up) for the 1 nA reference, against the solver's target of 3.48 pA, where the sources of the earlier sizes carried 3.47 and 3.29 pA.
+The pump masters feed picoamperes. A copy of each pump source with its drain at 1.0 V carries 3.46 pA (down) and 3.42 pA (up) for the 1 nA reference, against the solver's target of 3.48 pA (mirrors study of doc/studies/run.sh of 2026-12-20 on the length-axis sizes). The down source of 0.49 µm carried 3.43 pA, and the sources of the earlier sizes carried 3.47 and 3.29 pA.
 
 Only the tail's ratio moved with the units, from 6.5 to 10, and its current at tt from 78 to 120 nA. The gain load read 0.80 before, with the single 60 µm comparator load at 0.65 nA/µm and the gain nfet at 1 nA/µm; with the load drawn from the gain nfet's units both run at one density, and the gain load reads 1.02. The other mirrors were already drawn from units, and their ratios did not change. The PTAT core's outputs run 8 to 29 % above their design, so PB carries 12 nA where the core's twentieth would give 8.5 nA. The chain of twenty tail units in weak inversion carries its copy 13.7 times, not twenty times, as section 6 gives. The comparator load reads 1 because the pair is balanced at this point, which says nothing of its accuracy.
 
 ## 8. Predictions
 
-`make predict` solves again and holds each prediction against an independent ngspice run within 25 %. The results of `make predict` of 2026-12-20 on the width-axis sizes, with the step bench on the column's bias, are given below, with the steps in mV at y = 0.6, 1.0 and 1.4 V, and beside them the ratios of the run before the width axis (the predict stage of `.ci/run` at commit f8412ba).
+`make predict` solves again and holds each prediction against an independent ngspice run within 25 %. The results of `make predict` of 2026-12-20 on the length-axis sizes, with the step bench on the column's bias, are given below, with the steps in mV at y = 0.6, 1.0 and 1.4 V, and beside them the ratios of the same check on the width-axis sizes (`make predict` of 2026-12-20 before the length axis) and before the width axis (the predict stage of `.ci/run` at commit f8412ba).
 
-| prediction | predicted | run | ratio | ratio before |
-|---|---|---|---|---|
-| up step at tt | 4.00 / 3.94 / 3.88 | 3.83 / 3.79 / 3.69 (step bench) | 1.038 to 1.050 | 1.065 to 1.075 |
-| down step at tt | 3.89 / 4.00 / 4.09 | 3.67 / 3.76 / 3.80 (step bench) | 1.061 to 1.076 | 1.126 to 1.132 |
-| up step at ss_cold | 3.54 / 3.48 / 3.39 | 3.41 / 3.36 / 3.26 (step bench) | 1.035 to 1.040 | 1.054 to 1.057 |
-| down step at ss_cold | 3.96 / 4.07 / 4.16 | 3.97 / 4.09 / 4.15 (step bench) | 0.993 to 1.002 | 1.102 to 1.109 |
-| up step at ff_hot | 3.52 / 3.41 / 3.37 | 3.54 / 3.49 / 3.40 (step bench) | 0.977 to 0.996 | 0.873 to 0.887 |
-| down step at ff_hot | 2.96 / 3.09 / 3.20 | 2.79 / 2.87 / 2.92 (step bench) | 1.062 to 1.096 | 0.957 to 0.997 |
-| σ of the asymmetry | 6.61 % | 6.57 % (step bench, 100 samples) | 1.006 | 1.052 |
-| kT/C noise of the store | 69.0 µV | 69.0 µV (.noise of the store and its off pump) | 1.001 | 1.001 |
-| offset σ of pair and load | 1.71 mV | 1.79 mV (Monte Carlo of the stage, 100 samples) | 0.952 | 0.964 |
-| offset σ of the budget at tt | 2.49 / 2.42 / 2.37 at y = 0.5 / 1.0 / 1.5 V | 2.45 / 2.38 / 2.33 (offset bench, 40 samples) | 1.014 to 1.019 | 1.024 to 1.025 |
+| prediction | predicted | run | ratio | ratio, width axis | ratio before |
+|---|---|---|---|---|---|
+| up step at tt | 4.00 / 3.94 / 3.88 | 3.83 / 3.79 / 3.69 (step bench) | 1.038 to 1.050 | 1.038 to 1.050 | 1.065 to 1.075 |
+| down step at tt | 3.90 / 4.00 / 4.09 | 3.70 / 3.80 / 3.83 (step bench) | 1.053 to 1.068 | 1.061 to 1.076 | 1.126 to 1.132 |
+| up step at ss_cold | 3.54 / 3.48 / 3.39 | 3.41 / 3.36 / 3.26 (step bench) | 1.035 to 1.040 | 1.035 to 1.040 | 1.054 to 1.057 |
+| down step at ss_cold | 4.26 / 4.38 / 4.49 | 4.06 / 4.19 / 4.24 (step bench) | 1.047 to 1.059 | 0.993 to 1.002 | 1.102 to 1.109 |
+| up step at ff_hot | 3.52 / 3.41 / 3.37 | 3.53 / 3.49 / 3.39 (step bench) | 0.978 to 0.997 | 0.977 to 0.996 | 0.873 to 0.887 |
+| down step at ff_hot | 2.83 / 2.95 / 3.03 | 2.79 / 2.88 / 2.92 (step bench) | 1.013 to 1.038 | 1.062 to 1.096 | 0.957 to 0.997 |
+| σ of the asymmetry | 6.64 % | 6.61 % (step bench, 100 samples) | 1.003 | 1.006 | 1.052 |
+| kT/C noise of the store | 69.0 µV | 69.0 µV (.noise of the store and its off pump) | 1.001 | 1.001 | 1.001 |
+| offset σ of pair and load | 1.71 mV | 1.79 mV (Monte Carlo of the stage, 100 samples) | 0.952 | 0.952 | 0.964 |
+| offset σ of the budget at tt | 2.49 / 2.42 / 2.37 at y = 0.5 / 1.0 / 1.5 V | 2.45 / 2.38 / 2.33 (offset bench, 40 samples) | 1.014 to 1.019 | 1.014 to 1.019 | 1.024 to 1.025 |
 
-The steps at tt and ss_cold lie closer to the bench than before, because the tables now read each source at its own width. The up step at tt and y = 1.0 V is the one on which the solver centres the up master, so its agreement is tuned and not independent.
+The steps at tt and ss_cold lay closer to the bench on the width axis than before it, because the tables read each source at its own width. On the length axis the down step at ss_cold is predicted 5 % high, as at tt, where on the width axis it agreed within 1 %: the width axis read the down source 4 % low at ss_cold, across the bin edge at 0.55 µm, and that error hid the over-prediction. The up step at tt and y = 1.0 V is the one on which the solver centres the up master, so its agreement is tuned and not independent.
 
 Each step is predicted from the source current of the tables less the leak of the blocked path during the strobe, which an operating point gives at each corner. At ff_hot that leak is 0.77 to 0.91 pA in the schematic (design review D5, `make size` of 2026-12-20), and the schematic's wiring-free store is slightly smaller than the drawn one, which is why the tt and ss_cold predictions lie high. The prediction check has three faults planted against it and the step rows (section 10).
 
 ## 9. Sign-off figures
 
-The figures of the extracted cells for the first cut, for the sizes solved on tables of 1 µm only (before) and for the sizes solved on the width axis (after) are given below, each a range over y = 0.6, 1.0 and 1.4 V. The last column gives the width-axis sizes with the benches fed by the column's own bias from lvq_learn, which runs on its schematic until it is drawn, so those figures are met on the schematic. The first cut's come from the sign-off stage of `.ci/run` at commit 64f3433, the figures before from the sign-off stage of `.ci/run` on a clean clone at commit f8412ba, and the figures after from `signoff run signoff/lvq_column.toml` of 2026-12-20, on the ideal reference and on the column's bias.
+The figures of the extracted cells for the first cut, for the sizes solved on tables of 1 µm only (before), for the sizes solved on the width axis (after) and for the sizes solved on the length axis are given below, each a range over y = 0.6, 1.0 and 1.4 V. The columns after, on the column's bias, and on the length axis have the benches fed by the column's own bias from lvq_learn, which runs on its schematic until it is drawn, so those figures are met on the schematic. The first cut's come from the sign-off stage of `.ci/run` at commit 64f3433, the figures before from the sign-off stage of `.ci/run` on a clean clone at commit f8412ba, and the figures after and on the length axis from `signoff run signoff/lvq_column.toml` of 2026-12-20, on the ideal reference and on the column's bias.
 
-| figure | first cut | before | after | after, column's bias | limit |
-|---|---|---|---|---|---|
-| up step, tt | 4.50 to 4.54 mV | 3.28 to 3.36 mV | 3.47 to 3.60 mV | 3.46 to 3.59 mV | 1 to 10 mV |
-| down step, tt | 4.25 to 4.49 mV | 3.08 to 3.56 mV | 3.45 to 3.58 mV | 3.44 to 3.58 mV | 1 to 10 mV |
-| up step, ss_cold | 4.07 to 4.08 mV | 2.94 to 3.04 mV | 3.06 to 3.21 mV | 3.06 to 3.21 mV | 1 to 10 mV |
-| down step, ss_cold | 3.81 to 4.00 mV | 2.85 to 3.33 mV | 3.69 to 3.85 mV | 3.69 to 3.85 mV | 1 to 10 mV |
-| up step, ff_hot | 4.80 to 4.84 mV | 3.79 to 3.89 mV | 3.81 to 3.94 mV | 3.86 to 3.99 mV | 1 to 10 mV |
-| down step, ff_hot | 4.71 to 4.99 mV | 3.27 to 3.73 mV | 3.27 to 3.38 mV | 3.34 to 3.46 mV | 1 to 10 mV |
-| up step, sf | | 3.26 to 3.35 mV | 3.46 to 3.59 mV | 3.45 to 3.58 mV | 1 to 10 mV |
-| down step, sf | | 3.13 to 3.60 mV | 3.45 to 3.58 mV | 3.44 to 3.57 mV | 1 to 10 mV |
-| up step, fs | | 3.30 to 3.38 mV | 3.50 to 3.62 mV | 3.49 to 3.62 mV | 1 to 10 mV |
-| down step, fs | | 3.08 to 3.55 mV | 3.46 to 3.60 mV | 3.45 to 3.59 mV | 1 to 10 mV |
-| asymmetry, worst of 40 samples | 21.28 % | 20.37 % | 23.11 % | 24.36 % | 30 % |
-| droop at 85 °C, worst corner | 0.137 mV/ms | 0.202 mV/ms | 0.174 mV/ms | 0.175 mV/ms | 5 mV/ms (stretch) |
-| change of y at a POLB edge | 0.23 mV | 0.19 mV | 0.17 mV | 0.17 mV | 1 mV (own row) |
-| cell area | 528.56 µm² | 528.16 µm² | 528.16 µm² | 528.16 µm² | 600 µm² |
+| figure | first cut | before | after | after, column's bias | length axis | limit |
+|---|---|---|---|---|---|---|
+| up step, tt | 4.50 to 4.54 mV | 3.28 to 3.36 mV | 3.47 to 3.60 mV | 3.46 to 3.59 mV | 3.46 to 3.59 mV | 1 to 10 mV |
+| down step, tt | 4.25 to 4.49 mV | 3.08 to 3.56 mV | 3.45 to 3.58 mV | 3.44 to 3.58 mV | 3.47 to 3.60 mV | 1 to 10 mV |
+| up step, ss_cold | 4.07 to 4.08 mV | 2.94 to 3.04 mV | 3.06 to 3.21 mV | 3.06 to 3.21 mV | 3.06 to 3.21 mV | 1 to 10 mV |
+| down step, ss_cold | 3.81 to 4.00 mV | 2.85 to 3.33 mV | 3.69 to 3.85 mV | 3.69 to 3.85 mV | 3.78 to 3.94 mV | 1 to 10 mV |
+| up step, ff_hot | 4.80 to 4.84 mV | 3.79 to 3.89 mV | 3.81 to 3.94 mV | 3.86 to 3.99 mV | 3.86 to 3.99 mV | 1 to 10 mV |
+| down step, ff_hot | 4.71 to 4.99 mV | 3.27 to 3.73 mV | 3.27 to 3.38 mV | 3.34 to 3.46 mV | 3.35 to 3.46 mV | 1 to 10 mV |
+| up step, sf | | 3.26 to 3.35 mV | 3.46 to 3.59 mV | 3.45 to 3.58 mV | 3.45 to 3.58 mV | 1 to 10 mV |
+| down step, sf | | 3.13 to 3.60 mV | 3.45 to 3.58 mV | 3.44 to 3.57 mV | 3.47 to 3.60 mV | 1 to 10 mV |
+| up step, fs | | 3.30 to 3.38 mV | 3.50 to 3.62 mV | 3.49 to 3.62 mV | 3.49 to 3.62 mV | 1 to 10 mV |
+| down step, fs | | 3.08 to 3.55 mV | 3.46 to 3.60 mV | 3.45 to 3.59 mV | 3.48 to 3.62 mV | 1 to 10 mV |
+| asymmetry, worst of 40 samples | 21.28 % | 20.37 % | 23.11 % | 24.36 % | 20.40 % | 30 % |
+| droop at 85 °C, worst corner | 0.137 mV/ms | 0.202 mV/ms | 0.174 mV/ms | 0.175 mV/ms | 0.175 mV/ms | 5 mV/ms (stretch) |
+| change of y at a POLB edge | 0.23 mV | 0.19 mV | 0.17 mV | 0.17 mV | 0.17 mV | 1 mV (own row) |
+| cell area | 528.56 µm² | 528.16 µm² | 528.16 µm² | 528.16 µm² | 528.16 µm² | 600 µm² |
+
+On the length axis the down step at ss_cold rose by 0.09 mV and the other down steps by up to 0.03 mV, with the narrower source of 0.48 µm and two more master units. The 40 samples of the asymmetry are other samples, since the master's units changed, so the fall from 24.36 to 20.40 % lies within the spread of the worst of 40 draws.
 
 On the column's bias the pump masters are lvq_learn's schematic copy of lvq_pumpbias, whose units are written with m and mult, where the runs before drew the extracted pump bias with each unit on its own. The steps at ff_hot rise by 0.05 to 0.08 mV with it, and the 40 samples of the asymmetry are other samples.
 
@@ -271,12 +275,12 @@ Four faults are planted by the sign-off run against these parts. Each is a patch
 
 | fault | patch | must fail | result in the sign-off run |
 |---|---|---|---|
-| up source W doubled | pump_p_w of the sizing file | spec:step_asymmetry | caught: 91 to 112 % over the 40 samples |
+| up source W doubled | pump_p_w of the sizing file | spec:step_asymmetry | caught: 91 to 114 % over the 40 samples |
 | MiM top contact opened | the store's via3 left out of the layout script | spec:step_up | caught: 0.009 to 0.012 mV |
-| gm/ID swapped for ID/gm | the look-up | `make predict`, "prediction check failed" | caught: predicted σ of the asymmetry 0.0105 % against 6.56 % |
+| gm/ID swapped for ID/gm | the look-up | `make predict`, "prediction check failed" | caught: predicted σ of the asymmetry 0.0105 % against 6.61 % |
 | comparator pair L cut | cmp_pair_l of the sizing file cut from 1.5 to 0.35 µm | spec:offset | caught: σ 4.27 mV |
 
-The results are those of `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes, with the benches on the column's bias; each fault turns a row met on the schematic into one missed on the schematic. Under the cut pair the offset bench gives σ of 4.11, 4.01 and 3.92 mV at y = 0.5, 1.0 and 1.5 V over the same 40 samples, 4.27 mV for the worst level of each sample against the limit of 3 mV, on the schematic of lvq_learn. The step of the opened store is read on the capacitor's side of the removed via3, which the repair of design review T8 moves.
+The results are those of `signoff run signoff/lvq_column.toml` of 2026-12-20 on the length-axis sizes, with the benches on the column's bias, where the run on the width-axis sizes gave 91 to 112 % for the doubled source and 6.56 % for the asymmetry's run; each fault turns a row met on the schematic into one missed on the schematic. Under the cut pair the offset bench gives σ of 4.11, 4.01 and 3.92 mV at y = 0.5, 1.0 and 1.5 V over the same 40 samples, 4.27 mV for the worst level of each sample against the limit of 3 mV, on the schematic of lvq_learn. The step of the opened store is read on the capacitor's side of the removed via3, which the repair of design review T8 moves.
 
 ## 11. Run time
 
