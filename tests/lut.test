@@ -35,11 +35,11 @@ proc stored {table w l b d g} {
     lmap quantity {id_w gm_id gds_id} {lindex [dict get $table $quantity] $w $l $b $d $g}
 }
 
-# Operating points at a table corner in one ngspice run, as id, gm and
-# gds magnitudes of each. A bias is {device W L VGS VDS VSB} in magnitudes.
-proc operatingPoints {biases {folder lut} {corner tt}} {
+# Operating points of the kit at a table corner, one instance a bias, as
+# a deck. A bias is {device W L VGS VDS VSB} in magnitudes.
+proc deckOf {corner biases} {
     set conditions [dict get [mapgm::char::corners $mapgm::char::spec] $corner]
-    set lines [list "lut check: operating points of both polarities" \
+    set lines [list "lut check: operating points of both polarities at $corner" \
         {*}[mapgm::ngspice::header [dict get $conditions process] [dict get $conditions temp]]]
     set index 0
     foreach bias $biases {
@@ -62,8 +62,44 @@ proc operatingPoints {biases {folder lut} {corner tt}} {
         }
     }
     lappend lines ".endc" ".end"
-    set folder [file join $::root build tests $folder]
-    mapgm::ngspice::figures [mapgm::ngspice::run [join $lines \n] $folder]
+    return [join $lines \n]
+}
+
+# Every bias that a test holds the look-up against is registered when the
+# file is read. The first test that asks runs one deck a corner, both
+# corners at once, and the others read the same run.
+set registered {}
+set measured {}
+
+proc register {corner biases} {
+    foreach bias $biases {
+        if {![dict exists $::registered $corner] || $bias ni [dict get $::registered $corner]} {
+            dict lappend ::registered $corner $bias
+        }
+    }
+}
+
+proc measure {} {
+    if {[dict size $::measured]} {
+        return
+    }
+    set jobs [lmap corner [dict keys $::registered] {
+        list $corner [deckOf $corner [dict get $::registered $corner]] \
+            [file join $::root build tests lut-$corner]
+    }]
+    dict for {corner text} [mapgm::ngspice::batch $jobs] {
+        dict set ::measured $corner [mapgm::ngspice::figures $text]
+    }
+}
+
+# id, gm or gds of one registered bias
+proc operatingPoint {corner bias quantity} {
+    measure
+    set index [expr {[lsearch -exact [dict get $::registered $corner] $bias] + 1}]
+    if {!$index} {
+        error "bias $bias at $corner was not registered"
+    }
+    return [mapgm::ngspice::values [dict get $::measured $corner] $quantity$index]
 }
 
 # table with the curves of one VSB only
@@ -77,16 +113,20 @@ proc oneBulk {table b} {
     return $table
 }
 
-# table file of lut_small.tcl with one line replaced
-proc smallWith {line replacement} {
-    set channel [open [file join $::cases lut_small.tcl] r]
+# table file of a case with one text replaced
+proc caseWith {name line replacement} {
+    set channel [open [file join $::cases $name.tcl] r]
     set text [read $channel]
     close $channel
-    set path [makeFile "" lut_small_changed.tcl]
+    set path [makeFile "" ${name}_changed.tcl]
     set channel [open $path w]
     puts -nonewline $channel [string map [list $line $replacement] $text]
     close $channel
     return $path
+}
+
+proc smallWith {line replacement} {
+    caseWith lut_small $line $replacement
 }
 
 # loading
@@ -181,6 +221,18 @@ test lut-1.17 {curves of two widths read for three fail} -body {
     removeFile lut_small_changed.tcl
 } -match glob -result {1 {MAPGM LUT TABLE} {table *lut_small_changed.tcl id_w has 2 values for 3 widths}}
 
+test lut-1.18 {a table that mapgm char wrote is taken by its crc32, and one changed after is refused} -body {
+    list [dict get [mapgm::lut::load [file join $cases lut_nfet_tt.tcl]] lengths] \
+        [lindex [refusal {mapgm::lut::load [caseWith lut_nfet_tt 8.006435e-14 8.006436e-14]}] 2] \
+        [lindex [refusal {mapgm::lut::load [caseWith lut_nfet_tt 8.006435e-14 four]}] 2] \
+        [lindex [refusal {mapgm::lut::load [caseWith lut_nfet_tt "# crc32 2904115647" "# crc32 2904115648"]}] 2]
+} -cleanup {
+    removeFile lut_nfet_tt_changed.tcl
+} -match glob -result {{0.5 1}\
+    {table *lut_nfet_tt_changed.tcl does not match its crc32 2904115647: it was changed after mapgm char wrote it}\
+    {table *lut_nfet_tt_changed.tcl has id_w at W 1 um, L 0.5 um, VSB 0 V, VDS 0.1 V, VGS 0 V "four", not a number}\
+    {table *lut_nfet_tt_changed.tcl does not match its crc32 2904115648: it was changed after mapgm char wrote it}}
+
 # tables by device and corner
 test lut-2.1 {a table is found by device and corner} -setup {
     set folder [makeDirectory luttables]
@@ -212,24 +264,58 @@ test lut-2.5 {an unknown corner is refused with the seven names} -body {
     refusal {mapgm::lut::table nfet_01v8 tt_hot}
 } -result {1 {MAPGM LUT CORNER} {unknown corner tt_hot: the tables are at tt, ss, ff, sf, fs, ss_cold, ff_hot}}
 
-# against ngspice
-test lut-3.1 {look-ups off the VGS grid at VSB 0 and 0.3 V agree with operating points within 1 %} -body {
-    set biases {
-        {nfet_01v8 1 1 0.655 0.9 0} {pfet_01v8 1 8 0.555 0.45 0}
-        {nfet_01v8 7 1 0.655 0.9 0.3} {pfet_01v8 1 8 0.555 0.45 0.3}
-        {nfet_01v8 7 0.5 0.345 1.8 0.3}
+# biases against ngspice
+# Off the VGS grid on the small tables; at widths on the width axis and
+# between its points; and near the middle in 1/L of segments of the
+# length axis, alone and with a width between its points, in weak and in
+# moderate inversion at tt and at ss_cold.
+set offGrid {
+    {nfet_01v8 1 1 0.655 0.9 0} {pfet_01v8 1 8 0.555 0.45 0}
+    {nfet_01v8 7 1 0.655 0.9 0.3} {pfet_01v8 1 8 0.555 0.45 0.3}
+    {nfet_01v8 7 0.5 0.345 1.8 0.3}
+}
+set wideBiases {{pfet_01v8 1 1 0.79 0.9 0} {pfet_01v8 4 1 0.79 0.9 0} {pfet_01v8 40 1 0.79 0.9 0}}
+set narrowBiases {
+    {nfet_01v8 0.5 1 0.4 0.9 0} {nfet_01v8 0.5 4 0.7 0.9 0.3}
+    {nfet_01v8 60 1 0.4 0.9 0} {nfet_01v8 60 4 0.7 0.9 0.3}
+    {nfet_01v8 0.96 16 0.275 0.8 0.26} {pfet_01v8 1.27 16 0.565 0.8 0}
+}
+set edgeBiases {{pfet_01v8_lvt 52.62 1.5 0.3 0.45 0} {nfet_01v8 1 1.5 0.3 0.45 0}}
+set lengthPoints {
+    {1 0.38} {1 0.46} {1 0.52} {1 0.57} {1 0.65} {1 0.77} {1 0.92}
+    {1 1.2} {1 1.7} {1 2.4} {1 3.4} {1 4.8} {1 6.9} {1 10.7}
+}
+set bothPoints {{1.5 0.77} {6 2.4} {40 10.7} {0.5 4.8} {40 1.2}}
+set edgePoints {{0.49 16} {0.5 4} {1.5 0.7}}
+set gatesAt {
+    tt      {nfet_01v8 {0.4 0.6} pfet_01v8 {0.65 0.85} pfet_01v8_lvt {0.3 0.5}}
+    ss_cold {nfet_01v8 {0.5 0.7} pfet_01v8 {0.8 1.0} pfet_01v8_lvt {0.45 0.65}}
+}
+set built {}
+
+proc lengthBiases {corner} {
+    set biases {}
+    foreach device {nfet_01v8 pfet_01v8 pfet_01v8_lvt} {
+        foreach gate [dict get $::gatesAt $corner $device] {
+            foreach point [concat $::lengthPoints $::bothPoints $::edgePoints] {
+                lassign $point width length
+                lappend biases [list $device $width $length $gate 0.9 0]
+            }
+        }
     }
-    set figures [operatingPoints $biases]
+    return $biases
+}
+
+register tt [concat $offGrid $wideBiases $narrowBiases $edgeBiases [lengthBiases tt]]
+register ss_cold [lengthBiases ss_cold]
+
+test lut-3.1 {look-ups off the VGS grid at VSB 0 and 0.3 V agree with operating points within 1 %} -body {
     set found {}
-    set index 0
-    foreach bias $biases {
+    foreach bias $offGrid {
         lassign $bias device width length gate drain bulk
         set table [expr {$device eq "nfet_01v8" ? $nfet : $pfet}]
         lassign [point $table $width $length $gate $drain $bulk] idW gmId gdsId
-        incr index
-        set id  [mapgm::ngspice::values $figures id$index]
-        set gm  [mapgm::ngspice::values $figures gm$index]
-        set gds [mapgm::ngspice::values $figures gds$index]
+        lassign [lmap quantity {id gm gds} {operatingPoint tt $bias $quantity}] id gm gds
         lappend found [list [near $idW [expr {$id / $width}] 0.01] [near $gmId [expr {$gm / $id}] 0.01] \
             [near $gdsId [expr {$gds / $id}] 0.01]]
     }
@@ -454,23 +540,18 @@ test lut-7.13 {ID/W at a gm/ID and a VSB is the look-up at the VGS found} -body 
 # ID/W of one finger falls by a factor of 4.6 from 1 to 40 um at the same
 # bias. Widths on the axis and between its points are both taken.
 set wide [dict create \
-    nfet_01v8 [mapgm::lut::table nfet_01v8 tt] \
-    pfet_01v8 [mapgm::lut::table pfet_01v8 tt]]
+    nfet_01v8     [mapgm::lut::table nfet_01v8 tt] \
+    pfet_01v8     [mapgm::lut::table pfet_01v8 tt] \
+    pfet_01v8_lvt [mapgm::lut::table pfet_01v8_lvt tt]]
+dict set built tt $wide
 
-proc byWidth {biases folder tolerance {keep ""}} {
-    set figures [operatingPoints $biases $folder]
-    if {$keep ne ""} {
-        upvar 1 $keep kept
-        set kept $figures
-    }
+proc byWidth {biases tolerance} {
     set found {}
-    set index 0
     foreach bias $biases {
         lassign $bias device width length gate drain bulk
         lassign [point [dict get $::wide $device] $width $length $gate $drain $bulk] idW gmId
-        incr index
-        set id [mapgm::ngspice::values $figures id$index]
-        set gm [mapgm::ngspice::values $figures gm$index]
+        set id [operatingPoint tt $bias id]
+        set gm [operatingPoint tt $bias gm]
         lappend found [list [near $idW [expr {$id / $width}] $tolerance] \
             [near $gmId [expr {$gm / $id}] $tolerance]]
     }
@@ -478,18 +559,13 @@ proc byWidth {biases folder tolerance {keep ""}} {
 }
 
 test lut-8.1 {pfet_01v8 at L 1 um and VSG 0.79 V reads ID/W and gm/ID at W 1, 4 and 40 um within 2 %} -body {
-    set biases {{pfet_01v8 1 1 0.79 0.9 0} {pfet_01v8 4 1 0.79 0.9 0} {pfet_01v8 40 1 0.79 0.9 0}}
-    list [byWidth $biases lutwide 0.02 figures] [lmap index {1 2 3} width {1 4 40} {
-        format %.2f [expr {1e9 * [mapgm::ngspice::values $figures id$index] / $width}]
+    list [byWidth $wideBiases 0.02] [lmap bias $wideBiases {
+        format %.2f [expr {1e9 * [operatingPoint tt $bias id] / [lindex $bias 1]}]
     }]
 } -result {{{1 1} {1 1} {1 1}} {8.83 2.94 1.90}}
 
 test lut-8.2 {narrow and wide nfets and the pump sources read within 2 % between the axis points} -body {
-    byWidth {
-        {nfet_01v8 0.5 1 0.4 0.9 0} {nfet_01v8 0.5 4 0.7 0.9 0.3}
-        {nfet_01v8 60 1 0.4 0.9 0} {nfet_01v8 60 4 0.7 0.9 0.3}
-        {nfet_01v8 0.96 16 0.275 0.8 0.26} {pfet_01v8 1.27 16 0.565 0.8 0}
-    } lutnarrow 0.02
+    byWidth $narrowBiases 0.02
 } -result {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
 
 test lut-8.3 {a width past either end of the axis is refused with its bounds} -body {
@@ -500,8 +576,7 @@ test lut-8.3 {a width past either end of the axis is refused with its bounds} -b
     {pfet_01v8 at tt: W 201 um is outside the table's 0.42 to 200 um}}
 
 test lut-8.4 {pfet_01v8_lvt and nfet_01v8 at L 1.5 um, a length bin edge of pfet_01v8_lvt, read ID/W within 2 %} -body {
-    dict set wide pfet_01v8_lvt [mapgm::lut::table pfet_01v8_lvt tt]
-    byWidth {{pfet_01v8_lvt 52.62 1.5 0.3 0.45 0} {nfet_01v8 1 1.5 0.3 0.45 0}} lutlength 0.02
+    byWidth $edgeBiases 0.02
 } -result {{1 1} {1 1}}
 
 # integer and real arguments
@@ -548,55 +623,21 @@ test lut-9.3 {mapgm lut answers an integer length between two integer axis point
 } -result {1 1}
 
 # lengths between the axis points against ngspice
-# Each device is read near the middle in 1/L of segments of the length
-# axis, at a width on the width axis and at widths between its points,
-# in weak and in moderate inversion, at tt and at ss_cold. Every point of
-# a corner is run in one deck. A result lists each point whose ID/W or
-# gm/ID is more than 2 % off, with both errors.
-set lengthPoints {
-    {1 0.38} {1 0.46} {1 0.52} {1 0.57} {1 0.65} {1 0.77} {1 0.92}
-    {1 1.2} {1 1.7} {1 2.4} {1 3.4} {1 4.8} {1 6.9} {1 10.7}
-}
-set bothPoints {{1.5 0.77} {6 2.4} {40 10.7} {0.5 4.8} {40 1.2}}
-set edgePoints {{0.49 16} {0.5 4} {1.5 0.7}}
-set gatesAt {
-    tt      {nfet_01v8 {0.4 0.6} pfet_01v8 {0.65 0.85} pfet_01v8_lvt {0.3 0.5}}
-    ss_cold {nfet_01v8 {0.5 0.7} pfet_01v8 {0.8 1.0} pfet_01v8_lvt {0.45 0.65}}
-}
-set built {}
-set measured {}
-
-# biases and operating points of every point at one corner
-proc measured {corner} {
-    if {![dict exists $::measured $corner]} {
-        set biases {}
-        foreach device {nfet_01v8 pfet_01v8 pfet_01v8_lvt} {
-            dict set ::built $corner $device [mapgm::lut::table $device $corner]
-            foreach gate [dict get $::gatesAt $corner $device] {
-                foreach point [concat $::lengthPoints $::bothPoints $::edgePoints] {
-                    lassign $point width length
-                    lappend biases [list $device $width $length $gate 0.9 0]
-                }
-            }
-        }
-        dict set ::measured $corner [list $biases [operatingPoints $biases lut$corner $corner]]
-    }
-    return [dict get $::measured $corner]
-}
-
+# A result lists each point whose ID/W or gm/ID is more than 2 % off,
+# with both errors.
 proc byLength {corner points} {
-    lassign [measured $corner] biases figures
     set outside {}
-    set index 0
-    foreach bias $biases {
-        incr index
+    foreach bias [lengthBiases $corner] {
         lassign $bias device width length gate drain bulk
         if {[list $width $length] ni $points} {
             continue
         }
+        if {![dict exists $::built $corner $device]} {
+            dict set ::built $corner $device [mapgm::lut::table $device $corner]
+        }
         lassign [point [dict get $::built $corner $device] $width $length $gate $drain $bulk] idW gmId
-        set id [lindex [mapgm::ngspice::values $figures id$index] 0]
-        set gm [lindex [mapgm::ngspice::values $figures gm$index] 0]
+        set id [operatingPoint $corner $bias id]
+        set gm [operatingPoint $corner $bias gm]
         set idError [expr {100.0 * ($idW * $width / $id - 1.0)}]
         set gmError [expr {100.0 * ($gmId * $id / $gm - 1.0)}]
         if {abs($idError) > 2.0 || abs($gmError) > 2.0} {

@@ -347,6 +347,10 @@ proc mapgm::char::Write {path table command} {
         lappend lines "$quantity \{" {*}[Nest [dict get $table $quantity] 4 1] "\}"
     }
 
+    # the sum of the text as the look-up reads it, with the final newline
+    set sum [zlib crc32 [mapgm::lut::Body [concat $lines {{}}]]]
+    set lines [linsert $lines 8 "# crc32 $sum"]
+
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts $channel [join $lines \n]

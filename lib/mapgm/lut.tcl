@@ -23,13 +23,17 @@ namespace eval mapgm::lut {
 # Tables
 # ----------------------------------------------------------------------------
 
-# table file, checked for every key, shape and value
+# Table file, checked for every key, shape and value. A table that mapgm
+# char wrote carries the crc32 of its text, and where that still holds
+# its shape and values are those that the writer checked, so they are
+# not read one by one again, which would take three quarters of the
+# load. A table whose crc32 no longer holds is refused.
 proc mapgm::lut::load {path} {
     variable keys
     variable quantities
 
     set lines [mapgm::lines $path table {MAPGM LUT FILE}]
-    set table [join [lsearch -all -inline -not -regexp $lines {^\s*#}] \n]
+    set table [Body $lines]
     if {[catch {dict size $table}]} {
         Refuse $path "is not a Tcl dict"
     }
@@ -57,10 +61,22 @@ proc mapgm::lut::load {path} {
     foreach axis {widths lengths vsb vgs vds} {
         Grid $path $table $axis
     }
+    set sum [lsearch -inline -regexp $lines {^# crc32 }]
+    if {$sum ne "" && [lindex $sum 2] eq [zlib crc32 $table]} {
+        return $table
+    }
     foreach quantity $quantities {
         Values $path $table $quantity
     }
+    if {$sum ne ""} {
+        Refuse $path "does not match its [lrange $sum 1 2]: it was changed after mapgm char wrote it"
+    }
     return $table
+}
+
+# the text of a table file less its comment lines
+proc mapgm::lut::Body {lines} {
+    join [lsearch -all -inline -not -regexp $lines {^\s*#}] \n
 }
 
 # table by device and corner

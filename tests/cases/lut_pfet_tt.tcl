@@ -6,6 +6,7 @@
 # that of one finger. Every voltage and value is a magnitude, so pfet
 # tables read as nfet. The source is at 0 V and the bulk at VSB below
 # it (nfet) or above it (pfet).
+# crc32 1643460610
 kit       sky130A
 library   libs.tech/combined/sky130.lib.spice
 device    pfet_01v8

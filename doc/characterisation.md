@@ -26,9 +26,9 @@ The kit's models are binned in width, with bin edges at 0.55, 1, 3, 5 and 7 µm 
 
 A mirror drawn as one 40 µm device on a 4 µm diode therefore carries 6.5 times the diode's current, not ten times, so every mirror of the design is drawn from units of one width (design review T7).
 
-The models are binned in length as well, with edges at 0.5, 1, 2, 4 and 8 µm for all three devices and at 1.5 µm for pfet_01v8_lvt, whose shortest bin begins at 0.35 µm; the longest bin of each runs from 8 to 20 µm. Within a bin the model's parameters go as 1/L, and ID·L/W is close to linear in 1/L there, except below 1 µm, where the halo implants bend it. The length axis therefore holds every bin edge, 0.35 µm at the short end, 16 µm, the length of the pump sources, at the long end, and points inside the bins where the interpolation of section 3 lost most: 0.42, 0.55, 0.6, 0.7 and 0.85 µm below 1 µm and 3 and 6 µm above it.
+The models are binned in length as well, with edges at 0.5, 1, 2, 4 and 8 µm for all three devices and at 1.5 µm for pfet_01v8_lvt, whose shortest bin begins at 0.35 µm; the longest bin of each runs from 8 to 20 µm. Within a bin the model's parameters go as 1/L, and ID·L/W is close to linear in 1/L there, except below 1 µm, where it bends. The length axis therefore holds every bin edge, 0.35 µm at the short end, 16 µm, the length of the pump sources, at the long end, and points inside the bins where the interpolation of section 3 lost most: 0.42, 0.55, 0.6, 0.7 and 0.85 µm below 1 µm and 3 and 6 µm above it.
 
-At the ss and ff processes the kit's models do not join at their bin edges, while at tt, sf and fs they join within 0.9 % (lookup study of doc/studies/lookup.tcl of 2026-12-20, which holds ID/W at each edge against the bin above extrapolated to it from 0.4 % and 0.8 % past the edge). ngspice takes the edge itself from the bin below. The table below gives the largest steps at ss_cold and ff_hot over the three devices, in weak inversion at VDS = 0.9 V, at W = 2 µm for the length edges and at L = 0.7 and 2 µm for the width edges.
+At the ss and ff processes the kit's models do not join at their bin edges, while at tt, sf and fs they join within 0.9 % (lookup study of doc/studies/lookup.tcl of 2026-12-20, which holds ID/W at each edge against the bin above extrapolated to it from 0.4 % and 0.8 % past the edge). ngspice takes the edge itself from the bin below. The table below gives the largest steps at ss_cold and ff_hot over the three devices, near threshold at VDS = 0.9 V, at W = 2 µm for the length edges and at L = 0.7 and 2 µm for the width edges.
 
 | edge | ss_cold | ff_hot |
 |---|---|---|
@@ -43,7 +43,7 @@ The length axis therefore holds 0.505 µm as the start of the bin above 0.5 µm,
 
 The VSB axis covers the pump masters and sources, whose source sits on the down rail at VDD/7 (0.23 to 0.28 V) with the bulk at VSS, and the source followers of the cell, whose source rises to about 1.2 V.
 
-Each deck holds one instance per width and length, 176 in all, and sweeps VGS at each VDS, with VSB in the outer loop. A table is a Tcl dict with the grid under the keys widths, lengths, vsb, vds and vgs. Its quantities id_w, gm_id and gds_id are nested as [width][length][VSB][VDS][VGS], and a table file is about 20.5 MB. The grid is the same at every corner, and no axis is thinned. Each table is parsed and written as soon as its run ends, while the other runs go on.
+Each deck holds one instance per width and length, 176 in all, and sweeps VGS at each VDS, with VSB in the outer loop. A table is a Tcl dict with the grid under the keys widths, lengths, vsb, vds and vgs. Its quantities id_w, gm_id and gds_id are nested as [width][length][VSB][VDS][VGS], and a table file is about 20.5 MB. The grid is the same at every corner, and no axis is thinned. Each table is parsed and written as soon as its run ends, while the other runs go on. A table file carries the crc32 of its text. The look-up checks every key, shape and value of a table file without one, takes the shape and values of a table whose crc32 holds as mapgm char checked them, which makes a load about three times faster, and refuses a table changed after it was written.
 
 At the pump rail the body effect raises the gate voltage of a weakly inverted nfet by about 80 mV. The table below gives VGS of a diode-connected nfet_01v8 of L = 8 µm at 1 nA per 84 µm of width, solved from the tables at W = 1 µm.
 
