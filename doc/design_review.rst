@@ -262,7 +262,7 @@ will bring it, and the open item stands in signoff/pending.
        down source to 0.48 um with 175 master units (make size of
        2026-12-20). The edges at 1, 3,
        5 and 7 um keep one point each: pfet_01v8_lvt of 1.5 um at
-       L = 0.7 um reads 4.3 % low at ss_cold and 2.2 % low at tt, where
+       L = 0.7 um reads 4.6 % low at ss_cold and 2.2 % low at tt, where
        ID/W also bends more than 1/W takes. No device of the design lies
        between 1 and 2 um.
      - tests lut-10.6 and char-2.1a and 2.1b; listed misses lut-10.5 to
@@ -366,7 +366,8 @@ will bring it, and the open item stands in signoff/pending.
        from 0.35 to 8 um, the start of the bin above 0.5 um (D12) and
        points inside the bins where ID.L/W bends most, 16 lengths in all,
        and the look-up blends ln(ID.L/W), gm/ID and gds/ID linearly in
-       1/L. At the tests' points between the length points ID/W reads
+       1/L. To keep `make char` within its budget the VGS axis is taken in
+       20 mV steps, which adds 0.5 % of ID/W at most between two of them. At the tests' points between the length points ID/W reads
        within 1.8 % and gm/ID within 0.3 % of an operating point at tt
        and ss_cold. Over the grid at widths on the axis the worst segment
        reads ID/W up to 3.7 % and gm/ID up to 3.9 % off (lookup study of

@@ -49,10 +49,10 @@ test char-1.3 {a sign-off corner named like a kit process at other conditions fa
         [lrange $::errorCode 0 2] [string match {*sign-off corner ss is at -40 C*} $message]
 } -result {1 {MAPGM CHAR CORNER} 1}
 
-test char-1.4 {the VGS grid runs from 0 to 1.8 V in 10 mV steps} -body {
+test char-1.4 {the VGS grid runs from 0 to 1.8 V in 20 mV steps} -body {
     set grid [mapgm::char::grid]
     list [llength $grid] [lrange $grid 0 2] [lindex $grid 7] [lindex $grid end]
-} -result {181 {0 0.01 0.02} 0.07 1.8}
+} -result {91 {0 0.02 0.04} 0.14 1.8}
 
 # decks
 test char-2.1 {an nfet deck holds the section, temperature, options and grid} -body {
@@ -70,7 +70,7 @@ test char-2.1 {an nfet deck holds the section, temperature, options and grid} -b
     {X8 d g 0 b sky130_fd_pr__nfet_01v8 W=0.42 L=0.85}}\
     {X176 d g 0 b sky130_fd_pr__nfet_01v8 W=200 L=16}\
     {{foreach vsb 0 -0.3 -0.6 -0.9 -1.2} {  alter vb dc = $vsb} {  foreach vds 0.1 0.45 0.9 1.8}\
-    {    alter vd dc = $vds} {    dc vg 0 1.8 0.01} {wrdata /tmp/data.txt} {  end} end .endc}}
+    {    alter vd dc = $vds} {    dc vg 0 1.8 0.02} {wrdata /tmp/data.txt} {  end} end .endc}}
 
 test char-2.1a {the width axis holds the minimum, each bin edge or 10 nm past it, and the widest bin} -body {
     set widths $mapgm::char::widths
@@ -202,7 +202,10 @@ test char-4.3 {a table at an unknown corner is refused} -body {
     mapgm::char::table nfet_01v8 tt_hot {1} {1} {0} [file join [temporaryDirectory] char_none.tcl]
 } -returnCodes error -result {unknown corner tt_hot: the tables are at tt, ss, ff, sf, fs, ss_cold, ff_hot}
 
-test char-4.4 {a table written now equals the committed pfet case} -body {
+test char-4.4 {a table written now equals the committed pfet case} -setup {
+    set step $mapgm::char::vgsStep
+    set mapgm::char::vgsStep 0.01
+} -body {
     set path [mapgm::char::table pfet_01v8 tt {1} {8} {0 0.3} \
         [file join [temporaryDirectory] char_pfet_tt.tcl]]
     set channel [open $path r]
@@ -212,6 +215,7 @@ test char-4.4 {a table written now equals the committed pfet case} -body {
     set committed [mapgm::lut::load [file join $cases lut_pfet_tt.tcl]]
     list [lindex $header 0] [expr {$written eq $committed}] [dict get $written polarity]
 } -cleanup {
+    set mapgm::char::vgsStep $step
     file delete [file join [temporaryDirectory] char_pfet_tt.tcl]
 } -output {char_pfet_tt done*} -match glob \
     -result {{# pfet_01v8 at tt, written by mapgm char. Generated file, do not edit.} 1 p}

@@ -7,6 +7,9 @@ set cases [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname [file dirname $cases]] lib]
 package require mapgm 0.1
 
+# the small tables keep the 10 mV steps that their tests read
+set mapgm::char::vgsStep 0.01
+
 #   device    corner widths  lengths  vsb      table
 foreach {device corner widths lengths vsb name} {
     nfet_01v8 tt     {1 7}   {0.5 1}  {0 0.3}  lut_nfet_tt.tcl

@@ -16,7 +16,7 @@ Each table holds ID/W, gm/ID and gds/ID over the grid below, from the model's ow
 | L | 0.35, 0.42, 0.5, 0.505, 0.55, 0.6, 0.7, 0.85, 1, 1.5, 2, 3, 4, 6, 8 and 16 µm |
 | \|VSB\| | 0, 0.3, 0.6, 0.9 and 1.2 V |
 | \|VDS\| | 0.1, 0.45, 0.9 and 1.8 V |
-| \|VGS\| | 0 to 1.8 V in 10 mV steps |
+| \|VGS\| | 0 to 1.8 V in 20 mV steps |
 
 The kit's models are binned in width, with bin edges at 0.55, 1, 3, 5 and 7 µm for all three devices, and the current density of one finger changes several times over between the minimum width and the widest bin. The width axis therefore holds the minimum, every bin edge, a point inside the three bins where ID/W bends most between its edges (0.7, 2 and 4 µm), and 200 µm at the wide end, where the widest bin reaches its asymptote. Two edges are taken 10 nm into the next bin, 0.56 and 7.01 µm, because at the ff process ngspice stops with a negative pclm on pfet_01v8_lvt from 0.543 to 0.55 µm at L = 1 µm or more, and on pfet_01v8 from 0.51 to 0.55 µm and above 6.97 µm up to 7 µm at L = 8 µm or more (single-device operating points at ff, 27 °C and 85 °C). The table below gives ID/W of one finger of pfet_01v8 at L = 1 µm, VSG = 0.79 V and VSD = 0.9 V at tt, from the operating points of test lut-8.1 in the tcltest suite of 2026-12-20.
 
@@ -41,9 +41,11 @@ At the ss and ff processes the kit's models do not join at their bin edges, whil
 
 The length axis therefore holds 0.505 µm as the start of the bin above 0.5 µm, and the width axis holds 0.5 µm as the end of the bin below 0.55 µm, since no pfet_01v8 lies closer to that edge at ff. The edges at 1, 3, 5 and 7 µm keep one point each, which section 3 discusses.
 
+The VGS axis is taken in 20 mV steps, where it was taken in 10 mV steps before the length axis grew to 16 points. With 10 mV steps `make char` took 298 s on two idle cores and 337 and 397 s in the char stage of two runs of `.ci/run` on two cores, against its budget of 360 s. Read halfway between two steps from its neighbours, ID/W is off by 0.5 %, gm/ID by 0.25 % and gds/ID by 0.8 % at most (the 10 mV tables of 2026-12-20, each odd point read from its two neighbours, for nfet_01v8 at tt, pfet_01v8 at ss_cold and pfet_01v8_lvt at ff_hot, at four widths, four lengths and both VSB and three VDS values). That is the error that the look-up adds between two points of the VGS axis.
+
 The VSB axis covers the pump masters and sources, whose source sits on the down rail at VDD/7 (0.23 to 0.28 V) with the bulk at VSS, and the source followers of the cell, whose source rises to about 1.2 V.
 
-Each deck holds one instance per width and length, 176 in all, and sweeps VGS at each VDS, with VSB in the outer loop. A table is a Tcl dict with the grid under the keys widths, lengths, vsb, vds and vgs. Its quantities id_w, gm_id and gds_id are nested as [width][length][VSB][VDS][VGS], and a table file is about 20.5 MB. The grid is the same at every corner, and no axis is thinned. Each table is parsed and written as soon as its run ends, while the other runs go on. A table file carries the crc32 of its text. The look-up checks every key, shape and value of a table file without one, takes the shape and values of a table whose crc32 holds as mapgm char checked them, which makes a load about three times faster, and refuses a table changed after it was written.
+Each deck holds one instance per width and length, 176 in all, and sweeps VGS at each VDS, with VSB in the outer loop. A table is a Tcl dict with the grid under the keys widths, lengths, vsb, vds and vgs. Its quantities id_w, gm_id and gds_id are nested as [width][length][VSB][VDS][VGS], and a table file is about 20.5 MB. The grid is the same at every corner. Each table is parsed and written as soon as its run ends, while the other runs go on. A table file carries the crc32 of its text. The look-up checks every key, shape and value of a table file without one, takes the shape and values of a table whose crc32 holds as mapgm char checked them, which makes a load about three times faster, and refuses a table changed after it was written.
 
 At the pump rail the body effect raises the gate voltage of a weakly inverted nfet by about 80 mV. The table below gives VGS of a diode-connected nfet_01v8 of L = 8 µm at 1 nA per 84 µm of width, solved from the tables at W = 1 µm.
 
@@ -72,30 +74,32 @@ The look-up procedures are listed below. W is the width of one finger, and VSB i
 
 `mapgm::lut::lookup` interpolates linearly in VGS, VDS and VSB, in 1/W and in 1/L, since within one bin the kit's parameters vary as 1/W and 1/L. ID/W is interpolated as the logarithm of ID·L/W, because below threshold it is exponential in VGS and close to exponential in VSB, and within a length bin it goes nearly as 1/L, which this form reads exactly. Every weight is formed in real arithmetic, so that an integer argument reads as the same value written as a real (design review V1). `mapgm::lut::vgs` finds the VGS of a given gm/ID on the part of the curve that falls with VGS, with the curve interpolated in VDS and VSB at each neighbouring width and length, and blends the VGS found at each in 1/W and 1/L. Both refuse a point outside the table by name and give the table's bounds, and never clamp. A table with a single value on an axis accepts only that value.
 
-Between the points of the width axis, tests lut-8.1 and lut-8.2 hold ID/W and gm/ID within 2 % of a direct operating point for pfet_01v8 at 40 µm, nfet_01v8 at 0.5 and 60 µm and both pump sources, at tt. Tests lut-10.1 and lut-10.2 hold the look-up against operating points near the middle in 1/L of every segment of the length axis from 0.35 to 16 µm, at W = 1 µm, for all three devices in weak and in moderate inversion at VDS = 0.9 V, at tt and at ss_cold. Tests lut-10.4 and lut-10.5 do the same between the points of both axes, at 1.5 by 0.77 µm, 6 by 2.4 µm, 40 by 10.7 µm, 0.5 by 4.8 µm and 40 by 1.2 µm, and tests lut-10.6 and lut-10.7 next to the width edges at 0.55 and 1 µm, at 0.49 by 16 µm, 0.5 by 4 µm and 1.5 by 0.7 µm. The gate voltages are 0.4 and 0.6 V for nfet_01v8, 0.65 and 0.85 V for pfet_01v8 and 0.3 and 0.5 V for pfet_01v8_lvt at tt, and 0.1 to 0.15 V higher at ss_cold. The largest errors are given below, from the operating points of tests lut-10.1 to lut-10.7 run on 2026-12-20 with every error printed.
+Between the points of the width axis, tests lut-8.1 and lut-8.2 hold ID/W and gm/ID within 2 % of a direct operating point for pfet_01v8 at 40 µm, nfet_01v8 at 0.5 and 60 µm and both pump sources, at tt. Tests lut-10.1 and lut-10.2 hold the look-up against operating points near the middle in 1/L of every segment of the length axis from 0.35 to 16 µm, at W = 1 µm, for all three devices in weak and in moderate inversion at VDS = 0.9 V, at tt and at ss_cold. Tests lut-10.4 and lut-10.5 do the same between the points of both axes, at 1.5 by 0.77 µm, 6 by 2.4 µm, 40 by 10.7 µm, 0.5 by 4.8 µm and 40 by 1.2 µm, and tests lut-10.6 and lut-10.7 next to the width edges at 0.55 and 1 µm, at 0.49 by 16 µm, 0.5 by 4 µm and 1.5 by 0.7 µm. The gate voltages are 0.4 and 0.6 V for nfet_01v8, 0.65 and 0.85 V for pfet_01v8 and 0.3 and 0.5 V for pfet_01v8_lvt at tt, and 0.1 to 0.15 V higher at ss_cold. The largest errors are given below, from the operating points of tests lut-10.1 to lut-10.7 run on 2026-12-20 on the tables in 20 mV steps, with every error printed.
 
 | points | corner | nfet_01v8 ID/W, gm/ID | pfet_01v8 ID/W, gm/ID | pfet_01v8_lvt ID/W, gm/ID |
 |---|---|---|---|---|
-| between length points | tt | −1.7 %, 0.1 % | +0.6 %, 0.2 % | −0.9 %, 0.2 % |
-| between length points | ss_cold | −1.8 %, 0.1 % | +0.8 %, 0.2 % | −0.7 %, 0.1 % |
-| between both | tt | −0.4 %, 0.1 % | −1.2 %, 0.1 % | −1.7 %, 0.4 % |
-| between both | ss_cold | +0.5 %, 0.2 % | −1.0 %, 0.3 % | −3.6 %, 0.4 % |
-| next to the width edges | tt | −0.2 %, 0.0 % | −0.3 %, 0.1 % | −2.2 %, 0.3 % |
-| next to the width edges | ss_cold | +0.3 %, 0.1 % | −1.2 %, 1.2 % | −4.3 %, 0.2 % |
+| between length points | tt | −1.7 %, 0.1 % | −0.8 %, 0.2 % | −0.9 %, 0.2 % |
+| between length points | ss_cold | −1.8 %, 0.1 % | +0.8 %, 0.2 % | −1.1 %, 0.2 % |
+| between both | tt | −0.4 %, 0.1 % | −1.5 %, 0.2 % | −1.7 %, 0.4 % |
+| between both | ss_cold | +0.5 %, 0.2 % | −1.0 %, 0.3 % | −3.9 %, 0.5 % |
+| next to the width edges | tt | −0.2 %, 0.0 % | −0.6 %, 0.2 % | −2.2 %, 0.3 % |
+| next to the width edges | ss_cold | +0.3 %, 0.1 % | −1.2 %, 1.2 % | −4.6 %, 0.2 % |
+
+The gate voltages of pfet_01v8 at tt and of pfet_01v8_lvt at ss_cold lie halfway between two points of the VGS axis, so their errors include the VGS interpolation of section 2.
 
 Every point between the length points lies within 2 %. The misses are pfet_01v8_lvt at W = 1.5 µm and L = 0.7 or 0.77 µm, between the width points 1 and 2 µm, and they stand as listed misses lut-10.5 to lut-10.7. At ss_cold the bin below 1 µm ends 4.9 % below the start of the bin above, and at tt, where the bins join, ID/W of that device bends between 1 and 2 µm more than 1/W takes. No device of the design lies between 1 and 2 µm. The comparator pair, at L = 1.5 µm, now lies on the length axis, and test lut-8.4 reads it and an nfet_01v8 there within 0.1 %.
 
-The lookup study of doc/studies/lookup.tcl reads the whole grid in the middle of each length segment, at widths on the axis (0.5, 1, 2 and 7.01 µm), at VDS = 0.45, 0.9 and 1.8 V and VSB = 0, from VGS = 0 to 1.8 V wherever the drain current exceeds 10 pA, against sweeps of the kit at those lengths. The largest errors over the three devices at tt, ss_cold and ff_hot are given below (study of 2026-12-20).
+The lookup study of doc/studies/lookup.tcl reads the whole grid in the middle of each length segment, at widths on the axis (0.5, 1, 2 and 7.01 µm), at VDS = 0.45, 0.9 and 1.8 V and VSB = 0, from VGS = 0 to 1.8 V wherever the drain current exceeds 10 pA, against sweeps of the kit at those lengths. The largest errors over the three devices at tt, ss_cold and ff_hot are given below (study of 2026-12-20 on the tables in 20 mV steps). Both the tables and the sweeps of the study lie on the same VGS points, so the errors are those of the length axis alone.
 
 | segment | ID/W | gm/ID | where |
 |---|---|---|---|
 | 0.35 to 0.42 µm | 3.0 % | 1.0 % | pfet_01v8 at ff_hot |
 | 0.42 to 0.5 µm | 1.9 % | 0.5 % | pfet_01v8_lvt at ss_cold |
-| 0.5 to 0.505 µm | 3.7 % | 0.7 % | pfet_01v8 at ff_hot, across the step of the kit's bins |
+| 0.5 to 0.505 µm | 3.6 % | 0.7 % | pfet_01v8 at ff_hot, across the step of the kit's bins |
 | 0.505 to 1 µm | 1.5 % | 0.2 % | pfet_01v8 at ff_hot |
 | 1 to 1.5 µm | 3.7 % | 1.0 % | pfet_01v8 at ss_cold |
 | 1.5 to 2 µm | 3.2 % | 3.9 % | pfet_01v8_lvt at ff_hot and ss_cold |
-| 2 to 4 µm | 1.1 % | 1.0 % | pfet_01v8_lvt |
+| 2 to 4 µm | 1.1 % | 0.9 % | pfet_01v8_lvt |
 | 4 to 6 µm | 2.8 % | 0.7 % | pfet_01v8 at ff_hot |
 | 6 to 16 µm | 0.8 % | 0.4 % | pfet_01v8 |
 

@@ -19,13 +19,13 @@ The sizes that the solver chose are given below beside the first cut and the ear
 | up master | 121 units of 2 / 8 µm | 152 units of 1.27 / 8 µm | 147 units of 0.57 / 8 µm | 147 units of 0.57 / 8 µm | centred on the down step in the step bench |
 | drain on y, down and up source | 0.75 and 0.29 µm | 0.29 and 0.85 µm | 0.29 and 0.705 µm | 0.29 and 0.69 µm | hold leak centred on zero at ff_hot |
 | select switch | 2 / 0.15 µm | 8 / 0.15 µm | 8 / 0.15 µm | 8 / 0.15 µm | offset at ss_cold and y = 1.5 V (design review D4) |
-| comparator pair | | 52.62 / 1.5 µm | 51.92 / 1.5 µm | 51.92 / 1.5 µm | offset budget (section 5) |
+| comparator pair | | 52.62 / 1.5 µm | 51.92 / 1.5 µm | 51.915 / 1.5 µm | offset budget (section 5) |
 | comparator load | | 60 / 1 µm | 5 units of 12 / 1 µm | 5 units of 12 / 1 µm | units of the gain stage's nfet |
 | comparator tail | | 40 / 1 µm | 10 units of 4 / 1 µm | 10 units of 4 / 1 µm | units of the PB diode |
 
-On the width axis the down source of 0.49 µm was read between the width points 0.42 and 0.56 µm, across the kit's bin edge at 0.55 µm, where at the ss and ff processes the models step by up to 16 %. Its current at ss_cold read 4 % low (test lut-10.6 on those tables, design review D12). With the end of the bin below the edge on the width axis at 0.5 µm, the solver's predicted down step (`make size` at commit 5333d68 against `make size` on the length axis) rose from 3.92 to 4.18 mV to 4.22 to 4.52 mV at ss_cold and fell from 2.91 to 3.22 mV to 2.79 to 3.05 mV at ff_hot, over y = 0.5 to 1.5 V, and of the candidates whose expected asymmetry holds, 0.48 µm with 175 master units now has the least master area. The comparator pair of 1.5 µm now lies on the length axis, at the bin edge of pfet_01v8_lvt, and its size did not move.
+On the width axis the down source of 0.49 µm was read between the width points 0.42 and 0.56 µm, across the kit's bin edge at 0.55 µm, where at the ss and ff processes the models step by up to 16 %. Its current at ss_cold read 4 % low (test lut-10.6 on those tables, design review D12). With the end of the bin below the edge on the width axis at 0.5 µm, the solver's predicted down step (`make size` at commit 5333d68 against `make size` on the length axis) rose from 3.92 to 4.18 mV to 4.22 to 4.52 mV at ss_cold and fell from 2.91 to 3.22 mV to 2.79 to 3.05 mV at ff_hot, over y = 0.5 to 1.5 V, and of the candidates whose expected asymmetry holds, 0.48 µm with 175 master units now has the least master area. The comparator pair of 1.5 µm now lies on the length axis, at the bin edge of pfet_01v8_lvt. Its width moved by 5 nm, to 51.915 µm, when the VGS axis was taken in 20 mV steps (characterisation report, section 2), and its budget of 2.55 mV σ did not change.
 
-The source lengths of 16 µm, the master length of 8 µm and the switch sizes are design inputs. Transistor widths are rounded to 0.01 µm, the step in which the kit's generators draw them, and every other size to the 0.005 µm grid.
+The source lengths of 16 µm, the master length of 8 µm and the switch sizes are design inputs. Transistor widths of the pump are rounded to 0.01 µm, the step in which the kit's generators draw them, and every other size to the 0.005 µm grid, the comparator pair's width among them, which is not drawn yet.
 
 ## 3. Pump
 
@@ -70,7 +70,7 @@ The comparator pair and load are sized now and drawn with the column circuit. On
 |---|---|---|---|---|---|---|
 | 0.89 | 0.63 | 0.58 | 0.41 | 1.98 | 0.97 | 2.55 |
 
-The pair dominates. It is 51.92 / 1.5 µm per side, with its n-well on VDD, on a 100 nA tail of ten units of pfet_01v8 4 / 1 µm, over an nfet load of five units of 12 / 1 µm each side. The tail's units are those of the PB diode and the load's those of the gain stage's nfet, so both hold their ratio within one width bin, and the solver refuses a unit of another size. Every device keeps at least 4·UT of drain-source voltage beyond its saturation voltage at y = 0.5 and 1.5 V at every corner. The narrowest margins are 23 mV for both follower sinks at ss_cold and y = 0.5 V, 38 mV for the tail at ss_cold and y = 1.5 V, and 73 mV for the pair at fs and y = 0.5 V.
+The pair dominates. It is 51.915 / 1.5 µm per side, with its n-well on VDD, on a 100 nA tail of ten units of pfet_01v8 4 / 1 µm, over an nfet load of five units of 12 / 1 µm each side. The tail's units are those of the PB diode and the load's those of the gain stage's nfet, so both hold their ratio within one width bin, and the solver refuses a unit of another size. Every device keeps at least 4·UT of drain-source voltage beyond its saturation voltage at y = 0.5 and 1.5 V at every corner. The narrowest margins are 23 mV for both follower sinks at ss_cold and y = 0.5 V, 38 mV for the tail at ss_cold and y = 1.5 V, and 73 mV for the pair at fs and y = 0.5 V.
 
 ## 6. Distance stage
 
@@ -127,7 +127,7 @@ lvq_learn in spice/lvq_learn.spice is the column's learn and refresh circuit, wi
 | replica follower | readout device at twice the cell's current, with two always-on select units | 8 fingers of 5 / 1 µm, 2 × 8 / 0.15 µm |
 | follower sinks | RD and the replica output, on NB | 2 and 4 units of 4 / 4 µm |
 | ARM discharge | RD, and the replica output with one switch for each select unit | 0.42 / 0.5 µm |
-| comparator | pfet_01v8_lvt pair, its n-well on VDD, nfet mirror load, pfet tail on PB | 51.92 / 1.5 µm, 5 units of 12 / 1 µm and 10 units of 4 / 1 µm |
+| comparator | pfet_01v8_lvt pair, its n-well on VDD, nfet mirror load, pfet tail on PB | 51.915 / 1.5 µm, 5 units of 12 / 1 µm and 10 units of 4 / 1 µm |
 | gain stage | nfet on the pair's output at the load's current density, pfet load on PB | 12 / 1 and 4 / 1 µm |
 | output and logic | inverters, clock and data selects, six-NAND latch with ARM as preset | 0.42 and 0.84 / 0.15 µm |
 | VBF reference | two sink units into a pfet mirror, into the diode of lvq_pumpbias | 4 / 4 and 2 / 4 µm |
