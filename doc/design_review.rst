@@ -371,6 +371,6 @@ will bring it, and the open item stands in signoff/pending.
        within 1.8 % and gm/ID within 0.3 % of an operating point at tt
        and ss_cold. Over the grid at widths on the axis the worst segment
        reads ID/W up to 3.7 % and gm/ID up to 3.9 % off (lookup study of
-       doc/studies/lookup.tcl of 2026-12-20). `make char` took MEASURE s
-       on two cores.
+       doc/studies/lookup.tcl of 2026-12-20). `make char` took 266 s on
+       two cores (char stage of `.ci/run` at commit 3f174c9).
      - tests lut-10.1, lut-10.2, lut-8.4 and char-2.1b; lookup study

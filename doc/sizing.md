@@ -284,31 +284,33 @@ The results are those of `signoff run signoff/lvq_column.toml` of 2026-12-20 on 
 
 ## 11. Run time
 
-CI runs `make test`, whose stages are timed on a clean clone held to two cores with `taskset -c 0,1`. The stage times at commit f8412ba (before) and at commit dc1302b (after the width axis and the benches on the column's bias) are given below in seconds, against the budgets of the plan.
+CI runs `make test`, whose stages are timed on a clean clone held to two cores with `taskset -c 0,1`. The stage times at commit f8412ba (before), at commit dc1302b (after the width axis and the benches on the column's bias) and at commit 3f174c9 (the length axis, VGS in 20 mV steps) are given below in seconds, against the budgets of the plan.
 
-| stage | before | after | budget |
-|---|---|---|---|
-| characterisation and Pelgrom fits | 114 | 222 | 360 |
-| tcltest suite | 95 | 160 | 180 |
-| sizing | 71 | 93 | |
-| netlists and layouts | 26 | 24 | 180 |
-| prediction check | 320 | 440 | |
-| sign-off run, faults included | 3,361 | 1,223 | 2,700 |
-| whole run | 3,987 | 2,162 | 3,600 |
+| stage | before | after | length axis | budget |
+|---|---|---|---|---|
+| characterisation and Pelgrom fits | 114 | 222 | 266 | 360 |
+| tcltest suite | 95 | 160 | 109 | 180 |
+| sizing | 71 | 93 | 76 | |
+| netlists and layouts | 26 | 24 | 25 | 180 |
+| prediction check | 320 | 440 | 528 | |
+| sign-off run, faults included | 3,361 | 1,223 | 1,685 | 2,700 |
+| whole run | 3,987 | 2,162 | 2,689 | 3,600 |
 
-The sign-off run of the after column spent 327 s on the benches and 895 s on the faults. The time of each bench's runs, summed from the timestamps of their files, and of each fault, from its first to its last file, is given below in seconds.
+The sign-off run spent 327 s on the benches and 895 s on the faults at commit dc1302b, and 375 s and 1,309 s at commit 3f174c9. The time of each bench's runs, summed from the timestamps of their files, and of each fault, from its first to its last file, is given below in seconds.
 
-| bench or fault | runs | before | after |
-|---|---|---|---|
-| step | 45 | 881 | 278 |
-| droop | 5 | 22 | 13 |
-| distance | 45 | 2,736 | 175 |
-| offset | 40 | 128 | 120 |
-| learn | 5 | 35 | 37 |
-| bias | 5 | 17 | 18 |
-| fault up_source_w_doubled | | 1,436 | 379 |
-| fault gmid_swapped | | 303 | 359 |
-| fault comparator_pair_l_cut | | 127 | 187 |
-| fault mim_top_contact_open | | 121 | 28 |
+| bench or fault | runs | before | after | length axis |
+|---|---|---|---|---|
+| step | 45 | 881 | 278 | 325 |
+| droop | 5 | 22 | 13 | 14 |
+| distance | 45 | 2,736 | 175 | 217 |
+| offset | 40 | 128 | 120 | 135 |
+| learn | 5 | 35 | 37 | 34 |
+| bias | 5 | 17 | 18 | 12 |
+| fault up_source_w_doubled | | 1,436 | 379 | 683 |
+| fault gmid_swapped | | 303 | 359 | 476 |
+| fault comparator_pair_l_cut | | 127 | 187 | 245 |
+| fault mim_top_contact_open | | 121 | 28 | 104 |
+
+The benches did not change between the two last columns, and their runs took up to 24 % longer at commit 3f174c9. The two runs were made in different sessions, so part of that rise may be the machine's. The tables of the length axis are 2.5 times as large, and the crc32 that each table file carries lets the look-up take them without reading every value again (characterisation report, section 2). With that and the look-up tests' operating points run in one deck a corner, the tcltest suite took 109 s and the sizing 76 s, where a run at commit ea296f8, before both and sharing the machine with other work, took 210 s and 131 s.
 
 The distance bench now runs each of its two sweeps once for all three cells, where it ran each three times. The step, droop and distance benches now take the column's bias from lvq_learn, whose schematic carries the pump bias as 31 devices with m, where the benches before ran the extracted pump bias of 497 devices. One run of the step bench at tt took 23.8 s with the extracted pump bias and 8.4 s on lvq_learn's schematic, and one of the distance bench 54.5 s with three sweeps and the extracted pump bias and 5.5 s with one sweep on lvq_learn's schematic (`signoff sim` of 2026-12-20 on one core). That time returns when lvq_learn is drawn and extracted.
