@@ -28,7 +28,7 @@ LIMITS   := signoff/lvq_column.limits.toml
 SIZECODE := $(CHARCODE) $(addprefix lib/mapgm/,lut.tcl pelgrom.tcl store.tcl comparator.tcl size.tcl) \
             spice/lvq_design.tcl spice/lvq_cell.spice spice/lvq_pumpbias.spice $(LIMITS)
 
-.PHONY: all char size resize predict layouts netlists tcltest signoff test clean
+.PHONY: all char size resize predict leak layouts netlists tcltest signoff test clean
 
 all: char size layouts netlists
 
@@ -63,9 +63,15 @@ resize: build/sizing.tcl
 	cp build/size/lvq_sizes.spice spice/lvq_sizes.spice
 
 # The predictions are solved again inside the check, so that a look-up
-# outside a table fails the check by name.
+# outside a table fails the check by name, and its runs simulate the sizes
+# just solved.
 predict: $(CHAR)
 	bin/mapgm predict
+
+# The solver's hold leak against the droop of the extracted cell, read
+# from the figures of the last sign-off run.
+leak: build/sizing.tcl
+	bin/mapgm leak
 
 # layouts
 #
@@ -107,7 +113,7 @@ signoff: | build
 
 # The stages run one after another, also under make -j, and each prints
 # its time; a failed stage stops the test with its name.
-STAGES := char tcltest size netlists layouts predict signoff
+STAGES := char tcltest size netlists layouts predict signoff leak
 
 test:
 	@started=$$SECONDS; \

@@ -90,29 +90,44 @@ foreach k 1 2
   else
     set store = xc2.y
   end
+  * A failed measure keeps the vector it would have set, so each reading
+  * starts from a mark far below any node, and a column with a reading
+  * still at the mark counts as wrong in both counters.
+  let yidle = -100
+  let ybefore = -100
+  let yafter = -100
+  let platch = -100
+  let ppump = -100
   meas tran yidle   find v($store) at=$&tidle
   meas tran ybefore find v($store) at=$&tbegin
   meas tran yafter  find v($store) at=$&tread
   meas tran platch  find v(polb$k) at=$&tlatch
   meas tran ppump   find v(polb$k) at=$&tend
-  let step = (yafter - ybefore) * 1000
-  let select = (ybefore - yidle) * 1000
-  let latched = platch gt half
-  let held = ppump gt half
-  echo "step_mv = $&step"
-  echo "select_mv = $&select"
-  echo "polb_at_strobe = $&latched"
-  echo "polb_at_pump = $&held"
-  if latched ne held
+  let missing = (yidle lt -50) | (ybefore lt -50) | (yafter lt -50) | (platch lt -50) | (ppump lt -50)
+  if missing
+    echo "column $k: a reading is missing"
+    let errors = errors + 1
     let flips = flips + 1
-  end
-  if $k = 1
-    if step le 0
-      let errors = errors + 1
-    end
   else
-    if step ge 0
-      let errors = errors + 1
+    let step = (yafter - ybefore) * 1000
+    let select = (ybefore - yidle) * 1000
+    let latched = platch gt half
+    let held = ppump gt half
+    echo "step_mv = $&step"
+    echo "select_mv = $&select"
+    echo "polb_at_strobe = $&latched"
+    echo "polb_at_pump = $&held"
+    if latched ne held
+      let flips = flips + 1
+    end
+    if $k = 1
+      if step le 0
+        let errors = errors + 1
+      end
+    else
+      if step ge 0
+        let errors = errors + 1
+      end
     end
   end
 end

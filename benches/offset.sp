@@ -68,6 +68,8 @@ Xc1    x vbn vbp vdn sn spb polb sel rd vbf vbt zp zn vdd 0 lvq_cell
 .csparam r1 = {r1}
 .csparam r2 = {r2}
 .csparam r3 = {r3}
+.csparam t2 = {t2}
+.csparam t3 = {t3}
 
 * The ramp moves 0.1 mV in one step of 10 us, which bounds the error of
 * the trip point read where CMP crosses half the supply.
@@ -75,26 +77,37 @@ Xc1    x vbn vbp vdn sn spb polb sel rd vbf vbt zp zn vdd 0 lvq_cell
 
 .control
 run
-meas tran trip1 when v(cmp)=$&half rise=1 td=$&r1
-meas tran trip2 when v(cmp)=$&half rise=1 td=$&r2
-meas tran trip3 when v(cmp)=$&half rise=1 td=$&r3
-meas tran xtrip1 find v(x) at=trip1
-meas tran xtrip2 find v(x) at=trip2
-meas tran xtrip3 find v(x) at=trip3
-let low = (xtrip1 - 0.5) * 1000
-let mid = (xtrip2 - 1.0) * 1000
-let high = (xtrip3 - 1.5) * 1000
-echo "offset_0p5_mv = $&low"
-echo "offset_1p0_mv = $&mid"
-echo "offset_1p5_mv = $&high"
-let worst = low
-if abs(mid) > abs(worst)
-  let worst = mid
+* Each trip is sought in its own level's window. A level whose CMP never
+* rises there keeps its trip at zero, and the bench then prints no offset,
+* so that the run and its rows fail rather than read another level's trip.
+let trip1 = 0
+let trip2 = 0
+let trip3 = 0
+meas tran trip1 when v(cmp)=$&half rise=1 from=$&r1 to=$&t2
+meas tran trip2 when v(cmp)=$&half rise=1 from=$&r2 to=$&t3
+meas tran trip3 when v(cmp)=$&half rise=1 from=$&r3
+let tripped = (trip1 gt 0) & (trip2 gt 0) & (trip3 gt 0)
+if tripped
+  meas tran xtrip1 find v(x) at=trip1
+  meas tran xtrip2 find v(x) at=trip2
+  meas tran xtrip3 find v(x) at=trip3
+  let low = (xtrip1 - 0.5) * 1000
+  let mid = (xtrip2 - 1.0) * 1000
+  let high = (xtrip3 - 1.5) * 1000
+  echo "offset_0p5_mv = $&low"
+  echo "offset_1p0_mv = $&mid"
+  echo "offset_1p5_mv = $&high"
+  let worst = low
+  if abs(mid) > abs(worst)
+    let worst = mid
+  end
+  if abs(high) > abs(worst)
+    let worst = high
+  end
+  echo "offset_mv = $&worst"
+else
+  echo "CMP did not trip in every level's window: trips at $&trip1, $&trip2 and $&trip3 s"
 end
-if abs(high) > abs(worst)
-  let worst = high
-end
-echo "offset_mv = $&worst"
 .endc
 
 .end

@@ -12,7 +12,8 @@ and drawn (D1 to D5), while the column circuit was being designed
 (D6 to D11), while the length axis of the device tables was repaired
 (D12 and D13), by the third reading of the plan after the column circuit's
 schematic (T1 to T10) and by the fourth reading after the tables by
-width (V1 and V2), the last two entered here as each is mended. Each row
+width (V1 and V2), the last two entered here as each is mended or, where
+it stays open, taken as far as it goes. Each row
 gives the failing case, its severity, the
 fix taken or the reason there is none yet, and the test or run that covers
 it. Where the covering part is not built yet, the row names the part that
@@ -307,6 +308,43 @@ will bring it, and the open item stands in signoff/pending.
      - distance, step and droop benches at every corner in the sign-off
        run; hand slope of test distance-3.1 on the bench's own tail and
        sink unit
+   * - T4
+     - high
+     - The solver balanced the store's leak and sized the store before it
+       centred the up master (145 to 152 units) and never after, and the
+       bound mixed the ff_hot leak with the tt store and step. With the
+       drawn units the worst schematic leak at ff_hot was 0.124 pA, which
+       needed 893 fF against the 869 fF drawn, and the extracted cell
+       drooped 0.204 mV/ms at ff_hot, half the ff_hot step over the
+       9.64 ms between two updates of a cell.
+     - Each round of the solver centres the up master, balances the
+       drains on y and takes the bound on the sizes it writes: the leak
+       charge of four cycles at ff_hot, times 1.2 for the drawn cell's
+       larger droop, against a third of the low-cap MiM by the least
+       predicted ff_hot step. The store grew to the widest side that the
+       600 um2 outline allows, 22.1 um, and the bound is still not met
+       (figures in the sizing report, section 4). The leak is set by the
+       junctions of the pump stacks' inner nodes at 85 degC, which feed y
+       through the always-on sources, so the store cannot outgrow it in
+       the cell. The leak stays open under the refresh bench's row.
+     - tests store-3.3 to 3.3b (the bound just past on each side),
+       store-7.2 (the leak over the store bench's capacitance meets the
+       droop bench within 0.8 to 1.25), store-5.8 to 5.13 and size-11.1
+       to 11.5; the leak stage of `make test`, which holds the solver's
+       droop within 25 % of the extracted cell's; row refresh_hold
+   * - T6
+     - high
+     - `make predict` ran its benches on the committed sizes but predicted
+       the freshly solved ones, and the gm/ID fault passed on the text
+       "prediction check failed", which a look-up refusal prints too.
+     - The check writes the solved sizes with copies of the cells in its
+       run folder, as the solver's own bench runs do, and simulates
+       those. A row that disagrees fails as "row NAME disagrees", one the
+       solver could not predict as "row NAME not predicted", and the
+       gm/ID fault's expected text is "row asymmetry sigma % disagrees".
+       The up step at tt and y = 1.0 V, on which the solver centres the
+       up master, is named "(tuned on)" in the table.
+     - test predict-2.3a; the gm/ID fault of the sign-off run
    * - T7
      - high
      - The device tables held W = 1 um only, while the kit bins its models
@@ -327,6 +365,36 @@ will bring it, and the open item stands in signoff/pending.
        of 2026-12-20).
      - tests lut-8.1 to lut-8.3, comparator-4.7 to 4.10 and 7.7a,
        size-8.1 to 8.5; mirrors study of doc/studies/run.sh
+   * - T8
+     - medium
+     - The MiM-open fault failed step_up, but because the Y label sat on
+       the capacitor's side of the removed via3: the bench probed the
+       detached plate and read no step.
+     - Y is labelled on metal 3 of the island at its via2, the devices'
+       side of the via3 to the top plate. Under the fault y keeps its
+       gates and wiring only, and the step bench reads a step many times
+       the limit (sizing report, section 10).
+     - the MiM-open fault of the sign-off run
+   * - T9
+     - medium
+     - Several of the project's own checks had no case just past their
+       limit or in both orders, and a test of the leak accepted anything
+       from 0.01 to 1 pA.
+     - Each own check has cases just past its limit, in both orders where
+       it picks a worst, least or greatest, and with a missing or garbled
+       input. The cases found three faults of the benches' control
+       blocks, mended here: the offset bench sought each level's trip
+       from its start to the end of the run, so a level that never
+       tripped read the next level's trip; and the learn bench kept the
+       readings of the column before when one failed, so a missing POLB
+       or y counted nothing. The bias bench's started flag still passes
+       a column that draws no current at both readings.
+     - tests size-9.1 to 9.5 (headroom, margin, least area), size-10.1 to
+       10.7 (centring), size-11.1 to 11.5 (leak balance), comparator-2.6,
+       6.5 to 6.8 and 10.1 to 10.10 (worst point, budget), benches-1.1 to
+       1.9 (offset bench), benches-2.1 to 2.11 (learn bench), benches-3.1
+       to 3.7 (bias bench), agree-1.1 to 2.3 (a run of zero), store-3.3a
+       and store-7.2; listed miss benches-3.7
    * - T10
      - high
      - On two cores the sign-off run took 4,544 s of a 45-minute budget

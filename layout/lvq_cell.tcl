@@ -576,7 +576,11 @@ foreach {name layer x y} [list \
     VSS  m2 $colVss  [expr {$height - 0.2}]] {
     pin $name $layer $x $y [incr index]
 }
-mark Y m4 [expr {$capRight - 0.2}] $strapY
+
+# Y sits on the island at its via2, the devices' side of the via3 to the
+# top plate, so a bench drives and probes the node that the devices see
+# and an open via3 shows as a lost capacitance.
+mark Y m3 $colY [expr {$islandY2 - 0.3}]
 
 write_gds lvq_cell
 quit -noprompt

@@ -22,9 +22,22 @@ bench_levels {0.6 1.0 1.4}
 drain_max   2
 
 # store
+# The solver grows the store from cap_w by cap_l up to cap_max, the widest
+# side whose cell outline stays under the 600 um2 of the specification
+# (the frame is the side plus 3.82 um by the side plus 0.84 um). The drawn
+# cell leaks more than the schematic: at ff_hot and the sizes of commit
+# 3f174c9 the droop bench gave 0.1747 mV/ms on the extracted cell in the
+# sign-off run and 0.1451 mV/ms on the schematic, so the leak bound takes
+# the solver's leak times leak_margin.
 cap_w       20
 cap_l       20
+cap_max     22.1
 noise_sigma 1e-4
+leak_margin 1.2
+
+# Gates on y seen by the step, the start of the solver's measure by the
+# store bench (52 fF at tt in its own runs).
+store_gates 52e-15
 
 # update cycle, for the leak of four cycles between two updates of a cell
 code_time   20e-6

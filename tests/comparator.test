@@ -107,6 +107,13 @@ test comparator-2.4 {the largest term is dominant, reversed order} -body {
         [mapgm::comparator::dominant {readout 0.9 load 1.9 pair 1.2}]
 } -result {pair load}
 
+test comparator-2.6 {terms 0.001 mV apart give the larger in either order} -body {
+    list [mapgm::comparator::dominant {pair 1.200 load 1.201}] \
+        [mapgm::comparator::dominant {load 1.201 pair 1.200}] \
+        [mapgm::comparator::dominant {pair 1.201 load 1.200}] \
+        [mapgm::comparator::dominant {load 1.200 pair 1.201}]
+} -result {load load pair pair}
+
 test comparator-2.5 {no terms give no dominant term} -body {
     refusal {mapgm::comparator::dominant {}}
 } -match glob -result {1 {MAPGM COMPARATOR TERM none} *}
@@ -196,13 +203,13 @@ test comparator-4.10 {a design without the PB diode's width is refused by name} 
     refusal {mapgm::comparator::Sizes $inputs 50}
 } -result {1 {MAPGM COMPARATOR INPUT ptat_pb_w} {the design inputs have no fixed size ptat_pb_w}}
 
-test comparator-4.7 {a missing fixed size of the cell is refused} -body {
+test comparator-4.11 {a missing fixed size of the cell is refused} -body {
     set inputs [design]
     dict unset inputs fixed rd_m
     refusal {mapgm::comparator::size $inputs $limits}
 } -result {1 {MAPGM COMPARATOR INPUT rd_m} {the design inputs have no fixed size rd_m}}
 
-test comparator-4.8 {an unknown well tie is refused} -body {
+test comparator-4.12 {an unknown well tie is refused} -body {
     refusal {mapgm::comparator::size [dict replace [design] cmp_well bulk] $limits}
 } -match glob -result {1 {MAPGM COMPARATOR INPUT cmp_well} *not vdd or source*}
 
@@ -287,6 +294,34 @@ test comparator-6.4 {a width past the widest allowed is held at it} -body {
     set points [dict create tt [dict create 1.0 [point {readout 0.887 load 1.0} 0.8]]]
     mapgm::comparator::solve $points 2.6 9.81 1.5 30
 } -result {30 {}}
+
+test comparator-6.5 {other terms at the budget leave no width, 1 uV under they leave one} -body {
+    set at    [dict create tt [dict create 1.0 [point {load 2.6} 0.8]]]
+    set under [dict create tt [dict create 1.0 [point {load 2.599} 0.8]]]
+    lassign [mapgm::comparator::solve $at 2.6 9.81 1.5 200] width short
+    list $width [lrange [lindex $short 0] 0 1] [format %.3f [lindex $short 0 2]] \
+        [mapgm::comparator::solve $under 2.6 9.81 1.5 200]
+} -result {200 {tt 1.0} 2.600 {200 {}}}
+
+test comparator-6.6 {a point over the budget is named whether it comes first or last} -body {
+    set over [point {readout 2.0 load 1.7} 0.8]
+    set fine [point {readout 0.887 load 1.0} 0.8]
+    lmap points [list [dict create tt [dict create 0.5 $over 1.5 $fine]] \
+            [dict create tt [dict create 0.5 $fine 1.5 $over]]] {
+        lassign [mapgm::comparator::solve $points 2.6 9.81 1.5 200] width short
+        list $width [lmap entry $short {lrange $entry 0 1}]
+    }
+} -result {{200 {{tt 0.5}}} {200 {{tt 1.5}}}}
+
+test comparator-6.7 {a garbled term fails the width} -body {
+    set points [dict create tt [dict create 1.0 [point {readout 0.887x load 1.0} 0.8]]]
+    mapgm::comparator::solve $points 2.6 9.81 1.5 200
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test comparator-6.8 {a point without its follower gain fails the width} -body {
+    set points [dict create tt [dict create 1.0 [dict create terms {readout 0.887 load 1.0}]]]
+    mapgm::comparator::solve $points 2.6 9.81 1.5 200
+} -returnCodes error -match glob -result {*gain*}
 
 # ----------------------------------------------------------------------------
 # Printed results
@@ -449,5 +484,155 @@ test comparator-9.5 {the stage Monte Carlo lies within 25 % of the prediction} -
     list [dict get $run count] [expr {abs($ratio - 1.0) <= 0.25}] \
         [expr {abs([dict get $run mean_mv]) < 3.0 * [dict get $run sigma_mv] / sqrt(120)}]
 } -result {120 1 1}
+
+# ----------------------------------------------------------------------------
+# Worst point from planted operating points
+# ----------------------------------------------------------------------------
+
+# One point in the shape evaluate gives, from its terms and select terms.
+# Gain, gm/ID and select fraction are round values, which the worst point
+# does not depend on.
+proc plantedPoint {terms {select {readout_select 0.5 replica_select 0.2}}} {
+    dict create \
+        terms             $terms \
+        total             [mapgm::comparator::budget $terms] \
+        gain              0.85 \
+        rd                0.6 \
+        gmid              {readout 29 replica 29 pair 25 load 30 sink 26 tail 20} \
+        select_fraction   0.2 \
+        select_terms      $select \
+        total_with_select [mapgm::comparator::budget [dict merge $terms $select]]
+}
+
+# Points by corner and level, each given as its pair term or its terms.
+# The other terms are those of comparator-6.1.
+proc plantedPoints {entries} {
+    set points {}
+    foreach {corner level terms} $entries {
+        if {[llength $terms] == 1} {
+            set terms [dict create readout 0.887 pair $terms load 1.0]
+        }
+        dict set points $corner $level [plantedPoint $terms]
+    }
+    return $points
+}
+
+# The sizing on planted points. The operating points come from ngspice
+# inside evaluate, so evaluate is stood in for while the sizing runs and
+# put back after it.
+proc sizedOn {points} {
+    set headroom {}
+    dict for {corner byLevel} $points {
+        dict for {level point} $byLevel {
+            dict set headroom $corner $level pair {vds 0.3 required 0.1 margin 0.2 pass 1}
+        }
+    }
+    set result [dict create points $points headroom $headroom sigma {pair 1.0 load 0.5}]
+    rename mapgm::comparator::evaluate ::plantedEvaluate
+    proc mapgm::comparator::evaluate {sizes design limits} [list return $result]
+    try {
+        return [mapgm::comparator::size [design] $::limits]
+    } finally {
+        rename mapgm::comparator::evaluate {}
+        rename ::plantedEvaluate mapgm::comparator::evaluate
+    }
+}
+
+proc worst {sized} {
+    set offset [dict get $sized offset]
+    list [dict get $offset corner] [dict get $offset level] \
+        [format %.4f [dict get $offset total_mv]] [dict get $offset pass]
+}
+
+test comparator-10.1 {the worst point is found when it comes first} -body {
+    # 0.887^2 + 2.0^2 + 1.0^2 = 5.786769, root 2.40557
+    worst [sizedOn [plantedPoints {
+        tt 0.5 2.0  tt 1.0 1.0  tt 1.5 1.0
+        ss_cold 0.5 1.0  ss_cold 1.0 1.0  ss_cold 1.5 1.0
+    }]]
+} -result {tt 0.5 2.4056 1}
+
+test comparator-10.2 {the worst point is found when it comes last} -body {
+    worst [sizedOn [plantedPoints {
+        tt 0.5 1.0  tt 1.0 1.0  tt 1.5 1.0
+        ss_cold 0.5 1.0  ss_cold 1.0 1.0  ss_cold 1.5 2.0
+    }]]
+} -result {ss_cold 1.5 2.4056 1}
+
+test comparator-10.3 {pair terms 1 uV apart give the worse point in either order} -body {
+    # a pair of 2.001 mV: 0.887^2 + 2.001^2 + 1.0^2 = 5.790770, root 2.40640
+    list [worst [sizedOn [plantedPoints {tt 0.5 2.0 tt 1.0 1.0 tt 1.5 2.001}]]] \
+        [worst [sizedOn [plantedPoints {tt 0.5 2.001 tt 1.0 1.0 tt 1.5 2.0}]]]
+} -result {{tt 1.5 2.4064 1} {tt 0.5 2.4064 1}}
+
+test comparator-10.4 {a worst point of 2.6 mV meets the budget} -body {
+    # 1.0^2 + 2.4^2 = 6.76, root 2.6
+    set sized [sizedOn [plantedPoints {tt 0.5 {readout 1.0 pair 2.4} tt 1.0 1.0 tt 1.5 1.0}]]
+    list {*}[worst $sized] [dict get $sized pass] [dict get $sized offset dominant]
+} -result {tt 0.5 2.6000 1 1 pair}
+
+test comparator-10.5 {a worst point 1 uV over 2.6 mV fails the budget} -body {
+    # 1.0^2 + 2.401^2 = 6.764801, root 2.600923
+    set sized [sizedOn [plantedPoints {tt 0.5 1.0 tt 1.0 1.0 tt 1.5 {readout 1.0 pair 2.401}}]]
+    list {*}[worst $sized] [dict get $sized pass]
+} -result {tt 1.5 2.6009 0 0}
+
+test comparator-10.6 {the worst point with the select switches in either order} -body {
+    # 0.887^2 + 1.0^2 + 1.0^2 + 1.2^2 + 0.2^2 = 4.266769, root 2.06562
+    set terms {readout 0.887 pair 1.0 load 1.0}
+    set small [plantedPoint $terms {readout_select 1.0 replica_select 0.2}]
+    set large [plantedPoint $terms {readout_select 1.2 replica_select 0.2}]
+    lmap order [list [list $small $large] [list $large $small]] {
+        lassign $order first last
+        set points [dict create tt [dict create 0.5 $first 1.0 $small 1.5 $last]]
+        set select [dict get [sizedOn $points] select]
+        list [dict get $select level] [format %.3f [dict get $select total_mv]]
+    }
+} -result {{1.5 2.066} {0.5 2.066}}
+
+test comparator-10.7 {a point whose other terms exceed the budget fails the sizing by name} -body {
+    # 2.0^2 + 1.7^2 = 6.89, root 2.62488
+    set sized [sizedOn [plantedPoints {tt 0.5 1.0 tt 1.0 1.0 tt 1.5 {readout 2.0 load 1.7}}]]
+    list {*}[worst $sized] [dict get $sized pass] [dict get $sized cmp_pair_w] \
+        [lmap entry [dict get $sized offset short] {lrange $entry 0 1}]
+} -result {tt 1.5 2.6249 0 0 200.000 {{tt 1.5}}}
+
+test comparator-10.8 {a garbled budget is refused before any run} -body {
+    refusal {mapgm::comparator::size [dict replace [design] cmp_budget_mv 2.6x] $limits}
+} -result {1 {MAPGM COMPARATOR INPUT cmp_budget_mv} {design input cmp_budget_mv is "2.6x", not a positive number}}
+
+test comparator-10.9 {a missing budget is refused by name} -body {
+    refusal {mapgm::comparator::size [dict remove [design] cmp_budget_mv] $limits}
+} -result {1 {MAPGM COMPARATOR INPUT cmp_budget_mv} {the design inputs have no cmp_budget_mv}}
+
+# Headroom of the pair is read below the higher of the run's and the
+# table's load gate. Levels 1 and 2 of the planted run put the run's gate
+# under and over the table's, which lies near 0.35 V.
+test comparator-10.10 {the pair's headroom is taken from the higher load gate, either one} -setup {
+    set tt [file join $cases comparator_tt.limits.toml]
+    set ::plantedOutput [readCase comparator_op_levels.out]
+    rename mapgm::ngspice::batch ::plantedBatch
+    proc mapgm::ngspice::batch {jobs args} {
+        set results {}
+        foreach job $jobs {
+            dict set results [lindex $job 0] $::plantedOutput
+        }
+        return $results
+    }
+} -body {
+    set inputs [design]
+    set result [mapgm::comparator::evaluate [mapgm::comparator::Sizes $inputs 51.915] $inputs $tt]
+    lmap level {0.5 1.0} {
+        set run   [dict get $result points tt $level load_gate run]
+        set table [dict get $result points tt $level load_gate table]
+        set vds   [dict get $result headroom tt $level pair vds]
+        list $run [expr {$table > 0.1 && $table < 0.7}] \
+            [near $vds [expr {0.807432 - max($run, $table)}] 1e-12] \
+            [near $vds [expr {0.807432 - $run}] 1e-12]
+    }
+} -cleanup {
+    rename mapgm::ngspice::batch {}
+    rename ::plantedBatch mapgm::ngspice::batch
+} -result {{0.1 1 1 0} {0.7 1 1 1}}
 
 cleanupTests

@@ -47,11 +47,20 @@ test predict-2.1 {rows that agree give the table} -body {
 
 test predict-2.2 {one row outside fails the check and names it} -body {
     mapgm::predict::compare {{a 1.0 1.1} {b 2.0 1.0}} 0.25
-} -returnCodes error -match glob -result "prediction check failed:\nb: predicted 2 is 2.000 times*"
+} -returnCodes error -match glob -result "prediction check failed:\nrow b disagrees: predicted 2 is 2.000 times*"
 
 test predict-2.3 {a prediction that could not be made fails by name} -body {
     mapgm::predict::compare {{offset {failed {look-up outside a table}} 1.0}} 0.25
-} -returnCodes error -match glob -result "prediction check failed:\noffset: look-up outside a table*"
+} -returnCodes error -match glob -result "prediction check failed:\nrow offset not predicted: look-up outside a table*"
+
+# The gm/ID fault must be caught by the asymmetry row's disagreement, so
+# the text it is judged on must not come from a refusal.
+test predict-2.3a {a refusal of the asymmetry row prints another text than its disagreement} -body {
+    set refused [catch {mapgm::predict::compare [list [list "asymmetry sigma %" {failed {look-up outside a table}} -]] 0.25} refusal]
+    set failed [catch {mapgm::predict::compare {{"asymmetry sigma %" 0.0105 6.61}} 0.25} disagreement]
+    set says "row asymmetry sigma % disagrees"
+    list $refused $failed [string first $says $refusal] [expr {[string first $says $disagreement] >= 0}]
+} -result {1 1 -1 1}
 
 test predict-2.4 {a row of the wrong shape fails} -body {
     mapgm::predict::compare {{a 1.0}} 0.25
@@ -63,7 +72,7 @@ test predict-2.5 {no rows fail} -body {
 
 test predict-2.6 {a missing run output fails its row} -body {
     mapgm::predict::compare {{ktc 7e-5 {}}} 0.25
-} -returnCodes error -match glob -result "prediction check failed:\nktc: \"\" is not a number*"
+} -returnCodes error -match glob -result "prediction check failed:\nrow ktc disagrees: \"\" is not a number*"
 
 # step bench output
 test predict-3.1 {steps are read level by level} -body {

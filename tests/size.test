@@ -164,7 +164,7 @@ test size-8.1 {the width nearer the target is taken, whichever side of the cross
 } -body {
     list [mapgm::size::path {} up 0.5 5.03e-12 $pathDesign] \
         [mapgm::size::path {} up 0.5 5.08e-12 $pathDesign]
-} -cleanup restore -result {{{width 0.5 length 16 units 10}} {{width 0.51 length 16 units 10}}}
+} -cleanup restore -result {{{width 0.5 length 16 units 10 master 8}} {{width 0.51 length 16 units 10 master 8}}}
 
 test size-8.2 {a current that falls and rises again over the width gives both crossings} -setup {
     standIn {1e-12 * (1.0 + 10.0 * ($width - 1.0) ** 2)}
@@ -196,5 +196,157 @@ test size-8.5 {a master of ten units takes the gate of one unit at a tenth of th
     list [expr {abs($units - $unit) < 1e-9}] [expr {$whole - $units > 0.01}] \
         [expr {abs([mapgm::size::Current $table 4 10 1 $units $units] / 100e-9 - 1.0) < 1e-6}]
 } -result {1 1 1}
+
+
+# headroom of the masters at ff_hot
+# 4 UT at 85 degC is 123.45 mV.
+test size-9.1 {a master's gate just over 4 UT at 85 degC is kept, just under is not} -body {
+    list [mapgm::size::headroom 0.1236 85] [mapgm::size::headroom 0.1233 85] \
+        [mapgm::size::headroom 0.1236 100]
+} -result {1 0 0}
+
+# choice of the pump pair
+# Stand-in pairs: the expected worst asymmetry is given with each
+# candidate, so the margin and the area decide alone.
+proc pair {width units worst} {
+    dict create width $width length 16 units $units master 8 worst $worst
+}
+proc planted {pumps} {
+    expr {max([dict get $pumps down worst], [dict get $pumps up worst])}
+}
+
+test size-9.2 {a pair just within the allowed asymmetry is taken, just past it is not} -body {
+    set candidates [dict create down [list [pair 0.5 100 23.9]] up [list [pair 0.6 100 1.0]]]
+    list [dict get [mapgm::size::choose $candidates 24.0 planted] expected] \
+        [mapgm::size::choose [dict create down [list [pair 0.5 100 24.1]] up [list [pair 0.6 100 1.0]]] \
+            24.0 planted]
+} -result {23.9 {}}
+
+test size-9.3 {the least master area is taken whichever candidate comes first} -body {
+    set small [pair 0.5 100 10.0]
+    set large [pair 0.5 120 10.0]
+    set up [list [pair 0.6 100 1.0]]
+    list [dict get [mapgm::size::choose [dict create down [list $small $large] up $up] 24.0 planted] area] \
+        [dict get [mapgm::size::choose [dict create down [list $large $small] up $up] 24.0 planted] area]
+} -result {880.0 880.0}
+
+test size-9.4 {a smaller pair past the margin loses to a larger one within it, in both orders} -body {
+    set small [pair 0.5 100 30.0]
+    set large [pair 0.5 120 10.0]
+    set up [list [pair 0.6 100 1.0]]
+    list [dict get [mapgm::size::choose [dict create down [list $small $large] up $up] 24.0 planted] pumps down units] \
+        [dict get [mapgm::size::choose [dict create down [list $large $small] up $up] 24.0 planted] pumps down units]
+} -result {120 120}
+
+test size-9.5 {a candidate without its master length fails} -body {
+    mapgm::size::choose [dict create down [list {width 0.5 length 16 units 100 worst 1}] \
+        up [list [pair 0.6 100 1.0]]] 24.0 planted
+} -returnCodes error -match glob -result {key "master" not known in dictionary}
+
+# centring of the up master
+# A stand-in step bench: the up step falls as the up master gains units at
+# the same reference, and the down step is fixed, so the units that centre
+# both are known.
+proc centreBench {upTimesUnits down} {
+    list apply {{upTimesUnits down sizes comparator corner folder} {
+        set up [expr {$upTimesUnits / double([dict get $sizes master_p_m])}]
+        set figures {}
+        foreach level {0.6 1.0 1.4} {
+            lappend figures up_mv $up down_mv $down
+        }
+        return [list $figures 9.2e-13]
+    }} $upTimesUnits $down
+}
+proc centred {upTimesUnits} {
+    set result [mapgm::size::Centre {master_p_m 100} {} {} {} {0.6 1.0 1.4} [centreBench $upTimesUnits 4.0]]
+    list [lindex $result 3] [dict get [lindex $result 0] master_p_m]
+}
+
+test size-10.1 {up within 1 % of down is kept in the first round, from above and below} -body {
+    list [centred 403.99] [centred 396.01]
+} -result {{1 100} {1 100}}
+
+test size-10.2 {up just past 1 % above or below is centred again} -body {
+    list [centred 404.1] [centred 395.9]
+} -result {{2 101} {2 99}}
+
+test size-10.3 {the new count of units scales by up over down} -body {
+    centred 500.0
+} -result {2 125}
+
+set centreSizes {master_p_m 100}
+
+test size-10.4 {a bench that never centres fails after four rounds} -body {
+    set bench [list apply {{sizes comparator corner folder} {
+        list [concat {*}[lrepeat 3 {up_mv 6.0 down_mv 4.0}]] 9.2e-13
+    }}]
+    mapgm::size::Centre $centreSizes {} {} {} {0.6 1.0 1.4} $bench
+} -returnCodes error -errorCode {MAPGM SIZE CENTRE} -result {up and down steps at 1.0 V still differ after four rounds: 6.0 and 4.0 mV}
+
+test size-10.5 {a bench that centres in the fourth round is accepted} -body {
+    set ::centreRound 0
+    set bench [list apply {{sizes comparator corner folder} {
+        set up [expr {[incr ::centreRound] < 4 ? 6.0 : 4.0}]
+        list [concat {*}[lrepeat 3 [list up_mv $up down_mv 4.0]]] 9.2e-13
+    }}]
+    lindex [mapgm::size::Centre $centreSizes {} {} {} {0.6 1.0 1.4} $bench] 3
+} -result 4
+
+test size-10.6 {a bench that prints a level short fails} -body {
+    set bench [list apply {{sizes comparator corner folder} {
+        list {up_mv 4.0 down_mv 4.0 up_mv 4.0 down_mv 4.0} 9.2e-13
+    }}]
+    mapgm::size::Centre $centreSizes {} {} {} {0.6 1.0 1.4} $bench
+} -returnCodes error -errorCode {MAPGM PREDICT OUTPUT} -match glob -result {*2 up and 2 down steps for 3 levels}
+
+test size-10.7 {a bench whose step is no step fails} -body {
+    set bench [list apply {{sizes comparator corner folder} {
+        list [concat {*}[lrepeat 3 {up_mv 4.0 down_mv 0.0}]] 9.2e-13
+    }}]
+    mapgm::size::Centre $centreSizes {} {} {} {0.6 1.0 1.4} $bench
+} -returnCodes error -errorCode {MAPGM SIZE CENTRE} -match glob -result {*not two steps}
+
+# balance of the drains on y
+# A stand-in leak: the middle moves down with the n drain and up with the
+# p drain from a given start, and the polarity's part is 0.1 pA.
+proc leakModel {start downSlope upSlope} {
+    list apply {{start downSlope upSlope sizes corner folder pairs} {
+        set found {}
+        foreach pair $pairs {
+            lassign $pair down up
+            set middle [expr {$start - $downSlope * ($down - 0.29) + $upSlope * ($up - 0.29)}]
+            dict set found $pair [dict create current [expr {abs($middle) + 1e-13}] case polb1_500mv \
+                currents [dict create polb0_500mv [expr {$middle - 1e-13}] polb1_500mv [expr {$middle + 1e-13}]]]
+        }
+        return $found
+    }} $start $downSlope $upSlope
+}
+set balanceSizes {end 0.29}
+
+test size-11.1 {a leak down lengthens the up drain, a leak up the down drain} -body {
+    list [lrange [mapgm::size::Balance $balanceSizes {} {} 2 [leakModel -4e-14 1e-13 1e-13]] 0 1] \
+        [lrange [mapgm::size::Balance $balanceSizes {} {} 2 [leakModel 4e-14 1e-13 1e-13]] 0 1]
+} -result {{0.29 0.690} {0.690 0.29}}
+
+test size-11.2 {a drain just within the longest is taken, just past it is refused} -body {
+    list [lrange [mapgm::size::Balance $balanceSizes {} {} 0.69 [leakModel -4e-14 1e-13 1e-13]] 0 1] \
+        [catch {mapgm::size::Balance $balanceSizes {} {} 0.685 [leakModel -4e-14 1e-13 1e-13]} message] $message
+} -result {{0.29 0.690} 1 {the hold leak needs a drain of 0.690 um on y, longer than 0.685 um}}
+
+test size-11.3 {a drain that would come out under the least is held at the least} -body {
+    # The up drain here leaks y down, so lengthening it moves the middle
+    # away from zero and the crossing lies under the least length.
+    lrange [mapgm::size::Balance $balanceSizes {} {} 2 [leakModel -4e-14 1e-13 -1e-13]] 0 1
+} -result {0.29 0.29}
+
+test size-11.4 {a leak that does not move with the drain is refused} -body {
+    mapgm::size::Balance $balanceSizes {} {} 2 [leakModel -4e-14 1e-13 0.0]
+} -returnCodes error -errorCode {MAPGM SIZE LEAK} -result {the hold leak does not move with the drain length of the sources on y}
+
+test size-11.5 {the middle and half span of a leak, its cases in either order} -body {
+    lmap leak {{currents {a -3e-13 b 1e-13}} {currents {b 1e-13 a -3e-13}}} {
+        lmap value [mapgm::size::Middle $leak] {format %.3g $value}
+    }
+} -result {{-1e-13 2e-13} {-1e-13 2e-13}}
 
 cleanupTests

@@ -135,12 +135,26 @@ test store-3.2 {three cells of ten codes last 3 x 1.25 ms} -body {
     format %.3e [mapgm::store::cycles [dict merge $design {cells 3 codes 10}]]
 } -result 3.750e-03
 
-test store-3.3 {0.13 pA over four cycles against a third of 4 mV} -body {
-    set bound [mapgm::store::leak_bound -0.13e-12 $design]
+test store-3.3 {0.13 pA over four cycles against a third of 0.9 pF by 4 mV} -body {
+    set bound [mapgm::store::leak_bound -0.13e-12 $design 4e-3 0.9e-12]
     list [near [dict get $bound charge] [expr {0.13e-12 * 9.64e-3}]] \
-        [near [dict get $bound capacitance] [expr {0.13e-12 * 9.64e-3 / (4e-3 / 3)}]] \
-        [format %.1f [expr {[dict get $bound capacitance] * 1e15}]]
-} -result {1 1 939.9}
+        [near [dict get $bound allowed] [expr {0.9e-12 * 4e-3 / 3}]] \
+        [format %.4f [dict get $bound ratio]] [dict get $bound met]
+} -result {1 1 1.0443 0}
+
+# The allowed charge is 0.9 pF x 4 mV / 3 = 1.2 fC, or 0.12448 pA over 9.64 ms.
+test store-3.3a {a leak just under the bound holds, just over it does not, of either sign} -body {
+    set edge [expr {1.2e-15 / 9.64e-3}]
+    lmap current [list [expr {0.999 * $edge}] [expr {1.001 * $edge}] [expr {-0.999 * $edge}] [expr {-1.001 * $edge}]] {
+        dict get [mapgm::store::leak_bound $current $design 4e-3 0.9e-12] met
+    }
+} -result {1 0 1 0}
+
+test store-3.3b {a step or a store that is not positive is refused by name} -body {
+    list [catch {mapgm::store::leak_bound 1e-13 $design 0 0.9e-12} message] $::errorCode \
+        [catch {mapgm::store::leak_bound 1e-13 $design 4e-3 -1e-12}] $::errorCode \
+        [catch {mapgm::store::leak_bound 1e-13 $design 4mV 1e-12}] $::errorCode
+} -result {1 {MAPGM STORE VALUE step} 1 {MAPGM STORE VALUE capacitance} 1 {MAPGM STORE VALUE step}}
 
 test store-3.4 {one cell is accepted, none is refused} -body {
     list [format %.3e [mapgm::store::cycles [dict merge $design {cells 1}]]] \
@@ -156,7 +170,7 @@ test store-3.6 {design inputs without the code time fail by name} -body {
 } -returnCodes error -errorCode {MAPGM STORE DESIGN code_time} -result {the design inputs have no code_time}
 
 test store-3.7 {a leak current that is no number is refused} -body {
-    mapgm::store::leak_bound nan $design
+    mapgm::store::leak_bound nan $design 4e-3 0.9e-12
 } -returnCodes error -errorCode {MAPGM STORE VALUE current} -match glob -result {*not a number}
 
 # leak results
@@ -196,6 +210,69 @@ test store-5.2 {an empty noise figure fails} -body {
 test store-5.3 {a sigma of zero fails} -body {
     mapgm::store::noise "noise_v = 0"
 } -returnCodes error -errorCode {MAPGM STORE FIGURE noise_v} -match glob -result {*not a positive*}
+
+# store bench results
+test store-5.4 {the store is the charge over the rise less the held cell's} -body {
+    format %.4g [mapgm::store::injected [readCase store_inject_good.out]]
+} -result 9.216e-13
+
+test store-5.5 {a store bench without the fed cell's rise fails by name} -body {
+    mapgm::store::injected [readCase store_inject_missing.out]
+} -returnCodes error -errorCode {MAPGM STORE FIGURE fed_v} -match glob -result {*fed_v 0 times*}
+
+test store-5.6 {a fed cell that rises no more than the held one gives no store} -body {
+    mapgm::store::injected "charge_c = 4e-14\nfed_v = 0.001\nheld_v = 0.001"
+} -returnCodes error -errorCode {MAPGM STORE FIGURE fed_v} -match glob -result {*no capacitance follows}
+
+test store-5.7 {a garbled charge fails} -body {
+    mapgm::store::injected "charge_c = nan\nfed_v = 0.04\nheld_v = 0.001"
+} -returnCodes error -errorCode {MAPGM STORE FIGURE *} -match glob -result {*charge_c has no number*}
+
+# droop of the sign-off run against the solver's leak
+set valuesHeader "row,where,value,unit,netlist"
+proc values {args} {
+    join [concat [list $::valuesHeader] $args] \n
+}
+
+test store-5.8 {the largest droop at ff_hot is read, wherever it stands} -body {
+    set first [values "droop,ff_hot temp=85,0.175,mV/ms,schematic" "droop,ff_hot temp=85,0.076,mV/ms,schematic" \
+        "droop,tt temp=85,0.300,mV/ms,schematic"]
+    set last [values "droop,tt temp=85,0.300,mV/ms,schematic" "droop,ff_hot temp=85,0.076,mV/ms,schematic" \
+        "droop,ff_hot temp=85,0.175,mV/ms,schematic"]
+    list [mapgm::store::droop $first "ff_hot temp=85"] [mapgm::store::droop $last "ff_hot temp=85"]
+} -result {0.175 0.175}
+
+test store-5.9 {values without a droop at ff_hot fail} -body {
+    mapgm::store::droop [values "droop,tt temp=85,0.1,mV/ms,schematic"] "ff_hot temp=85"
+} -returnCodes error -errorCode {MAPGM STORE DROOP MISSING} -result {the values file has no droop at ff_hot temp=85}
+
+test store-5.10 {a droop row without a number fails by line} -body {
+    mapgm::store::droop [values "droop,ff_hot temp=85,0.1,mV/ms,schematic" "droop,ff_hot temp=85,,mV/ms,schematic"] \
+        "ff_hot temp=85"
+} -returnCodes error -errorCode {MAPGM STORE DROOP LINE 3} -match glob -result {values line 3 is no droop*}
+
+test store-5.11 {a values file of another form fails} -body {
+    mapgm::store::droop "name,value\ndroop,0.1" "ff_hot temp=85"
+} -returnCodes error -errorCode {MAPGM STORE DROOP HEADER} -match glob -result {*does not begin*}
+
+# A 20.7 um MiM at low is 766.8 fF; with 52 fF of gates a leak of
+# 0.1228 pA droops 0.15 mV/ms.
+set droopSizing {store {leak {current 1.2284e-13} extra 52e-15} sizes {cap_w 20.7 cap_l 20.7}}
+
+test store-5.12 {a droop within 25 % of the solver's agrees, just outside fails on either side} -body {
+    set results {}
+    foreach measured {0.1201 0.1199 0.1999 0.2001} {
+        lappend results [catch {mapgm::store::droop_check $droopSizing \
+            [values "droop,ff_hot temp=85,$measured,mV/ms,schematic"] 0.25}]
+    }
+    list $results [format %.4f [lindex [mapgm::store::droop_check $droopSizing \
+        [values "droop,ff_hot temp=85,0.15,mV/ms,schematic"] 0.25] 0]]
+} -result {{0 1 0 1} 0.1500}
+
+test store-5.13 {a sizing result without its leak fails} -body {
+    mapgm::store::droop_check {store {extra 52e-15} sizes {cap_w 20.7 cap_l 20.7}} \
+        [values "droop,ff_hot temp=85,0.15,mV/ms,schematic"] 0.25
+} -returnCodes error -errorCode {MAPGM STORE DROOP SIZING} -result {the sizing result has no store leak current}
 
 # decks
 set sizes [file join $root spice lvq_sizes.spice]
@@ -250,14 +327,36 @@ test store-7.1 {ngspice: noise of the store at tt lies within 25 % of kT/C of th
     expr {$ratio > 0.75 && $ratio < 1.25 ? "agrees" : "sigma $sigma V is $ratio times kT/C"}
 } -output {*} -match glob -result agrees
 
-test store-7.2 {ngspice: worst hold leak at ff_hot is 0.01 to 1 pA, since the droop bench gives 0.13 pA and a gmin of 1e-12 alone gives 1 pA} -body {
-    set deck [mapgm::store::leak_deck $sizes [mapgm::ngspice::corner $corners ff_hot]]
-    set results [mapgm::ngspice::batch [list [list leak $deck [file join $folder leak]]] 1]
-    set found [mapgm::store::leak [dict get $results leak]]
-    set current [dict get $found current]
-    list [dict size [dict get $found currents]] \
-        [expr {$current > 0.01e-12 && $current < 1e-12 ? "plausible" : "worst leak $current A"}]
-} -output {*} -match glob -result {6 plausible}
+# The droop bench holds the same cells with the column's own bias, and
+# the store bench gives the capacitance that the leak discharges, so the
+# leak over it must meet the droop; a window of 0.8 to 1.25 catches a leak
+# off by a factor of 2 either way.
+test store-7.2 {ngspice: the worst hold leak at ff_hot over the store meets the droop bench within 0.8 to 1.25} -body {
+    set hot [mapgm::ngspice::corner $corners ff_hot]
+    set netlists [lmap cell {lvq_cell lvq_pumpbias lvq_learn} {file join $root spice $cell.spice}]
+    set jobs [list \
+        [list leak [mapgm::store::leak_deck $sizes $hot] [file join $folder leak]] \
+        [list droop [mapgm::ngspice::deck [file join $root benches droop.sp] $hot $netlists] \
+            [file join $folder droop]] \
+        [list store [mapgm::ngspice::deck [file join $root benches store.sp] $hot $netlists] \
+            [file join $folder store]]]
+    set results [mapgm::ngspice::batch $jobs 3]
+    set current [dict get [mapgm::store::leak [dict get $results leak]] current]
+    set capacitance [mapgm::store::injected [dict get $results store]]
+    set droop [tcl::mathfunc::max {*}[lmap value [mapgm::ngspice::values \
+        [mapgm::ngspice::figures [dict get $results droop]] droop_mv_per_ms] {expr {abs($value)}}]]
+    set ratio [expr {$current / $capacitance / $droop}]
+    expr {$ratio > 0.8 && $ratio < 1.25 ? "agrees" : "leak $current A over $capacitance F is $ratio times the droop of $droop mV/ms"}
+} -output {*} -match glob -result agrees
+
+# The store bench on planted cells: a 1 pF store with a 1 TOhm leak, so
+# the held twin's droop of about 1 mV must be taken out to read 1 pF.
+test store-7.3 {ngspice: the store bench reads 1 pF off a planted 1 pF store} -body {
+    set deck [mapgm::ngspice::deck [file join $root benches store.sp] \
+        [mapgm::ngspice::corner $corners tt] [list [file join $cases store_planted_cells.spice]]]
+    set results [mapgm::ngspice::batch [list [list planted $deck [file join $folder planted]]] 1]
+    format %.4f [expr {1e12 * [mapgm::store::injected [dict get $results planted]]}]
+} -output {*} -match glob -result 1.000*
 
 # blocked path during the strobes
 test store-strobe-1.1 {the strobe leaks are read by direction and level} -body {

@@ -229,11 +229,13 @@ proc mapgm::offset::compare {ramp search tolerance} {
 # ----------------------------------------------------------------------------
 
 # the offset bench's deck at tt with the schematics, for one seed
-proc mapgm::offset::Deck {seed} {
+proc mapgm::offset::Deck {seed {netlists ""}} {
     variable repository
 
-    set spice [file join $repository spice]
-    set netlists [lmap cell {lvq_cell lvq_pumpbias lvq_learn} {file join $spice $cell.spice}]
+    if {$netlists eq ""} {
+        set spice [file join $repository spice]
+        set netlists [lmap cell {lvq_cell lvq_pumpbias lvq_learn} {file join $spice $cell.spice}]
+    }
     set limits [mapgm::ngspice::corners [file join $repository signoff lvq_column.limits.toml]]
     set tt [mapgm::ngspice::corner $limits tt]
     return [list [mapgm::ngspice::deck [file join $repository benches offset.sp] $tt $netlists $seed] \
@@ -242,19 +244,19 @@ proc mapgm::offset::Deck {seed} {
 
 # ngspice jobs: the ramp and the search of one sample, and the Monte Carlo
 # of the offset bench in groups of seeds from 1
-proc mapgm::offset::jobs {folder} {
+proc mapgm::offset::jobs {folder {netlists ""}} {
     variable seed
     variable samples
     variable groups
 
-    lassign [Deck $seed] ramp
+    lassign [Deck $seed $netlists] ramp
     set jobs [list \
         [list offset_ramp $ramp [file join $folder offset_ramp]] \
         [list offset_search [search_deck $ramp] [file join $folder offset_search]]]
     set group 0
     foreach seeds [mapgm::predict::seeds $samples $groups] {
         lappend jobs [list offset_bench_$group \
-            [mapgm::predict::unroll [lindex [Deck 1] 0] $seeds] \
+            [mapgm::predict::unroll [lindex [Deck 1 $netlists] 0] $seeds] \
             [file join $folder offset_bench_$group]]
         incr group
     }

@@ -51,7 +51,7 @@ proc mapgm::predict::compare {rows band} {
     if {![llength $rows]} {
         return -code error -errorcode {MAPGM PREDICT EMPTY} "$says: nothing to compare"
     }
-    set lines [list [format "%-28s %12s %12s %8s  %s" prediction predicted run ratio verdict]]
+    set lines [list [format "%-34s %12s %12s %8s  %s" prediction predicted run ratio verdict]]
     set failures {}
     foreach row $rows {
         if {[llength $row] != 3} {
@@ -59,16 +59,16 @@ proc mapgm::predict::compare {rows band} {
         }
         lassign $row name predicted measured
         if {[lindex $predicted 0] eq "failed"} {
-            lappend lines [format "%-28s %12s %12s %8s  %s" $name - $measured - "failed: [lindex $predicted 1]"]
-            lappend failures "$name: [lindex $predicted 1]"
+            lappend lines [format "%-34s %12s %12s %8s  %s" $name - $measured - "failed: [lindex $predicted 1]"]
+            lappend failures "row $name not predicted: [lindex $predicted 1]"
             continue
         }
         if {[catch {agree $predicted $measured $band} ratio]} {
-            lappend lines [format "%-28s %12s %12s %8s  %s" $name $predicted $measured - "failed: $ratio"]
-            lappend failures "$name: $ratio"
+            lappend lines [format "%-34s %12s %12s %8s  %s" $name $predicted $measured - "failed: $ratio"]
+            lappend failures "row $name disagrees: $ratio"
             continue
         }
-        lappend lines [format "%-28s %12.4g %12.4g %8.3f  %s" $name $predicted $measured $ratio agrees]
+        lappend lines [format "%-34s %12.4g %12.4g %8.3f  %s" $name $predicted $measured $ratio agrees]
     }
     if {[llength $failures]} {
         return -code error -errorcode {MAPGM PREDICT FAILED} \
@@ -212,15 +212,17 @@ proc mapgm::predict::Solve {folder} {
     return $result
 }
 
-# ngspice jobs of the independent runs
+# ngspice jobs of the independent runs, on the solved sizes: the sizing
+# file and copies of the cells lie in the folder's sizes, as in the
+# solver's own bench runs
 proc mapgm::predict::Jobs {folder solved} {
     variable repository
     variable corners
     variable samples
     variable groups
 
-    set spice [file join $repository spice]
-    set netlists [lmap cell {lvq_cell lvq_pumpbias lvq_learn} {file join $spice $cell.spice}]
+    set netlists [mapgm::size::Copies [dict get $solved sizes] [dict get $solved comparator] \
+        [file join $folder sizes]]
     set bench [file join $repository benches step.sp]
     set limits [mapgm::ngspice::corners [file join $repository signoff lvq_column.limits.toml]]
 
@@ -238,14 +240,13 @@ proc mapgm::predict::Jobs {folder solved} {
             [file join $folder asymmetry_$group]]
         incr group
     }
-    set sizes [file join $spice lvq_sizes.spice]
-    lappend jobs [list noise [mapgm::store::noise_deck $sizes $tt] [file join $folder noise]]
-    if {[lindex $solved 0] ne "failed"} {
-        lappend jobs [list offset \
-            [mapgm::comparator::offset_deck [dict get $solved comparator] 1 $samples] \
-            [file join $folder offset]]
-    }
-    return $jobs
+    set sizes [file join $folder sizes lvq_sizes.spice]
+    lappend jobs [list noise [mapgm::store::noise_deck $sizes $tt [file join $folder sizes]] \
+        [file join $folder noise]]
+    lappend jobs [list offset \
+        [mapgm::comparator::offset_deck [dict get $solved comparator] 1 $samples] \
+        [file join $folder offset]]
+    return [list $jobs $netlists]
 }
 
 # Runs the solver and the independent runs, and holds each prediction to
@@ -258,9 +259,16 @@ proc mapgm::predict::check {folder} {
 
     file delete -force $folder
     set solved [Solve $folder]
-    set outputs [mapgm::ngspice::batch [Jobs $folder $solved]]
-
     set levels [mapgm::size::Input [mapgm::size::design] bench_levels]
+
+    # A solver that could not size has no sizes to simulate, so every row
+    # fails by name without a run.
+    if {[lindex $solved 0] eq "failed"} {
+        compare [Rows $solved {} $levels {}] $band
+    }
+    lassign [Jobs $folder $solved] jobs netlists
+    set outputs [mapgm::ngspice::batch $jobs]
+
     set measured {}
     foreach corner $corners {
         dict set measured step $corner \
@@ -287,7 +295,7 @@ proc mapgm::predict::check {folder} {
              because the predictions above failed."
     }
 
-    set outputs [mapgm::ngspice::batch [mapgm::offset::jobs $folder]]
+    set outputs [mapgm::ngspice::batch [mapgm::offset::jobs $folder $netlists]]
     set bench [mapgm::offset::montecarlo $outputs]
     dict for {level figures} $bench {
         lappend rows [list "offset bench sigma mV $level" \
@@ -318,7 +326,9 @@ proc mapgm::predict::check {folder} {
 }
 
 # Rows {name predicted run} of the predictions whose runs are done first;
-# a prediction the solver could not make is {failed REASON}.
+# a prediction the solver could not make is {failed REASON} and has no
+# run. The up step at tt and 1.0 V is the one the solver centres the up
+# master on, so its row is named as tuned on.
 proc mapgm::predict::Rows {solved measured levels outputs} {
     variable corners
     variable samples
@@ -329,21 +339,20 @@ proc mapgm::predict::Rows {solved measured levels outputs} {
         foreach corner $corners {
             foreach level $levels {
                 foreach path {up down} {
-                    lappend rows [list "step $path $corner $level" [list failed $reason] \
-                        [dict get $measured step $corner $level $path]]
+                    lappend rows [list [Step $path $corner $level] [list failed $reason] -]
                 }
             }
         }
-        lappend rows [list "asymmetry sigma %" [list failed $reason] [dict get $measured asymmetry]]
-        lappend rows [list "kT/C noise V" [list failed $reason] [dict get $measured ktc]]
-        lappend rows [list "offset sigma mV" [list failed $reason] -]
+        foreach name {"asymmetry sigma %" "kT/C noise V" "offset sigma mV"} {
+            lappend rows [list $name [list failed $reason] -]
+        }
         return $rows
     }
 
     foreach corner $corners {
         foreach level $levels {
             foreach path {up down} {
-                lappend rows [list "step $path $corner $level" \
+                lappend rows [list [Step $path $corner $level] \
                     [format %.4g [dict get $solved steps $corner $level $path]] \
                     [dict get $measured step $corner $level $path]]
             }
@@ -357,4 +366,13 @@ proc mapgm::predict::Rows {solved measured levels outputs} {
     lappend rows [list "offset sigma mV" \
         [format %.4g [dict get $solved comparator stage_sigma_mv]] [dict get $offset sigma_mv]]
     return $rows
+}
+
+# name of a step row
+proc mapgm::predict::Step {path corner level} {
+    set name "step $path $corner $level"
+    if {$path eq "up" && $corner eq "tt" && $level == 1.0} {
+        append name " (tuned on)"
+    }
+    return $name
 }

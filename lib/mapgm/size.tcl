@@ -346,9 +346,49 @@ proc mapgm::size::path {table path gate target design} {
     foreach width $found {
         set unit [Current $table $width 1 $masterLength $gate $gate $bulk]
         set units [expr {max(1, int(round($iref / $unit)))}]
-        lappend pumps [dict create width $width length $length units $units]
+        lappend pumps [dict create width $width length $length units $units master $masterLength]
     }
     return $pumps
+}
+
+# A master's gate at ff_hot must stand 4 UT above its rail, or the
+# master leaves weak inversion's exponential law and its copies no longer
+# follow it.
+proc mapgm::size::headroom {gate temp} {
+    variable thermal
+    return [expr {$gate >= 4.0 * $thermal * (273.15 + $temp)}]
+}
+
+# Of every pair of a down and an up candidate whose expected worst
+# asymmetry (the command, given the pair) stays within allowed percent,
+# the one of least master area. Returns {pumps area expected}, or "" when
+# no pair holds.
+proc mapgm::size::choose {candidates allowed expected} {
+    set best ""
+    foreach down [dict get $candidates down] {
+        foreach up [dict get $candidates up] {
+            set pumps [dict create down $down up $up]
+            set worst [{*}$expected $pumps]
+            if {$worst > $allowed} {
+                continue
+            }
+            set area [Area $pumps]
+            if {$best eq "" || $area < [dict get $best area]} {
+                set best [dict create pumps $pumps area $area expected $worst]
+            }
+        }
+    }
+    return $best
+}
+
+# master area of a pair in um2, the units times their width and length
+proc mapgm::size::Area {pumps} {
+    set area 0.0
+    foreach path {down up} {
+        set pump [dict get $pumps $path]
+        set area [expr {$area + [dict get $pump units] * [dict get $pump width] * [dict get $pump master]}]
+    }
+    return $area
 }
 
 # Chooses the gate voltages of both paths. Of the pairs that meet the
@@ -356,8 +396,6 @@ proc mapgm::size::path {table path gate target design} {
 # and fit the stacks, the one with the least master area is taken, since
 # a lower gate widens the source and grows the master as 1 over ID/W.
 proc mapgm::size::pump {tables hot fits design rows capacitance} {
-    variable thermal
-
     set target [expr {[Input $design step_aim] * $capacitance / [Input $design pulse]}]
     set masterLength [Input $design master_l]
     set iref [Input $design iref]
@@ -365,7 +403,6 @@ proc mapgm::size::pump {tables hot fits design rows capacitance} {
     set limit [bound $rows step_asymmetry max]
     set count [bound $rows step_asymmetry samples]
     set allowed [expr {[Input $design asym_margin] * $limit}]
-    set headroom [expr {4.0 * $thermal * (273.15 + [dict get $hot temp])}]
     set step [Input $design gate_step]
 
     set candidates {}
@@ -390,7 +427,7 @@ proc mapgm::size::pump {tables hot fits design rows capacitance} {
                     }
                     return -options $options $hotGate
                 }
-                if {$hotGate < $headroom} {
+                if {![headroom $hotGate [dict get $hot temp]]} {
                     continue
                 }
                 dict set pump gate $gate
@@ -401,28 +438,16 @@ proc mapgm::size::pump {tables hot fits design rows capacitance} {
         if {![llength $found]} {
             return -code error -errorcode [list MAPGM SIZE PUMP $path] \
                 "no gate voltage gives the $path source a width within the stack and its\
-                 master [format %.0f [expr {1e3 * $headroom}]] mV of gate at ff_hot"
+                 master 4 UT of gate at ff_hot"
         }
         dict set candidates $path $found
     }
 
-    set best ""
-    foreach down [dict get $candidates down] {
-        foreach up [dict get $candidates up] {
-            set pumps [dict create down $down up $up]
-            set gates [dict create down [dict get $down gate] up [dict get $up gate]]
-            lassign [spread $tables $fits $pumps $gates $levels $masterLength 1.8] systematic sigma
-            set expected [worst $systematic $sigma $count]
-            if {$expected > $allowed} {
-                continue
-            }
-            set area [expr {$masterLength * ([dict get $down units] * [dict get $down width]
-                + [dict get $up units] * [dict get $up width])}]
-            if {$best eq "" || $area < [dict get $best area]} {
-                set best [dict create pumps $pumps area $area]
-            }
-        }
-    }
+    set best [choose $candidates $allowed [list apply {{tables fits levels masterLength count pumps} {
+        set gates [dict create down [dict get $pumps down gate] up [dict get $pumps up gate]]
+        lassign [mapgm::size::spread $tables $fits $pumps $gates $levels $masterLength 1.8] systematic sigma
+        return [mapgm::size::worst $systematic $sigma $count]
+    }} $tables $fits $levels $masterLength $count]]
     if {$best eq ""} {
         return -code error -errorcode {MAPGM SIZE ASYMMETRY} \
             "no pump sizes keep the expected worst of $count samples within\
@@ -508,15 +533,15 @@ proc mapgm::size::Middle {leak} {
 # from both at the least length, the one that opposes the net leak is
 # lengthened until the leak is centred on zero; the polarity's part of the
 # leak stays, and is the worst that remains.
-proc mapgm::size::Balance {sizes corner folder longest} {
+proc mapgm::size::Balance {sizes corner folder longest {leak mapgm::size::Leak}} {
     set least [dict get $sizes end]
     set trial [expr {$least + 0.5}]
     set start [list $least $least]
-    set base [dict get [Leak $sizes $corner $folder [list $start]] $start]
+    set base [dict get [{*}$leak $sizes $corner $folder [list $start]] $start]
     lassign [Middle $base] middle
     set index [expr {$middle < 0 ? 1 : 0}]
     set probe [lreplace $start $index $index $trial]
-    lassign [Middle [dict get [Leak $sizes $corner $folder [list $probe]] $probe]] moved
+    lassign [Middle [dict get [{*}$leak $sizes $corner $folder [list $probe]] $probe]] moved
     if {$moved == $middle} {
         return -code error -errorcode {MAPGM SIZE LEAK} \
             "the hold leak does not move with the drain length of the sources on y"
@@ -530,14 +555,38 @@ proc mapgm::size::Balance {sizes corner folder longest} {
             "the hold leak needs a drain of $length um on y, longer than $longest um"
     }
     set balanced [lreplace $start $index $index $length]
-    set leak [dict get [Leak $sizes $corner $folder [list $balanced]] $balanced]
-    return [list {*}$balanced $leak]
+    set found [dict get [{*}$leak $sizes $corner $folder [list $balanced]] $balanced]
+    return [list {*}$balanced $found]
 }
 
-# Up and down steps at 1.0 V in the step bench at tt, on the schematic
-# with the given sizes. The cells and their sizing file are copied into
-# the run folder, where ngspice finds the sizing file that they include.
-proc mapgm::size::Bench {sizes comparator corner folder} {
+# blocked-path leak during the strobes at the given corners
+proc mapgm::size::Strobes {sizes corners folder} {
+    set sized [Sizes [file join $folder lvq_sizes.spice] $sizes]
+    set jobs {}
+    dict for {name corner} $corners {
+        lappend jobs [list $name [mapgm::store::strobe_deck $sized $corner] [file join $folder $name]]
+    }
+    return [dict map {name text} [mapgm::ngspice::batch $jobs] {mapgm::store::strobe $text}]
+}
+
+# the store rounds in one line each
+proc mapgm::size::Rounds {history} {
+    return [join [lmap entry $history {
+        if {![dict exists $entry ratio]} {
+            format "round %d: side %s um, gates measured at %.0f fF" \
+                [dict get $entry round] [dict get $entry side] [expr {1e15 * [dict get $entry extra]}]
+        } else {
+            format "round %d: side %s um, gates %.0f fF, leak %.3f pA, step %.2f mV, ratio %.2f" \
+                [dict get $entry round] [dict get $entry side] [expr {1e15 * [dict get $entry extra]}] \
+                [expr {1e12 * [dict get $entry leak]}] [dict get $entry step_mv] [dict get $entry ratio]
+        }
+    }] "; "]
+}
+
+# Sizing file and copies of the cells in a folder, so that the cells find
+# the given sizes where ngspice looks first for the file they include.
+# Returns the copied netlists.
+proc mapgm::size::Copies {sizes comparator folder} {
     variable repository
 
     file delete -force $folder
@@ -548,22 +597,44 @@ proc mapgm::size::Bench {sizes comparator corner folder} {
         file copy [file join $repository spice $cell.spice] $folder
         lappend netlists [file join $folder $cell.spice]
     }
-    set deck [mapgm::ngspice::deck [file join $repository benches step.sp] $corner $netlists]
-    return [mapgm::ngspice::figures [mapgm::ngspice::run $deck $folder]]
+    return $netlists
+}
+
+# Up and down steps at 1.0 V in the step bench at tt, on the schematic
+# with the given sizes, and the store as the step sees it from the store
+# bench, run beside it.
+proc mapgm::size::Bench {sizes comparator corner folder} {
+    variable repository
+
+    set netlists [Copies $sizes $comparator [file join $folder sizes]]
+    set jobs {}
+    foreach bench {step store} {
+        lappend jobs [list $bench \
+            [mapgm::ngspice::deck [file join $repository benches $bench.sp] $corner $netlists] \
+            [file join $folder $bench]]
+    }
+    set outputs [mapgm::ngspice::batch $jobs]
+    return [list [mapgm::ngspice::figures [dict get $outputs step]] \
+        [mapgm::store::injected [dict get $outputs store]]]
 }
 
 # The tables give the mirror's DC current. The step also takes charge from
 # the switches' edges, which lifted the up step over the down step by some
 # 7 % at tt, so the up master's units are set from the step bench until
-# both steps at 1.0 V agree within a percent.
-proc mapgm::size::Centre {sizes comparator corner folder levels} {
+# both steps at 1.0 V agree within a percent. Returns the sizes, both
+# steps of the last round, the round count and the store of that round.
+proc mapgm::size::Centre {sizes comparator corner folder levels {bench mapgm::size::Bench}} {
     for {set round 1} {$round <= 4} {incr round} {
-        set steps [mapgm::predict::steps [Bench $sizes $comparator $corner \
-            [file join $folder round$round]] $levels]
+        lassign [{*}$bench $sizes $comparator $corner [file join $folder round$round]] figures store
+        set steps [mapgm::predict::steps $figures $levels]
         set up [dict get $steps 1.0 up]
         set down [dict get $steps 1.0 down]
+        if {$up <= 0 || $down <= 0} {
+            return -code error -errorcode {MAPGM SIZE CENTRE} \
+                "the step bench gives up $up and down $down mV at 1.0 V, not two steps"
+        }
         if {abs($up / $down - 1.0) <= 0.01} {
-            return [list $sizes $up $down $round]
+            return [list $sizes $up $down $round $store]
         }
         dict set sizes master_p_m [expr {int(round([dict get $sizes master_p_m] * $up / $down))}]
     }
@@ -693,12 +764,31 @@ proc mapgm::size::solve {folder {designPath ""} {limitsPath ""}} {
     dict set sizes cap_w [Input $design cap_w]
     dict set sizes cap_l [Input $design cap_l]
     dict set sizes master_l [Input $design master_l]
-    set pulse [Input $design pulse]
-    set aim [Input $design step_aim]
     set floor [mapgm::store::ktc_minimum [dict get $hot temp] [Input $design noise_sigma]]
+    set widest [Input $design cap_max]
+    set margin [Input $design leak_margin]
+    set benchLevels [Input $design bench_levels]
+    set levels [lsort -real -unique [concat [Input $design levels] $benchLevels]]
 
-    for {set round 1} {$round <= 6} {incr round} {
-        set capacitance [mapgm::store::mim typ [dict get $sizes cap_w] [dict get $sizes cap_l]]
+    # The step bench takes its bias from the column's learn circuit, whose
+    # netlist reads the comparator's sizes too, so these come first.
+    set comparator [mapgm::comparator::size $design $limitsPath]
+
+    # Each round sizes the pump for the store as the step sees it, centres
+    # the up master on the step bench, balances the drains on y and takes
+    # the leak bound on those sizes, which are the ones written. The gates
+    # on y add to the MiM. They start from a design input and are measured
+    # by the store bench beside each centring, and a round whose measure
+    # moved by more than a percent of the store is sized again. The store
+    # then grows until it holds its noise and its leak bound, up to the
+    # widest side that the cell's outline allows.
+    set extra [Input $design store_gates]
+    set history {}
+    set settled 0
+    for {set round 1} {$round <= 8} {incr round} {
+        set side [dict get $sizes cap_w]
+        set mim [mapgm::store::mim typ $side [dict get $sizes cap_l]]
+        set capacitance [expr {$mim + $extra}]
         set pump [pump [dict get $tables tt] $hot $fits $design $rows $capacitance]
         foreach {path prefix} {down pump_n up pump_p} {
             dict set sizes ${prefix}_w [dict get $pump pumps $path width]
@@ -708,55 +798,76 @@ proc mapgm::size::solve {folder {designPath ""} {limitsPath ""}} {
         dict set sizes master_n_m [dict get $pump pumps down units]
         dict set sizes master_p_w [dict get $pump pumps up width]
         dict set sizes master_p_m [dict get $pump pumps up units]
+        set tableUnits [dict get $sizes master_p_m]
 
-        lassign [Balance $sizes [dict get $corners ff_hot] [file join $folder leak] \
+        # up and down centred at 1.0 V in the step bench
+        lassign [Centre $sizes $comparator [dict get $corners tt] \
+            [file join $folder centre round$round] $benchLevels] \
+            sizes benchUp benchDown centreRounds seen
+        dict set pump pumps up units [dict get $sizes master_p_m]
+        set measured [expr {$seen - $mim}]
+        if {abs($measured - $extra) > 0.01 * $capacitance} {
+            lappend history [dict create round $round side $side extra $measured]
+            set extra $measured
+            continue
+        }
+
+        # drains on y balanced on the centred sizes
+        lassign [Balance $sizes [dict get $corners ff_hot] [file join $folder leak round$round] \
             [Input $design drain_max]] downDrain upDrain leak
         dict set sizes pump_n_ext $downDrain
         dict set sizes pump_p_ext $upDrain
-        set bound [mapgm::store::leak_bound [dict get $leak current] $design]
-        set needed [expr {max($floor, [dict get $bound capacitance])}]
-        if {$capacitance >= $needed} {
+
+        # least ff_hot step on the low-cap MiM
+        set hotCorner [dict create ff_hot [dict get $corners ff_hot]]
+        set hotStrobe [dict get [Strobes $sizes $hotCorner [file join $folder strobe round$round]] ff_hot]
+        set low [mapgm::store::mim low $side [dict get $sizes cap_l]]
+        set hotSteps [steps [dict get $tables ff_hot] [dict get $pump pumps] [dict get $corners ff_hot] \
+            [expr {$low + $measured}] $levels $design $hotStrobe]
+        set least [tcl::mathfunc::min {*}[concat {*}[lmap {level pair} $hotSteps {dict values $pair}]]]
+        set bound [mapgm::store::leak_bound [expr {$margin * [dict get $leak current]}] $design \
+            [expr {$least / 1e3}] $low]
+        dict set bound step_mv $least
+        dict set bound capacitance $low
+        lappend history [dict create round $round side $side extra $measured \
+            leak [dict get $leak current] step_mv $least ratio [dict get $bound ratio]]
+        set extra $measured
+        if {$mim >= $floor && [dict get $bound met]} {
+            set settled 1
             break
         }
-        set side [dict get $sizes cap_w]
-        while {[mapgm::store::mim typ $side $side] < $needed} {
-            set side [format %.1f [expr {$side + 0.1}]]
-        }
-        dict set sizes cap_w $side
-        dict set sizes cap_l $side
-    }
-    if {$capacitance < $needed} {
-        return -code error -errorcode {MAPGM SIZE STORE} \
-            "the store does not settle: [format %.0f [expr {1e15 * $capacitance}]] fF drawn,\
-             [format %.0f [expr {1e15 * $needed}]] fF needed"
-    }
 
-    # up and down centred at 1.0 V in the step bench
-    set benchLevels [Input $design bench_levels]
-    set tableUnits [dict get $sizes master_p_m]
-    # The step bench takes its bias from the column's learn circuit, whose
-    # netlist reads the comparator's sizes too, so these come first.
-    set comparator [mapgm::comparator::size $design $limitsPath]
-    lassign [Centre $sizes $comparator [dict get $corners tt] [file join $folder centre] $benchLevels] \
-        sizes benchUp benchDown centreRounds
-    dict set pump pumps up units [dict get $sizes master_p_m]
+        # grow the store for the step charge that the bound asks
+        set want [expr {max($floor, ($mim + $extra) * [dict get $bound ratio] - $extra)}]
+        set next $side
+        while {$next < $widest && [mapgm::store::mim typ $next $next] < $want} {
+            set next [format %.1f [expr {$next + 0.1}]]
+        }
+        if {$next == $side} {
+            break
+        }
+        dict set sizes cap_w $next
+        dict set sizes cap_l $next
+    }
+    if {$round > 8} {
+        return -code error -errorcode {MAPGM SIZE STORE} \
+            "the store does not settle in eight rounds: [Rounds $history]"
+    }
+    if {$mim < $floor} {
+        return -code error -errorcode {MAPGM SIZE STORE} \
+            [format "the store of %.0f fF at the widest side of %s um is under the %.0f fF of its noise" \
+                [expr {1e15 * $mim}] $widest [expr {1e15 * $floor}]]
+    }
 
     # blocked-path leak during the strobes at every corner
-    set sized [Sizes [file join $folder strobe lvq_sizes.spice] $sizes]
-    set jobs {}
-    dict for {name corner} $corners {
-        lappend jobs [list $name [mapgm::store::strobe_deck $sized $corner] \
-            [file join $folder strobe $name]]
-    }
-    set strobes [dict map {name text} [mapgm::ngspice::batch $jobs] {mapgm::store::strobe $text}]
+    set strobes [Strobes $sizes $corners [file join $folder strobe final]]
 
-    # steps at every corner
-    set levels [lsort -real -unique [concat [Input $design levels] [Input $design bench_levels]]]
+    # steps at every corner on the MiM of its passive corner and the gates
     set steps {}
     set failures {}
     dict for {name corner} $corners {
-        set stored [mapgm::store::mim [dict get $corner passive] \
-            [dict get $sizes cap_w] [dict get $sizes cap_l]]
+        set stored [expr {[mapgm::store::mim [dict get $corner passive] \
+            [dict get $sizes cap_w] [dict get $sizes cap_l]] + $extra}]
         set found [steps [dict get $tables $name] [dict get $pump pumps] $corner $stored \
             $levels $design [dict get $strobes $name]]
         dict set steps $name $found
@@ -781,9 +892,10 @@ proc mapgm::size::solve {folder {designPath ""} {limitsPath ""}} {
         strobe_leak $strobes \
         centre  [dict create up $benchUp down $benchDown rounds $centreRounds \
                     table_units $tableUnits] \
-        store   [dict create capacitance $capacitance needed $needed noise_floor $floor \
-                    leak $leak leak_bound $bound rounds $round \
-                    ktc_v [mapgm::store::ktc 27 $capacitance]] \
+        store   [dict create capacitance $mim seen $seen extra $extra noise_floor $floor \
+                    leak $leak leak_margin $margin leak_bound $bound bound_met [dict get $bound met] \
+                    settled $settled widest $widest rounds $round history $history \
+                    ktc_v [mapgm::store::ktc 27 $mim]] \
         inputs  [dict create design [expr {$designPath eq "" ? "spice/lvq_design.tcl" : $designPath}] \
                     limits $limitsPath]]
 

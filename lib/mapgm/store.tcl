@@ -4,7 +4,7 @@
 
 namespace eval mapgm::store {
     namespace export mim parameters model ktc ktc_minimum leak_deck leak \
-        strobe_deck strobe cycles leak_bound noise_deck noise
+        strobe_deck strobe cycles leak_bound noise_deck noise injected droop droop_check
 
     variable boltzmann  1.380649e-23
     variable zero       273.15
@@ -190,24 +190,37 @@ proc mapgm::store::cycles {design} {
     return [expr {[Design $design cells] * $cycle}]
 }
 
-# The charge leaked between two updates must stay under a third of a step
-# (μ·C). A cell waits for every cell of its column, and a larger drift
-# over that time carries y past the unstable point next to its level
-# before the refresh can step it back. Returns the time between updates,
-# that charge in C and the smallest store in F, from the worst hold
-# current in A.
-proc mapgm::store::leak_bound {current design} {
-    if {![mapgm::ngspice::Finite $current]} {
-        return -code error -errorcode [list MAPGM STORE VALUE current] \
-            "leak current \"$current\" is not a number"
+# The charge leaked between two updates must stay under a third of the
+# charge of one step (C·μ). A cell waits for every cell of its column, and
+# a larger drift over that time carries y past the unstable point next to
+# its level before the refresh can step it back. The bound is taken at
+# ff_hot, with the low-cap MiM as C and the least predicted step there as
+# μ. Returns the time between updates, the leak charge in C, the charge
+# allowed, their ratio and whether the bound holds, from the worst hold
+# current in A, the step in V and the capacitance in F.
+proc mapgm::store::leak_bound {current design step capacitance} {
+    foreach {name value} [list current $current step $step capacitance $capacitance] {
+        if {![mapgm::ngspice::Finite $value]} {
+            return -code error -errorcode [list MAPGM STORE VALUE $name] \
+                "leak bound $name \"$value\" is not a number"
+        }
+    }
+    foreach {name value} [list step $step capacitance $capacitance] {
+        if {$value <= 0} {
+            return -code error -errorcode [list MAPGM STORE VALUE $name] \
+                "leak bound $name \"$value\" is not a positive number"
+        }
     }
     set time [cycles $design]
     set charge [expr {abs($current) * $time}]
-    set step [Design $design step_aim]
+    set allowed [expr {$capacitance * $step / 3.0}]
+    set ratio [expr {$charge / $allowed}]
     return [dict create \
-        time        $time \
-        charge      $charge \
-        capacitance [expr {$charge / ($step / 3.0)}]]
+        time    $time \
+        charge  $charge \
+        allowed $allowed \
+        ratio   $ratio \
+        met     [expr {$ratio <= 1.0}]]
 }
 
 proc mapgm::store::Design {design name} {
@@ -381,6 +394,86 @@ proc mapgm::store::noise {text} {
             "noise_v is $sigma, not a positive number of volts"
     }
     return $sigma
+}
+
+# ----------------------------------------------------------------------------
+# Store as the step sees it
+# ----------------------------------------------------------------------------
+
+# Capacitance in F of y from the store bench: the known charge injected
+# into one held cell over the rise of its y less the rise of a held cell
+# without it, which takes out the hold leak.
+proc mapgm::store::injected {text} {
+    set figures [Figures $text]
+    set charge [Single $figures charge_c]
+    set fed [Single $figures fed_v]
+    set held [Single $figures held_v]
+    if {$charge <= 0} {
+        return -code error -errorcode {MAPGM STORE FIGURE charge_c} \
+            "charge_c is $charge, not a positive charge"
+    }
+    set rise [expr {$fed - $held}]
+    if {$rise <= 0} {
+        return -code error -errorcode {MAPGM STORE FIGURE fed_v} \
+            "the fed cell rises $fed V against $held V without the charge, so no capacitance follows"
+    }
+    return [expr {$charge / $rise}]
+}
+
+# ----------------------------------------------------------------------------
+# Leak against the droop of the extracted cell
+# ----------------------------------------------------------------------------
+
+# Largest droop in mV/ms at one place of the sign-off's values.csv, from
+# its rows "droop,WHERE,VALUE,mV/ms,NETLIST". Every droop row there must
+# read as a number.
+proc mapgm::store::droop {text where} {
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        return -code error -errorcode {MAPGM STORE DROOP HEADER} \
+            "the values file does not begin with row,where,value,unit,netlist"
+    }
+    set found {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[lindex $fields 0] ne "droop" || [lindex $fields 1] ne $where} {
+            continue
+        }
+        lassign $fields row place value unit
+        if {[llength $fields] != 5 || $unit ne "mV/ms" || ![mapgm::ngspice::Finite $value]} {
+            return -code error -errorcode [list MAPGM STORE DROOP LINE $number] \
+                "values line $number is no droop in mV/ms: $line"
+        }
+        lappend found $value
+    }
+    if {![llength $found]} {
+        return -code error -errorcode {MAPGM STORE DROOP MISSING} \
+            "the values file has no droop at $where"
+    }
+    return [tcl::mathfunc::max {*}[lmap value $found {expr {abs($value)}}]]
+}
+
+# The solver's worst hold leak over the store at ff_hot, the low-cap MiM
+# and the gates on y, against the largest droop of the extracted cell at
+# ff_hot. Returns {predicted measured ratio}; fails outside the band.
+proc mapgm::store::droop_check {sizing text band} {
+    foreach key {{store leak current} {store extra} {sizes cap_w} {sizes cap_l}} {
+        if {![dict exists $sizing {*}$key]} {
+            return -code error -errorcode [list MAPGM STORE DROOP SIZING] \
+                "the sizing result has no [join $key]"
+        }
+    }
+    set capacitance [expr {[mim low [dict get $sizing sizes cap_w] [dict get $sizing sizes cap_l]]
+        + [dict get $sizing store extra]}]
+    set predicted [expr {abs([dict get $sizing store leak current]) / $capacitance}]
+    set measured [droop $text "ff_hot temp=85"]
+    if {[catch {mapgm::predict::agree $predicted $measured $band} ratio]} {
+        return -code error -errorcode {MAPGM STORE DROOP DISAGREE} \
+            "leak check failed: the solver's droop at ff_hot $ratio"
+    }
+    return [list $predicted $measured $ratio]
 }
 
 # ----------------------------------------------------------------------------

@@ -66,8 +66,9 @@ if {[llength $matches] != 1} {
 set opened [string map [list "[lindex $matches 0]\n" ""] $before]
 writePatch mim_top_contact_open.patch {
     "Deliberate test bug for the faults check: the via3 that joins the store's"
-    "top plate to the y island is left out of the cell's layout script, so y"
-    "keeps only its wiring and gate capacitance. The up step row must fail."
+    "top plate to the y island is left out of the cell's layout script. Y is"
+    "labelled on the island, so y keeps only its wiring and gate capacitance"
+    "and a strobe moves it many times a step. The up step row must fail."
 } [unified $path $before $opened]
 
 # comparator pair's length cut to the model's minimum
@@ -98,6 +99,6 @@ set swapped [string map [list $tail [string cat \
     "    return \$sum\n\}"]] $before]
 writePatch gmid_swapped.patch {
     "Deliberate test bug for the faults check: the look-up returns ID/gm"
-    "where gm/ID is asked for. The prediction check must fail with its own"
-    "message."
+    "where gm/ID is asked for. The asymmetry prediction goes through gm/ID,"
+    "so the prediction check must fail on that row's disagreement with its run."
 } [unified $path $before $swapped]

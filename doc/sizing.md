@@ -2,65 +2,73 @@
 
 ## 1. Design
 
-The template cell stores y on a cap_mim_m3_1 and moves it in steps of one 1 ms pump pulse. The down source is an nfet on VBN and the up source a pfet on VBP, each fed from a diode-connected master in lvq_pumpbias that mirrors a 1 nA reference down to about 3.5 pA. `mapgm size` solves every size of the pump, the store and the comparator front end from the device tables and Pelgrom fits of `make char`, the design inputs in spice/lvq_design.tcl and the locked specification, and writes spice/lvq_sizes.spice. `make size` fails when the committed sizing file differs from the solver's output.
+The template cell stores y on a cap_mim_m3_1 and moves it in steps of one 1 ms pump pulse. The down source is an nfet on VBN and the up source a pfet on VBP, each fed from a diode-connected master in lvq_pumpbias that mirrors a 1 nA reference down to about 4 pA. `mapgm size` solves every size of the pump, the store and the comparator front end from the device tables and Pelgrom fits of `make char`, the design inputs in spice/lvq_design.tcl and the locked specification, and writes spice/lvq_sizes.spice. `make size` fails when the committed sizing file differs from the solver's output.
 
-The solver's figures of sections 2 to 5 come from `make size` of 2026-12-20 on the device tables with the width axis (design review T7), and those marked as on the length axis from `make size` of 2026-12-20 after the length axis was set at the kit's bins and the width axis gained the end of the bin below 0.55 µm (design review V2 and D12); the figures of the earlier solution, on tables of 1 µm only, from `make size` at commit 1cefef7. The predictions of section 8 come from `make predict` of 2026-12-20 on the width-axis sizes with the step bench on the column's bias, the column circuit's figures of section 7 from the runs named there, and the sign-off figures of sections 6, 7 and 9 from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes (after) and from the sign-off stage of `.ci/run` on a clean clone at commit f8412ba (before). Sections 6 and 9 also give the figures of the step, droop and distance benches fed by the column's own bias (design review T3), from `signoff run signoff/lvq_column.toml` of 2026-12-20 after that change. Section 9 also keeps the first cut's figures, from the sign-off stage of `.ci/run` at commit 64f3433 on 2026-12-19.
+The solver's figures of sections 2 to 5 come from `make size` of 2026-12-21, after the leak bound was taken on the final sizes (design review T4); those of the sizes before it, on the length axis, from `make size` of 2026-12-20 at commit 3f174c9. The predictions of section 8 come from `make predict` of 2026-12-21 on the sizes that it solves (design review T6). The column circuit's figures of section 7 come from the runs named there, and the sign-off figures of sections 6, 9 and 10 from `signoff run signoff/lvq_column.toml` of 2026-12-21 on the present sizes and of 2026-12-20 on the sizes of commit 3f174c9.
 
 ## 2. Solved sizes
 
-The sizes that the solver chose are given below beside the first cut and the earlier solution on tables of 1 µm only.
+The sizes that the solver chose are given below beside the first cut and the sizes before the leak bound was taken on the final sizes.
 
-| size | first cut | solved, 1 µm tables | solved, width axis | solved, length axis | rule |
-|---|---|---|---|---|---|
-| store | 20 × 20 µm | 20.7 × 20.7 µm | 20.7 × 20.7 µm | 20.7 × 20.7 µm | noise and the leak of four cycles (section 4) |
-| down source | 0.6 / 16 µm | 0.96 / 16 µm | 0.49 / 16 µm | 0.48 / 16 µm | current at the chosen gate voltage, read at each width |
-| down master | 132 units of 0.6 / 8 µm | 163 units of 0.96 / 8 µm | 173 units of 0.49 / 8 µm | 175 units of 0.48 / 8 µm | reference at the same gate voltage |
-| up source | 2 / 16 µm | 1.27 / 16 µm | 0.57 / 16 µm | 0.57 / 16 µm | current at the chosen gate voltage, read at each width |
-| up master | 121 units of 2 / 8 µm | 152 units of 1.27 / 8 µm | 147 units of 0.57 / 8 µm | 147 units of 0.57 / 8 µm | centred on the down step in the step bench |
-| drain on y, down and up source | 0.75 and 0.29 µm | 0.29 and 0.85 µm | 0.29 and 0.705 µm | 0.29 and 0.69 µm | hold leak centred on zero at ff_hot |
-| select switch | 2 / 0.15 µm | 8 / 0.15 µm | 8 / 0.15 µm | 8 / 0.15 µm | offset at ss_cold and y = 1.5 V (design review D4) |
-| comparator pair | | 52.62 / 1.5 µm | 51.92 / 1.5 µm | 51.915 / 1.5 µm | offset budget (section 5) |
-| comparator load | | 60 / 1 µm | 5 units of 12 / 1 µm | 5 units of 12 / 1 µm | units of the gain stage's nfet |
-| comparator tail | | 40 / 1 µm | 10 units of 4 / 1 µm | 10 units of 4 / 1 µm | units of the PB diode |
+| size | first cut | before (commit 3f174c9) | now | rule |
+|---|---|---|---|---|
+| store | 20 × 20 µm | 20.7 × 20.7 µm | 22.1 × 22.1 µm | noise, and the leak of four cycles up to the widest side of the outline (section 4) |
+| down source | 0.6 / 16 µm | 0.48 / 16 µm | 0.45 / 16 µm | current at the chosen gate voltage, read at each width |
+| down master | 132 units of 0.6 / 8 µm | 175 units of 0.48 / 8 µm | 156 units of 0.45 / 8 µm | reference at the same gate voltage |
+| up source | 2 / 16 µm | 0.57 / 16 µm | 0.58 / 16 µm | current at the chosen gate voltage, read at each width |
+| up master | 121 units of 2 / 8 µm | 147 units of 0.57 / 8 µm | 123 units of 0.58 / 8 µm | centred on the down step in the step bench |
+| drain on y, down and up source | 0.75 and 0.29 µm | 0.29 and 0.69 µm | 0.29 and 0.61 µm | hold leak centred on zero at ff_hot, on the centred sizes |
+| select switch | 2 / 0.15 µm | 8 / 0.15 µm | 8 / 0.15 µm | offset at ss_cold and y = 1.5 V (design review D4) |
+| comparator pair | | 51.915 / 1.5 µm | 51.915 / 1.5 µm | offset budget (section 5) |
+| comparator load | | 5 units of 12 / 1 µm | 5 units of 12 / 1 µm | units of the gain stage's nfet |
+| comparator tail | | 10 units of 4 / 1 µm | 10 units of 4 / 1 µm | units of the PB diode |
 
-On the width axis the down source of 0.49 µm was read between the width points 0.42 and 0.56 µm, across the kit's bin edge at 0.55 µm, where at the ss and ff processes the models step by up to 16 %. Its current at ss_cold read 4 % low (test lut-10.6 on those tables, design review D12). With the end of the bin below the edge on the width axis at 0.5 µm, the solver's predicted down step (`make size` at commit 5333d68 against `make size` on the length axis) rose from 3.92 to 4.18 mV to 4.22 to 4.52 mV at ss_cold and fell from 2.91 to 3.22 mV to 2.79 to 3.05 mV at ff_hot, over y = 0.5 to 1.5 V, and of the candidates whose expected asymmetry holds, 0.48 µm with 175 master units now has the least master area. The comparator pair of 1.5 µm now lies on the length axis, at the bin edge of pfet_01v8_lvt. Its width moved by 5 nm, to 51.915 µm, when the VGS axis was taken in 20 mV steps (characterisation report, section 2), and its budget of 2.55 mV σ did not change.
+The store grew from 20.7 to 22.1 µm for the leak bound, and the pump current with it, by 13 %, since the pump is sized for a step of 4 mV on the store as the step sees it (section 3). The cell's outline grew from 528.16 to 594.60 µm² against the limit of 600 µm² (GDS of `make layouts`).
 
-The source lengths of 16 µm, the master length of 8 µm and the switch sizes are design inputs. Transistor widths of the pump are rounded to 0.01 µm, the step in which the kit's generators draw them, and every other size to the 0.005 µm grid, the comparator pair's width among them, which is not drawn yet.
+The source lengths of 16 µm, the master length of 8 µm and the switch sizes are design inputs. Transistor widths of the pump are rounded to 0.01 µm, the step in which the kit's generators draw them, and every other size to the 0.005 µm grid, the comparator pair's width among them, which is not drawn yet and must be rounded to 0.01 µm when it is.
 
 ## 3. Pump
 
-The pump current is the aim of 4 mV times the store's capacitance at tt, from the kit's MiM model, over the 1 ms pulse. For each path the solver steps the sources' gate voltage in 5 mV steps. The kit bins its models in width, and in weak inversion a narrow source carries more than its share: at a gate voltage of 0.565 V and L = 16 µm a pfet_01v8 source of 0.56 µm carries 6.3 pA and one of 2 µm only 1.7 pA (tables of `make char`, tt). The current of a source is therefore not proportional to its width, so at each gate voltage the solver reads the current at every width of its stack on the 0.01 µm step, from the device's minimum to 1 µm for the nfet and 2 µm for the pfet, and each width at which the current crosses the target at y = 1.0 V is a candidate. The master's unit count follows from the reference current at the same gate voltage, with the master's units of the source's width. Both are read with the body bias of the down rail for the nfets. A candidate is kept only if its master keeps 4·UT of gate at ff_hot. Of the pairs of candidates whose expected asymmetry holds, the one with the least master area is taken.
+The pump current is the aim of 4 mV times the store as the step sees it at tt, over the 1 ms pulse. That store is the kit's MiM and the gates on y, 52 fF, which the store bench measures on each round's sizes (section 4). For each path the solver steps the sources' gate voltage in 5 mV steps. The kit bins its models in width, and in weak inversion a narrow source carries more than its share: at a gate voltage of 0.565 V and L = 16 µm a pfet_01v8 source of 0.56 µm carries 6.3 pA and one of 2 µm only 1.7 pA (tables of `make char`, tt). The current of a source is therefore not proportional to its width, so at each gate voltage the solver reads the current at every width of its stack on the 0.01 µm step, from the device's minimum to 1 µm for the nfet and 2 µm for the pfet, and each width at which the current crosses the target at y = 1.0 V is a candidate. The master's unit count follows from the reference current at the same gate voltage, with the master's units of the source's width. Both are read with the body bias of the down rail for the nfets. A candidate is kept only if its master keeps 4·UT of gate at ff_hot. Of the pairs of candidates whose expected asymmetry holds, the one with the least master area is taken.
 
 The asymmetry is taken in two parts. The systematic part over y = 0.5 to 1.5 V is the integral of gds/ID of each source over its drain voltage, with up and down equal at 1.0 V. The mismatch part is σ(ΔI/I) = (gm/ID)·√(σVT,source² + σVT,master²) for each path, and the two paths add in quadrature. The expected worst of 40 samples is then held within 80 % of the 30 % limit.
 
-The solver's pump figures are given below, on the width axis and, for comparison, on the tables of 1 µm only.
+The solver's pump figures are given below.
 
-| figure | down, width axis | up, width axis | down, 1 µm tables | up, 1 µm tables |
+| figure | down, now | up, now | down, before | up, before |
 |---|---|---|---|---|
-| gate voltage at tt | 0.290 V | 0.540 V | 0.275 V | 0.565 V |
-| master gate at ff_hot, 4·UT needed | 178 mV | 392 mV | 164 mV | 412 mV |
-| σ(ΔI/I) from mismatch | 4.67 % | 4.67 % | 3.40 % | 3.58 % |
+| target current at tt | 4.17 pA | 4.17 pA | 3.48 pA | 3.48 pA |
+| gate voltage at tt | 0.295 V | 0.550 V | 0.290 V | 0.540 V |
+| master gate at ff_hot, 4·UT needed | 184 mV | 402 mV | 178 mV | 392 mV |
+| σ(ΔI/I) from mismatch | 4.81 % | 4.56 % | 4.67 % | 4.67 % |
 
-On the width axis the systematic asymmetry is 7.2 %, 0 and −5.9 % at 0.5, 1.0 and 1.5 V, the mismatch σ of the asymmetry is 6.61 %, and the expected worst of 40 samples is 22.6 % against the 24 % allowed. On the length axis the same figures are 7.0 %, 0 and −5.7 %, 6.63 % and 22.6 %. On the tables of 1 µm only the same figures were 12.6 %, 0 and −10.7 %, 4.94 % and 23.9 %. The narrow sources leave less drain-induced barrier lowering and more mismatch, and their masters take 1,348 µm² of gate where the earlier solution took 2,800 µm².
+The systematic asymmetry is 6.8 %, 0 and −5.6 % at 0.5, 1.0 and 1.5 V, the mismatch σ of the asymmetry 6.63 %, and the expected worst of 40 samples 22.4 % against the 24 % allowed; before, the same figures were 7.0 %, 0 and −5.7 %, 6.63 % and 22.6 %. The masters take 1,123 µm² of gate.
 
-The step also takes charge from the switches' edges, so the solver runs the step bench at tt on the schematic and sets the up master's units until both steps at 1.0 V agree within 1 %. With the width axis the units from the tables gave 3.79 and 3.77 mV at once, and the 147 units stand. On the tables of 1 µm only the up step had lain 5 % above the down step, and it took two runs, from 145 to 152 units.
+The step also takes charge from the switches' edges, so the solver runs the step bench at tt on the schematic and sets the up master's units until both steps at 1.0 V agree within 1 %. The tables gave 121 units, the bench asked for 123, and the second run read 4.010 and 4.013 mV.
 
 ## 4. Store
 
-The store must hold two bounds. C ≥ kT/σ² with a noise budget of σ = 0.1 mV, a tenth of the smallest step allowed, gives 494 fF at 85 °C. C ≥ Q_leak/(μ/3) holds the leak between two updates of a cell under a third of a step. Four cells share one comparator, so Q_leak is the hold leak of four full update cycles at ff_hot, each of 50 µs of selection, 68 codes of 20 µs and the 1 ms pulse, 9.64 ms in all (design review S2).
+The store must hold two bounds. C ≥ kT/σ² with a noise budget of σ = 0.1 mV, a tenth of the smallest step allowed, gives 494 fF at 85 °C. The leak between two updates of a cell must stay under a third of a step, since a larger drift carries y past the unstable point next to its level before the refresh can step it back. Four cells share one comparator, so the leak charge is that of four full update cycles at ff_hot, each of 50 µs of selection, 68 codes of 20 µs and the 1 ms pulse, 9.64 ms in all (design review S2). It is held against a third of C·μ, with C the low-cap MiM and μ the least predicted step at ff_hot over the levels and both directions.
 
-The hold leak comes from an operating point of the cell at ff_hot, in both POLB states and at y = 0.5, 1.0 and 1.5 V. The n+ drain of the down source on y leaks y down and the p+ drain of the up source leaks it up, so the solver lengthens the one that opposes the net leak until the leak of the six cases is centred on zero. The part that depends on POLB stays, and is the worst that remains.
+Each round of the solver sizes the pump, centres the up master on the step bench and then balances the drains on y and takes the bound on those sizes, which are the ones written (design review T4). The hold leak comes from an operating point of the cell at ff_hot, in both POLB states and at y = 0.5, 1.0 and 1.5 V. The n+ drain of the down source on y leaks y down and the p+ drain of the up source leaks it up, so the solver lengthens the one that opposes the net leak until the leak of the six cases is centred on zero. The part that depends on POLB stays, and is the worst that remains. The drawn cell leaks more than the schematic: at ff_hot and the sizes of commit 3f174c9 the droop bench read 0.1747 mV/ms on the extracted cell and 0.1451 mV/ms on the schematic, so the bound takes the solver's leak times 1.2. A round whose store bench moves the gates on y by more than a percent of the store is sized again. The store then grows until it holds both bounds, but no wider than 22.1 µm, the widest side whose cell outline stays under 600 µm².
 
 The store figures are given below.
 
-| figure | value |
-|---|---|
-| worst hold leak at ff_hot, after centring | 0.120 pA (POLB high, y = 0.5 V) |
-| Q_leak over four cycles | 1.16 fC |
-| store needed, leak bound | 869 fF |
-| store drawn, kit model at tt | 869 fF (20.7 × 20.7 µm) |
+| figure | now | before |
+|---|---|---|
+| worst hold leak at ff_hot, after centring | 0.120 pA (POLB low, y = 1.5 V) | 0.120 pA (POLB high, y = 0.5 V) |
+| leak charge of four cycles, with the drawn cell's margin of 1.2 | 1.39 fC | 1.16 fC, without the margin |
+| store, MiM at tt and at low cap | 990 fF and 874 fF (22.1 × 22.1 µm) | 869 fF and 767 fF (20.7 × 20.7 µm) |
+| gates on y, store bench at tt | 52 fF | |
+| least predicted step at ff_hot | 2.85 mV (down, y = 0.5 V) | 2.79 mV |
+| a third of the step's charge, low-cap MiM | 0.83 fC | 0.71 fC |
+| leak charge over the charge allowed | 1.68, not met | 1.63 with the margin, not met; the bound then read the tt store and the aim of 4 mV |
 
-A store of 20 × 20 µm fell short by 6 %, so the solver grew the side in steps of 0.1 µm and sized the pump again for each store.
+The bound is not met. At 20 µm, the solver's first round, the leak charge was 2.10 times the charge allowed, and at the widest side 1.68 times. A step aim of 5 mV, the top of the plan's range, brings it to 1.23 and still leaves it unmet (`mapgm::size::solve` with step_aim 5e-3 on 2026-12-21, store at 22.1 µm). The leak does not follow the switches: it is set by the junctions of the stacks' inner nodes, which at ff and 85 °C leak 0.66 pA/µm² and 0.18 pA/µm (n+) and 0.27 pA/µm of p+ perimeter (junction study of doc/studies/run.sh), and which feed y through the always-on sources. The refresh bench's row refresh_hold, which is not built yet, decides whether the drift of up to 1.6 mV between two updates at ff_hot holds the levels; the pending list names the bound with it.
+
+The solver's leak is held against the droop of the extracted cell at ff_hot after each sign-off run, by the leak stage of `make test`, within 25 %. In `signoff run signoff/lvq_column.toml` of 2026-12-21 the extracted cell droops 0.1439 mV/ms at its worst, and the solver's 0.120 pA over the low-cap MiM and the gates gives 0.1299 mV/ms, a ratio of 0.90. Test store-7.2 holds the leak deck against the droop bench on the schematic by the store bench's capacitance, within 0.8 to 1.25.
+
+The store bench (benches/store.sp) injects 40 pA for 1 ms into y of a held cell on the column's bias and subtracts the rise of a held twin, which takes out the hold leak, at a reltol of 1e-5. On the present sizes it gives 1,042.2, 1,165.9 and 924.7 fF at tt, ss_cold and ff_hot, against MiMs of 990.1, 1,113.4 and 873.7 fF, so the gates add 51 to 53 fF at every corner, 4.7 to 5.8 % (`mapgm bench store CORNER` of 2026-12-21); on the sizes of commit 3f174c9 it gave 921.6 fF at tt, 6.0 % above the MiM. Test store-7.3 runs it on a planted store of 1 pF with a leak of 1 TΩ and reads 1.000 pF.
 
 ## 5. Comparator front end
 
@@ -89,7 +97,7 @@ The bias comes from the column. Two sink units on NB of the PTAT bias in lvq_lea
 
 The tables ruled out the two other forms that the plan names. A MOS form of the reference's output conductance has nfet_01v8 at L = 4 µm in weak inversion give gds/ID of 0.12 V⁻¹ at VDS = 0.9 V and tt, so a 0.1 V distance moves 1.2 % of the standing current while the mismatch of two such devices, (gm/ID)·σVT ≈ 6 %, refers to about 0.5 V at the input; and the follower outputs fall to about 0.1 V at y = 0.5 V, where gds/ID of the same device at VDS = 0.2 V is 0.45 to 0.55 V⁻¹ over the corners, four times its value in saturation. A resistor-degenerated stage at these currents needs about 10 MΩ, thousands of squares of xhigh_po. The tail of the pair chosen is pfet_01v8 at L = 4 µm, whose gds/ID in saturation is 0.03 to 0.05 V⁻¹ over the corners, so the tail moves by a few percent over the range of levels.
 
-The figures of the extracted cells on the column's bias at each corner are given below, each at y = 0.5 / 1.0 / 1.5 V, from `signoff run signoff/lvq_column.toml` of 2026-12-20 with the benches on lvq_learn. The run on the length-axis sizes gave the same minimum at every corner and level to the printed digit. The slopes are secants from x = y to x = y ± 0.1 V.
+The figures of the extracted cells on the column's bias at each corner are given below, each at y = 0.5 / 1.0 / 1.5 V, from `signoff run signoff/lvq_column.toml` of 2026-12-20 with the benches on lvq_learn. The runs on the length-axis sizes and on the present sizes (2026-12-21) gave the same minimum at every corner and level to the printed digit. The slopes are secants from x = y to x = y ± 0.1 V.
 
 | corner | minimum at x − y (mV) | z at +0.1 V (nA) | z at +0.3 V (nA) | slope right (nA/V) | slope left (nA/V) | level ratio, x above / below | row of 16 cells (µA) |
 |---|---|---|---|---|---|---|---|
@@ -111,7 +119,7 @@ The same figures with an ideal reference of 1 nA into VBF at every corner, from 
 
 On the column's bias the tail, the slopes and z follow the PTAT current, 0.37, 1.58 and 3.2 times the ideal reference's tail at ss_cold, tt and ff_hot, and z at 0.3 V is 1.5 to 2.4 times z at 0.1 V. The minimum, which the ratio of the sinks sets, moves by 0.4 mV at most, and the level ratio by 0.03 at most. The row of 16 cells draws 0.08 to 0.82 µA against the stretch limit of 2 µA.
 
-Over 40 mismatch samples at tt the minimum lies from −6.94 to +2.78 mV from y, against ±15 mV, on the length-axis sizes. The equivalent input offset of one cell, σ of z at x = y over the 40 samples divided by the mean slope at y = 1.0 V, is 11.6 mV. The run on the width-axis sizes gave −7.99 to +2.43 mV and 9.6 mV, and the runs on the ideal reference gave −5.96 to +3.55 mV and 14.5 mV on the width-axis sizes and −6.80 to +2.35 mV and 12.2 mV at commit f8412ba, each over its own 40 samples: a change of the bias's netlist changes the order in which the kit draws the mismatch, and a σ from 40 samples is known to about ±11 %. That is the offset the winner-take-all of the next release must allow for in each component, and it is set by the pair (4 / 2 µm of pfet_01v8_lvt at 9.8 mV·µm).
+Over 40 mismatch samples at tt the minimum lies from −6.80 to +5.12 mV from y, against ±15 mV, on the present sizes (`signoff run signoff/lvq_column.toml` of 2026-12-21). The equivalent input offset of one cell, σ of z at x = y over the 40 samples divided by the mean slope at y = 1.0 V, is 12.4 mV. The run on the length-axis sizes gave −6.94 to +2.78 mV and 11.6 mV, the run on the width-axis sizes −7.99 to +2.43 mV and 9.6 mV, and the runs on the ideal reference gave −5.96 to +3.55 mV and 14.5 mV on the width-axis sizes and −6.80 to +2.35 mV and 12.2 mV at commit f8412ba, each over its own 40 samples: a change of the bias's netlist changes the order in which the kit draws the mismatch, and a σ from 40 samples is known to about ±11 %. That is the offset the winner-take-all of the next release must allow for in each component, and it is set by the pair (4 / 2 µm of pfet_01v8_lvt at 9.8 mV·µm).
 
 The level ratio stays within 0.98 to 1.07 against the limit of 0.8 to 1.25. What is left of it comes from the followers, whose gain falls with level through their body bias. The distance itself is compressed: z at 0.3 V is 2.0 times z at 0.1 V at tt, not three times, because the pair is in weak inversion and runs out of tail current beyond about 0.2 V. A row's sum is therefore a compressed L1 distance.
 
@@ -145,20 +153,20 @@ The PTAT core puts UT·ln 8 across an nfet_01v8_lvt of 0.42 / 20 µm with its ga
 | sf | 82.1 nA | 121.0 nA | 0.71 nA | 503 nA | 60 µs |
 | fs | 76.4 nA | 122.4 nA | 0.71 nA | 498 nA | 66 µs |
 
-At tt the tail is 121 nA against the 100 nA of the offset budget and the readout sink 1.43 nA against its 1 nA; both followers and their sinks scale together, and the offset predicted with the budget's currents is held against the bench in section 7.1. The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 38 and 26 µs after ARM, and the trip lags a ramp by 17 to 19 µs at tt (section 7.1). The bias bench starts the column with one cell from a dead supply: in `signoff run signoff/lvq_column.toml` of 2026-12-20 on the width-axis sizes it draws 1.32 µA at tt and sf, 1.33 µA at fs, 0.75 µA at ss_cold and 2.39 µA at ff_hot (1.28, 1.28, 1.29, 0.74 and 2.31 µA before, with the tail of one 40 µm device), and 4 ms after the ramp its supply current lies within 0.02 % of the operating point at full supply at every corner. ARM at the end of the ramp presets the latch (design review D10).
+At tt the tail is 121 nA against the 100 nA of the offset budget and the readout sink 1.43 nA against its 1 nA; both followers and their sinks scale together, and the offset predicted with the budget's currents is held against the bench in section 7.1. The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 38 and 26 µs after ARM, and the trip lags a ramp by 17 to 19 µs at tt (section 7.1). The bias bench starts the column with one cell from a dead supply: in `signoff run signoff/lvq_column.toml` of 2026-12-21 it draws 1.32 µA at tt and sf, 1.33 µA at fs, 0.75 µA at ss_cold and 2.39 µA at ff_hot (1.28, 1.28, 1.29, 0.74 and 2.31 µA at commit f8412ba, with the tail of one 40 µm device), and 4 ms after the ramp its supply current lies within 0.01 % of the operating point at full supply at every corner. ARM at the end of the ramp presets the latch (design review D10).
 
 ### 7.1 Offset
 
-The offset bench ramps x from y − 20 mV to y + 20 mV at 10 mV/ms in learning mode, at y = 0.5, 1.0 and 1.5 V, and prints the trip point less y at each level. The locked row takes one value a sample, so the bench prints the level with the largest offset of each sample as offset_mv, and three own rows hold each level's σ. The figures below come from `signoff run signoff/lvq_column.toml` of 2026-12-20 at tt, 40 mismatch samples, on the schematic of lvq_learn with the extracted lvq_cell, after the width axis and before it (commit f8412ba).
+The offset bench ramps x from y − 20 mV to y + 20 mV at 10 mV/ms in learning mode, at y = 0.5, 1.0 and 1.5 V, and prints the trip point less y at each level. Each trip is sought in its own level's window, and a level whose CMP never rises there leaves the bench without an offset, so the run fails (design review T9). The locked row takes one value a sample, so the bench prints the level with the largest offset of each sample as offset_mv, and three own rows hold each level's σ. The figures below come from `signoff run signoff/lvq_column.toml` at tt, 40 mismatch samples, on the schematic of lvq_learn with the extracted lvq_cell: of 2026-12-21 on the present sizes, of 2026-12-20 on the width-axis sizes, and at commit f8412ba before the width axis.
 
-| y | σ | mean | least and greatest | σ before | limit of σ |
-|---|---|---|---|---|---|
-| 0.5 V | 2.36 mV | 0.45 mV | −5.10 to +5.85 mV | 2.16 mV | 3 mV |
-| 1.0 V | 2.28 mV | 0.48 mV | −4.90 to +5.69 mV | 2.07 mV | 3 mV |
-| 1.5 V | 2.24 mV | 0.49 mV | −4.70 to +5.55 mV | 2.02 mV | 3 mV |
-| worst level of each sample | 2.37 mV | 0.46 mV | −5.10 to +5.85 mV | 2.16 mV | 3 mV (locked row) |
+| y | σ | σ, width axis | σ before | limit of σ |
+|---|---|---|---|---|
+| 0.5 V | 2.48 mV | 2.36 mV | 2.16 mV | 3 mV |
+| 1.0 V | 2.40 mV | 2.28 mV | 2.07 mV | 3 mV |
+| 1.5 V | 2.36 mV | 2.24 mV | 2.02 mV | 3 mV |
+| worst level of each sample | 2.48 mV | 2.37 mV | 2.16 mV | 3 mV (locked row) |
 
-The σ is a tenth higher than before, and the tail's current does not explain it: the budget of `mapgm::comparator::evaluate` at tt and y = 1.0 V, on the sizes above, gives 2.411, 2.415 and 2.418 mV for tails of 78.6, 100 and 120.9 nA. The tail's and the load's units change the order in which the kit draws the column's mismatch, so the 40 samples are other samples, and a σ from 40 samples is known to about ±11 %. Section 8 holds the predicted σ against a Monte Carlo of the bench.
+The comparator did not change between the last two runs; the extracted cell did, and extraction renumbers its devices, so the kit draws other samples. On the width axis the σ rose by a tenth over the run before it, and the tail's current does not explain that: the budget of `mapgm::comparator::evaluate` at tt and y = 1.0 V, on the sizes above, gives 2.411, 2.415 and 2.418 mV for tails of 78.6, 100 and 120.9 nA. The tail's and the load's units change the order in which the kit draws the column's mismatch, so the 40 samples are other samples, and a σ from 40 samples is known to about ±11 %. Section 8 holds the predicted σ against a Monte Carlo of the bench.
 
 The sign-off run draws mismatch at tt only. The same 40 samples at each corner, from `signoff sim signoff/lvq_column.toml offset --corner CORNER --samples 40` of 2026-12-20 on the width-axis sizes, give the σ and mean below, in mV at y = 0.5 / 1.0 / 1.5 V.
 
@@ -172,7 +180,7 @@ The sign-off run draws mismatch at tt only. The same 40 samples at each corner, 
 
 At ss_cold and y = 1.5 V the mean falls by 0.8 mV, where the tail has least headroom. There the level of largest offset changes from sample to sample, so the σ of the worst level, 2.72 mV, exceeds that of each level.
 
-`make predict` holds the predicted σ of the whole budget at tt against a Monte Carlo of the same bench on the schematic cells, 40 samples, and checks the ramp against a DC search of one sample: the search deck keeps the bench's devices in their order, so the seed draws the same sample, holds ARM low and y at each level, and halves a window of ±20 mV on x sixteen times by operating points until CMP crosses half the supply. A ramp read on the wrong edge or in the wrong sense differs from the search by far more than the 0.5 mV allowed. These runs are the longest of the check, so they follow only when the other predictions hold; otherwise the check fails and says that they were not run. The figures of `make predict` of 2026-12-20 on the width-axis sizes are given below.
+`make predict` holds the predicted σ of the whole budget at tt against a Monte Carlo of the same bench on the schematic cells, 40 samples, and checks the ramp against a DC search of one sample: the search deck keeps the bench's devices in their order, so the seed draws the same sample, holds ARM low and y at each level, and halves a window of ±20 mV on x sixteen times by operating points until CMP crosses half the supply. A ramp read on the wrong edge or in the wrong sense differs from the search by far more than the 0.5 mV allowed. These runs are the longest of the check, so they follow only when the other predictions hold; otherwise the check fails and says that they were not run. The figures of `make predict` of 2026-12-21 are given below; the comparator did not change, and they equal those of 2026-12-20 on the width-axis sizes to the printed digit.
 
 | y | predicted σ at tt | σ of the bench, 40 samples | ratio | mean of the bench | ramp, seed 1 | search, seed 1 | difference |
 |---|---|---|---|---|---|---|---|
@@ -184,17 +192,17 @@ The difference of ramp and search is the ramp's lag, 17 to 19 µs at 10 mV/ms, w
 
 ### 7.2 Learning step in the column
 
-The learn bench runs one learning cycle in two columns, each of one cell and its lvq_learn: x is 20 mV above y = 1.0 V in one and 20 mV below in the other. ARM, a settle of 100 µs, STROBE, and a 1 ms pump strobe follow, and y is read with the row selected before and 90 µs after the pump. The bench integrates by Gear, because the trapezoidal rule flipped the latch with no clock edge in a refresh study (design review D11). The figures of the extracted cell from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the length-axis sizes are given below, with the steps of the same run on the width-axis sizes in brackets.
+The learn bench runs one learning cycle in two columns, each of one cell and its lvq_learn: x is 20 mV above y = 1.0 V in one and 20 mV below in the other. ARM, a settle of 100 µs, STROBE, and a 1 ms pump strobe follow, and y is read with the row selected before and 90 µs after the pump. A column with a reading missing counts in both counters (design review T9). The bench integrates by Gear, because the trapezoidal rule flipped the latch with no clock edge in a refresh study (design review D11). The figures of the extracted cell from `signoff run signoff/lvq_column.toml` of 2026-12-21 are given below, with the steps of the run of 2026-12-20 on the length-axis sizes in brackets.
 
 | corner | step, x above y | step, x below y | POLB at STROBE and at the pump's end, x above | the same, x below | shift of y at select and ARM |
 |---|---|---|---|---|---|
-| tt | +3.65 (+3.65) mV | −3.49 (−3.46) mV | 0, 0 | 1, 1 | −1.54 / −1.71 mV |
-| ss_cold | +3.08 (+3.08) mV | −4.03 (−3.95) mV | 0, 0 | 1, 1 | −1.67 / −1.74 mV |
-| ff_hot | +3.29 (+3.62) mV | −3.28 (−3.27) mV | 0, 0 | 1, 1 | −1.14 / −1.30 mV |
-| sf | +3.62 (+3.54) mV | −3.57 (−3.54) mV | 0, 0 | 1, 1 | −1.45 / −1.71 mV |
-| fs | +3.52 (+3.52) mV | −3.59 (−3.56) mV | 0, 0 | 1, 1 | −2.06 / −2.19 mV |
+| tt | +3.85 (+3.65) mV | −3.71 (−3.49) mV | 0, 0 | 1, 1 | −1.37 / −1.52 mV |
+| ss_cold | +3.27 (+3.08) mV | −4.44 (−4.03) mV | 0, 0 | 1, 1 | −1.47 / −1.54 mV |
+| ff_hot | +3.60 (+3.29) mV | −3.47 (−3.28) mV | 0, 0 | 1, 1 | −1.02 / −1.15 mV |
+| sf | +3.76 (+3.62) mV | −3.77 (−3.57) mV | 0, 0 | 1, 1 | −1.34 / −1.51 mV |
+| fs | +3.72 (+3.52) mV | −3.81 (−3.59) mV | 0, 0 | 1, 1 | −1.82 / −1.94 mV |
 
-Every cell steps with the sign of x − y and no POLB changes between STROBE and the pump's end, at every corner. The up step at ff_hot fell by 0.33 mV between the two extracted cells, which differ by 10 nm of the down source's width and 15 nm of the up source's drain, while the schematic cell reads 2.70 mV with both sizes (`mapgm bench learn ff_hot`). The bench has not settled at ngspice's default reltol: the same deck reads 3.47 mV at reltol 1e-4 (design review D13). Selecting the row and ARM move y down by 1.0 to 2.2 mV while the row is selected (design review D9). The learn rows are stretch rows until lvq_learn is drawn, because the pending list holds only the locked rows and tool rows.
+Every cell steps with the sign of x − y and no POLB changes between STROBE and the pump's end, at every corner. The steps grew with the pump's current for the larger store, and the shift at select and ARM fell with the larger store. The bench has not settled at ngspice's default reltol: on the length-axis sizes the up step at ff_hot read 3.29 mV where the same deck read 3.47 mV at reltol 1e-4 (design review D13). Selecting the row and ARM move y down by 1.0 to 1.9 mV while the row is selected (design review D9). The learn rows are stretch rows until lvq_learn is drawn, because the pending list holds only the locked rows and tool rows.
 
 ### 7.3 Mirrors
 
@@ -223,51 +231,47 @@ Only the tail's ratio moved with the units, from 6.5 to 10, and its current at t
 
 ## 8. Predictions
 
-`make predict` solves again and holds each prediction against an independent ngspice run within 25 %. The results of `make predict` of 2026-12-20 on the length-axis sizes, with the step bench on the column's bias, are given below, with the steps in mV at y = 0.6, 1.0 and 1.4 V, and beside them the ratios of the same check on the width-axis sizes (`make predict` of 2026-12-20 before the length axis) and before the width axis (the predict stage of `.ci/run` at commit f8412ba).
+`make predict` solves again, writes the solved sizes with copies of the cells into its run folder and simulates those, and holds each prediction against an independent ngspice run within 25 % (design review T6). A row that disagrees fails as "row NAME disagrees", and one that the solver could not predict, as after a look-up outside a table, as "row NAME not predicted". The results of `make predict` of 2026-12-21 are given below, with the steps in mV at y = 0.6, 1.0 and 1.4 V, and beside them the ratios of the same check at commit 3f174c9, whose runs then simulated the committed sizes.
 
-| prediction | predicted | run | ratio | ratio, width axis | ratio before |
-|---|---|---|---|---|---|
-| up step at tt | 4.00 / 3.94 / 3.88 | 3.83 / 3.79 / 3.69 (step bench) | 1.038 to 1.050 | 1.038 to 1.050 | 1.065 to 1.075 |
-| down step at tt | 3.90 / 4.00 / 4.09 | 3.70 / 3.80 / 3.83 (step bench) | 1.053 to 1.068 | 1.061 to 1.076 | 1.126 to 1.132 |
-| up step at ss_cold | 3.54 / 3.48 / 3.39 | 3.41 / 3.36 / 3.26 (step bench) | 1.035 to 1.040 | 1.035 to 1.040 | 1.054 to 1.057 |
-| down step at ss_cold | 4.26 / 4.38 / 4.49 | 4.06 / 4.19 / 4.24 (step bench) | 1.047 to 1.059 | 0.993 to 1.002 | 1.102 to 1.109 |
-| up step at ff_hot | 3.52 / 3.41 / 3.37 | 3.53 / 3.49 / 3.39 (step bench) | 0.978 to 0.997 | 0.977 to 0.996 | 0.873 to 0.887 |
-| down step at ff_hot | 2.83 / 2.95 / 3.03 | 2.79 / 2.88 / 2.92 (step bench) | 1.013 to 1.038 | 1.062 to 1.096 | 0.957 to 0.997 |
-| σ of the asymmetry | 6.64 % | 6.61 % (step bench, 100 samples) | 1.003 | 1.006 | 1.052 |
-| kT/C noise of the store | 69.0 µV | 69.0 µV (.noise of the store and its off pump) | 1.001 | 1.001 | 1.001 |
-| offset σ of pair and load | 1.71 mV | 1.79 mV (Monte Carlo of the stage, 100 samples) | 0.952 | 0.952 | 0.964 |
-| offset σ of the budget at tt | 2.49 / 2.42 / 2.37 at y = 0.5 / 1.0 / 1.5 V | 2.45 / 2.38 / 2.33 (offset bench, 40 samples) | 1.014 to 1.019 | 1.014 to 1.019 | 1.024 to 1.025 |
+| prediction | predicted | run | ratio | ratio before |
+|---|---|---|---|---|
+| up step at tt | 3.98 / 3.92 / 3.86 | 4.05 / 4.01 / 3.91 (step bench) | 0.978 to 0.988 | 1.038 to 1.050 |
+| down step at tt | 3.87 / 3.97 / 4.05 | 3.92 / 4.01 / 4.05 (step bench) | 0.989 to 1.001 | 1.053 to 1.068 |
+| up step at ss_cold | 3.55 / 3.49 / 3.40 | 3.60 / 3.55 / 3.45 (step bench) | 0.983 to 0.986 | 1.035 to 1.040 |
+| down step at ss_cold | 4.45 / 4.57 / 4.67 | 4.50 / 4.62 / 4.68 (step bench) | 0.989 to 1.000 | 1.047 to 1.059 |
+| up step at ff_hot | 3.63 / 3.53 / 3.49 | 3.82 / 3.78 / 3.68 (step bench) | 0.935 to 0.949 | 0.978 to 0.997 |
+| down step at ff_hot | 2.89 / 3.00 / 3.08 | 3.21 / 3.29 / 3.33 (step bench) | 0.902 to 0.924 | 1.013 to 1.038 |
+| σ of the asymmetry | 6.63 % | 6.65 % (step bench, 100 samples) | 0.998 | 1.003 |
+| kT/C noise of the store | 64.7 µV | 64.6 µV (.noise of the store and its off pump) | 1.001 | 1.001 |
+| offset σ of pair and load | 1.71 mV | 1.79 mV (Monte Carlo of the stage, 100 samples) | 0.952 | 0.952 |
+| offset σ of the budget at tt | 2.49 / 2.42 / 2.37 at y = 0.5 / 1.0 / 1.5 V | 2.45 / 2.38 / 2.33 (offset bench, 40 samples) | 1.014 to 1.019 | 1.014 to 1.019 |
 
-The steps at tt and ss_cold lay closer to the bench on the width axis than before it, because the tables read each source at its own width. On the length axis the down step at ss_cold is predicted 5 % high, as at tt, where on the width axis it agreed within 1 %: the width axis read the down source 4 % low at ss_cold, across the bin edge at 0.55 µm, and that error hid the over-prediction. The up step at tt and y = 1.0 V is the one on which the solver centres the up master, so its agreement is tuned and not independent.
+The up step at tt and y = 1.0 V is the one on which the solver centres the up master, so its row is marked as tuned on and its agreement is not independent.
 
-Each step is predicted from the source current of the tables less the leak of the blocked path during the strobe, which an operating point gives at each corner. At ff_hot that leak is 0.77 to 0.91 pA in the schematic (design review D5, `make size` of 2026-12-20), and the schematic's wiring-free store is slightly smaller than the drawn one, which is why the tt and ss_cold predictions lie high. The prediction check has three faults planted against it and the step rows (section 10).
+Each step is predicted from the source current of the tables less the leak of the blocked path during the strobe, which an operating point gives at each corner, over the store as the step sees it: the MiM of the corner's passive corner and the 52 fF of gates on y that the store bench measures at tt (section 4). Before, the prediction divided by the MiM alone, and the steps at tt and ss_cold lay 4 to 7 % high; the gates explain that excess, and those steps now read within 2.2 %. At ff_hot the predictions now lie 5 to 10 % under the bench. There the blocked path leaks 0.78 to 0.91 pA during the strobe (design review D5), a fifth of the source current, and the prediction subtracts it in full; which part of that leak the bench's step does not see is not established. The step bench at the default reltol reads the ff_hot step low, not high (design review D13), so the gap is not the bench's integration. The prediction check has three faults planted against it and the step rows (section 10).
 
 ## 9. Sign-off figures
 
-The figures of the extracted cells for the first cut, for the sizes solved on tables of 1 µm only (before), for the sizes solved on the width axis (after) and for the sizes solved on the length axis are given below, each a range over y = 0.6, 1.0 and 1.4 V. The columns after, on the column's bias, and on the length axis have the benches fed by the column's own bias from lvq_learn, which runs on its schematic until it is drawn, so those figures are met on the schematic. The first cut's come from the sign-off stage of `.ci/run` at commit 64f3433, the figures before from the sign-off stage of `.ci/run` on a clean clone at commit f8412ba, and the figures after and on the length axis from `signoff run signoff/lvq_column.toml` of 2026-12-20, on the ideal reference and on the column's bias.
+The figures of the extracted cells for the first cut, for the sizes before the leak bound was taken on the final sizes and for the present sizes are given below, each a range over y = 0.6, 1.0 and 1.4 V. The last two columns have the benches fed by the column's own bias from lvq_learn, which runs on its schematic until it is drawn, so those figures are met on the schematic. The first cut's come from the sign-off stage of `.ci/run` at commit 64f3433, the others from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the sizes of commit 3f174c9 and of 2026-12-21 on the present sizes.
 
-| figure | first cut | before | after | after, column's bias | length axis | limit |
-|---|---|---|---|---|---|---|
-| up step, tt | 4.50 to 4.54 mV | 3.28 to 3.36 mV | 3.47 to 3.60 mV | 3.46 to 3.59 mV | 3.46 to 3.59 mV | 1 to 10 mV |
-| down step, tt | 4.25 to 4.49 mV | 3.08 to 3.56 mV | 3.45 to 3.58 mV | 3.44 to 3.58 mV | 3.47 to 3.60 mV | 1 to 10 mV |
-| up step, ss_cold | 4.07 to 4.08 mV | 2.94 to 3.04 mV | 3.06 to 3.21 mV | 3.06 to 3.21 mV | 3.06 to 3.21 mV | 1 to 10 mV |
-| down step, ss_cold | 3.81 to 4.00 mV | 2.85 to 3.33 mV | 3.69 to 3.85 mV | 3.69 to 3.85 mV | 3.78 to 3.94 mV | 1 to 10 mV |
-| up step, ff_hot | 4.80 to 4.84 mV | 3.79 to 3.89 mV | 3.81 to 3.94 mV | 3.86 to 3.99 mV | 3.86 to 3.99 mV | 1 to 10 mV |
-| down step, ff_hot | 4.71 to 4.99 mV | 3.27 to 3.73 mV | 3.27 to 3.38 mV | 3.34 to 3.46 mV | 3.35 to 3.46 mV | 1 to 10 mV |
-| up step, sf | | 3.26 to 3.35 mV | 3.46 to 3.59 mV | 3.45 to 3.58 mV | 3.45 to 3.58 mV | 1 to 10 mV |
-| down step, sf | | 3.13 to 3.60 mV | 3.45 to 3.58 mV | 3.44 to 3.57 mV | 3.47 to 3.60 mV | 1 to 10 mV |
-| up step, fs | | 3.30 to 3.38 mV | 3.50 to 3.62 mV | 3.49 to 3.62 mV | 3.49 to 3.62 mV | 1 to 10 mV |
-| down step, fs | | 3.08 to 3.55 mV | 3.46 to 3.60 mV | 3.45 to 3.59 mV | 3.48 to 3.62 mV | 1 to 10 mV |
-| asymmetry, worst of 40 samples | 21.28 % | 20.37 % | 23.11 % | 24.36 % | 20.40 % | 30 % |
-| droop at 85 °C, worst corner | 0.137 mV/ms | 0.202 mV/ms | 0.174 mV/ms | 0.175 mV/ms | 0.175 mV/ms | 5 mV/ms (stretch) |
-| change of y at a POLB edge | 0.23 mV | 0.19 mV | 0.17 mV | 0.17 mV | 0.17 mV | 1 mV (own row) |
-| cell area | 528.56 µm² | 528.16 µm² | 528.16 µm² | 528.16 µm² | 528.16 µm² | 600 µm² |
+| figure | first cut | before | now | limit |
+|---|---|---|---|---|
+| up step, tt | 4.50 to 4.54 mV | 3.46 to 3.59 mV | 3.68 to 3.81 mV | 1 to 10 mV |
+| down step, tt | 4.25 to 4.49 mV | 3.47 to 3.60 mV | 3.68 to 3.82 mV | 1 to 10 mV |
+| up step, ss_cold | 4.07 to 4.08 mV | 3.06 to 3.21 mV | 3.25 to 3.40 mV | 1 to 10 mV |
+| down step, ss_cold | 3.81 to 4.00 mV | 3.78 to 3.94 mV | 4.26 to 4.43 mV | 1 to 10 mV |
+| up step, ff_hot | 4.80 to 4.84 mV | 3.86 to 3.99 mV | 4.06 to 4.19 mV | 1 to 10 mV |
+| down step, ff_hot | 4.71 to 4.99 mV | 3.35 to 3.46 mV | 3.51 to 3.63 mV | 1 to 10 mV |
+| up step, sf | | 3.45 to 3.58 mV | 3.66 to 3.79 mV | 1 to 10 mV |
+| down step, sf | | 3.47 to 3.60 mV | 3.67 to 3.80 mV | 1 to 10 mV |
+| up step, fs | | 3.49 to 3.62 mV | 3.69 to 3.82 mV | 1 to 10 mV |
+| down step, fs | | 3.48 to 3.62 mV | 3.70 to 3.84 mV | 1 to 10 mV |
+| asymmetry, worst of 40 samples | 21.28 % | 20.40 % | 21.70 % | 30 % |
+| droop at 85 °C, worst corner | 0.137 mV/ms | 0.175 mV/ms | 0.144 mV/ms | 5 mV/ms (stretch) |
+| change of y at a POLB edge | 0.23 mV | 0.17 mV | 0.14 mV | 1 mV (own row) |
+| cell area | 528.56 µm² | 528.16 µm² | 594.60 µm² | 600 µm² |
 
-On the length axis the down step at ss_cold rose by 0.09 mV and the other down steps by up to 0.03 mV, with the narrower source of 0.48 µm and two more master units. The 40 samples of the asymmetry are other samples, since the master's units changed, so the fall from 24.36 to 20.40 % lies within the spread of the worst of 40 draws.
-
-On the column's bias the pump masters are lvq_learn's schematic copy of lvq_pumpbias, whose units are written with m and mult, where the runs before drew the extracted pump bias with each unit on its own. The steps at ff_hot rise by 0.05 to 0.08 mV with it, and the 40 samples of the asymmetry are other samples.
-
-The narrower sources leave less drain-induced barrier lowering, so the down step spans 0.1 to 0.2 mV over the levels where it spanned 0.4 to 0.5 mV, and the up and down steps lie closer at every corner. The asymmetry of 40 samples is 2.7 points higher, from the sources' smaller area, and lies 6.9 points under the limit, close to the solver's expected worst of 22.6 %. The cell keeps its outline, since the stacks lie under the store. The pump bias shrinks from 121.85 × 70.25 µm (8,561 µm²) to 121.85 × 52.24 µm (6,366 µm²), with its masters' gate area halved (GDS of `make layouts` at commit f8412ba and after).
+The steps rose by 5 to 13 %, since the pump is now sized for 4 mV on the store and its gates where it was sized for 4 mV on the MiM, and the down step at ss_cold most, by 0.48 mV. The droop fell with the larger store, and the extracted cell's droop at ff_hot is 1.11 times the schematic's where it was 1.20 times. The 40 samples of the asymmetry are other samples, since the cell's devices changed, and the worst of them lies 8.3 points under the limit, close to the solver's expected worst of 22.4 %. The pump bias is 121.85 × 51.55 µm (6,281 µm²), against 6,366 µm² before (sign-off run's figure lvq_pumpbias.area_um2).
 
 ## 10. Faults
 
@@ -275,12 +279,16 @@ Four faults are planted by the sign-off run against these parts. Each is a patch
 
 | fault | patch | must fail | result in the sign-off run |
 |---|---|---|---|
-| up source W doubled | pump_p_w of the sizing file | spec:step_asymmetry | caught: 91 to 114 % over the 40 samples |
-| MiM top contact opened | the store's via3 left out of the layout script | spec:step_up | caught: 0.009 to 0.012 mV |
-| gm/ID swapped for ID/gm | the look-up | `make predict`, "prediction check failed" | caught: predicted σ of the asymmetry 0.0105 % against 6.61 % |
-| comparator pair L cut | cmp_pair_l of the sizing file cut from 1.5 to 0.35 µm | spec:offset | caught: σ 4.27 mV |
+| up source W doubled | pump_p_w of the sizing file | spec:step_asymmetry | caught: 81 to 108 % over the 40 samples |
+| MiM top contact opened | the store's via3 left out of the layout script | spec:step_up | caught: up step −15.8 to +6.6 mV and down step 11.9 to 19.4 mV over the corners |
+| gm/ID swapped for ID/gm | the look-up | `make predict`, "row asymmetry sigma % disagrees" | caught: predicted σ of the asymmetry 0.0108 % against 6.65 % |
+| comparator pair L cut | cmp_pair_l of the sizing file cut from 1.5 to 0.35 µm | spec:offset | caught: σ 4.37 mV |
 
-The results are those of `signoff run signoff/lvq_column.toml` of 2026-12-20 on the length-axis sizes, with the benches on the column's bias, where the run on the width-axis sizes gave 91 to 112 % for the doubled source and 6.56 % for the asymmetry's run; each fault turns a row met on the schematic into one missed on the schematic. Under the cut pair the offset bench gives σ of 4.11, 4.01 and 3.92 mV at y = 0.5, 1.0 and 1.5 V over the same 40 samples, 4.27 mV for the worst level of each sample against the limit of 3 mV, on the schematic of lvq_learn. The step of the opened store is read on the capacitor's side of the removed via3, which the repair of design review T8 moves.
+The results are those of `signoff run signoff/lvq_column.toml` of 2026-12-21; each fault turns a row met on the schematic into one missed on the schematic. Under the cut pair the offset of the worst level of each sample has σ 4.37 mV over the same 40 samples against the limit of 3 mV, on the schematic of lvq_learn.
+
+Y is now labelled on the island, the devices' side of the via3 (design review T8), so under the opened contact the bench drives and reads the node that the devices see, which keeps only its gates and wiring. The detached top plate is then a floating node, and ngspice's operating point finds the matrix singular there, falls back to gmin stepping and leaves the three cells at 0.277 V whatever their initial condition, so the step bench reads one step at every level of a corner. The up step is negative at tt and sf, the down step is 12 to 19 mV against the 3.5 to 4.4 mV of the good cell, and the row step_up fails at tt and sf. Before the repair the bench read the detached plate and 0.009 to 0.012 mV.
+
+The gm/ID fault is judged on the text "row asymmetry sigma % disagrees", which only that row's disagreement prints; a look-up outside a table prints "row asymmetry sigma % not predicted" (design review T6, test predict-2.3a). Under the fault the solver still chose the sizes of the good run, since every candidate then holds the margin and the least master area is the same, so the check's runs read the same 6.65 % as the good run.
 
 ## 11. Run time
 
