@@ -17,8 +17,8 @@ lvq offset bench: comparator trip point against the stored level at three levels
 
 * Each level takes an ARM pulse, a settle and a ramp of x from y - 20 mV
 * to y + 20 mV at 10 mV/ms. After ARM, RD and the replica output come
-* within 1 mV of their final values in 38 and 26 us at ss_cold (time
-* constants near 8 and 6 us), so the settle of 100 us holds twelve of the
+* within 1 mV of their final values in 33 and 18 us at ss_cold (settle
+* study of doc/studies), so the settle of 100 us holds three times the
 * slower, and the ramp adds 2 ms before any trip. The trip lags the ramp
 * by about 20 us at tt, 0.2 mV. The window holds the samples of the pair
 * fault, whose sigma is near 4 mV, to beyond four sigma.

@@ -40,8 +40,8 @@ will bring it, and the open item stands in signoff/pending.
        balanced at the hot corner by the drain length of one source on y,
        which mapgm size chooses from the hold leak. The solver keeps each
        master's gate 4·UT from its rail at ff_hot, with body bias, and
-       reports 178 mV (nfet) and 392 mV (pfet) against 123 mV (make size
-       of 2026-12-20 on the width axis).
+       reports 184 mV (nfet) and 402 mV (pfet) against 123 mV (make size
+       of 2026-12-21).
      - step and droop benches at every corner in the sign-off run
    * - R2
      - high
@@ -172,12 +172,18 @@ will bring it, and the open item stands in signoff/pending.
      - offset bench, with lvq_learn
    * - D5
      - medium
-     - In the schematic at ff_hot the blocked path leaks 0.85 to 1.0 pA
-       against the pump during a strobe, a quarter of its current, so a
-       step predicted from the source alone lay 40 % above the step bench.
+     - In the schematic at ff_hot the blocked path leaks 0.78 to 0.91 pA
+       against the pump during a strobe, a fifth of its current (strobe
+       operating points of make size of 2026-12-21), so a down step
+       predicted from the source alone would lie 20 to 22 % above the step
+       bench (make predict of 2026-12-21, with that leak added back).
      - The solver predicts each step from the source current less the
        blocked path's leak from an operating point at the strobe. The
-       extracted cell leaks less at ff_hot; the schematic writes each
+       predictions at ff_hot now lie 5 to 10 % under the step bench, so
+       the bench's step sees less of that leak than the operating point
+       gives. The extracted cell's down step at ff_hot is larger still,
+       3.51 to 3.63 mV against 3.21 to 3.33 mV on the schematic (sign-off
+       run and make predict of 2026-12-21); the schematic writes each
        inner diffusion's perimeter as 2·(W + gap), gate edges included.
      - step predictions held against the step bench at ff_hot
    * - D6
@@ -211,19 +217,21 @@ will bring it, and the open item stands in signoff/pending.
        a unit (ptat study of doc/studies/run.sh, output of 2026-12-20,
        with the tail of ten units).
      - None yet; the column's timing is set at ss_cold, where RD and the
-       replica output take 38 and 26 us after ARM to come within 1 mV.
+       replica output take 33 and 18 us after ARM to come within 1 mV
+       (settle study of doc/studies/run.sh, output of 2026-12-21).
        The PTAT bias of the next release takes over VBN and VBP as well.
      - offset and learn benches at ss_cold
    * - D9
      - medium
-     - Selecting a row and ARM move y by -1.0 to -2.2 mV in the extracted
-       cell through the readout device's gate, while the row is selected.
+     - Selecting a row and ARM move y by -1.0 to -1.9 mV in the extracted
+       cell through the readout device's gate, while the row is selected
+       (learn bench of the sign-off run of 2026-12-21).
        Learning and refresh both decide on the shifted y, so the stable
        levels hold, but the distance of an unselected row is computed on
        the unshifted y, so a learned template sits that much above x.
      - None yet; the shift is printed as select_mv by the learn bench.
-       It adds to the distance minimum of -3.7 to +0.4 mV against the
-       limit of 15 mV.
+       It adds to the distance minimum of -3.6 to +0.1 mV (the same run)
+       against the limit of 15 mV.
      - learn bench, select_mv
    * - D10
      - medium
@@ -406,7 +414,8 @@ will bring it, and the open item stands in signoff/pending.
        A clean clone at commit f8412ba took 3,361 s for the sign-off
        stage and 3,987 s in all on two cores; at commit dc1302b, with the
        benches on the column's bias, it took 1,223 s (327 s of benches
-       and 895 s of faults) and 2,162 s in all. The benches now run
+       and 895 s of faults) and 2,162 s in all, and at commit 28b88f1,
+       with the leak bound on the final sizes, 1,617 s and 2,698 s. The benches now run
        lvq_learn's schematic copy of the pump bias, 31 devices, where they
        ran the extracted pump bias of 497, so their time rises again when
        lvq_learn is drawn.

@@ -261,8 +261,9 @@ proc mapgm::predict::check {folder} {
     set solved [Solve $folder]
     set levels [mapgm::size::Input [mapgm::size::design] bench_levels]
 
-    # A solver that could not size has no sizes to simulate, so every row
-    # fails by name without a run.
+    # A solver that could not size has no sizes to simulate. Every row is
+    # then a failed prediction, and compare fails the check with their
+    # names and no run.
     if {[lindex $solved 0] eq "failed"} {
         compare [Rows $solved {} $levels {}] $band
     }

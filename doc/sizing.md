@@ -52,7 +52,7 @@ The store must hold two bounds. C ≥ kT/σ² with a noise budget of σ = 0.1 mV
 
 Each round of the solver sizes the pump, centres the up master on the step bench and then balances the drains on y and takes the bound on those sizes, which are the ones written (design review T4). The hold leak comes from an operating point of the cell at ff_hot, in both POLB states and at y = 0.5, 1.0 and 1.5 V. The n+ drain of the down source on y leaks y down and the p+ drain of the up source leaks it up, so the solver lengthens the one that opposes the net leak until the leak of the six cases is centred on zero. The part that depends on POLB stays, and is the worst that remains. The drawn cell leaks more than the schematic: at ff_hot and the sizes of commit 3f174c9 the droop bench read 0.1747 mV/ms on the extracted cell and 0.1451 mV/ms on the schematic, so the bound takes the solver's leak times 1.2. A round whose store bench moves the gates on y by more than a percent of the store is sized again. The store then grows until it holds both bounds, but no wider than 22.1 µm, the widest side whose cell outline stays under 600 µm².
 
-The store figures are given below.
+The store figures are given below. The column before holds the figures of `make size` at commit 3f174c9 put through the present bound; that solver read the bound with the tt store and the aim of 4 mV, and held it.
 
 | figure | now | before |
 |---|---|---|
@@ -62,9 +62,9 @@ The store figures are given below.
 | gates on y, store bench at tt | 52 fF | |
 | least predicted step at ff_hot | 2.85 mV (down, y = 0.5 V) | 2.79 mV |
 | a third of the step's charge, low-cap MiM | 0.83 fC | 0.71 fC |
-| leak charge over the charge allowed | 1.68, not met | 1.63 with the margin, not met; the bound then read the tt store and the aim of 4 mV |
+| leak charge over the charge allowed | 1.68, not met | 1.63 without the margin and 1.95 with it, not met |
 
-The bound is not met. At 20 µm, the solver's first round, the leak charge was 2.10 times the charge allowed, and at the widest side 1.68 times. A step aim of 5 mV, the top of the plan's range, brings it to 1.23 and still leaves it unmet (`mapgm::size::solve` with step_aim 5e-3 on 2026-12-21, store at 22.1 µm). The leak does not follow the switches: it is set by the junctions of the stacks' inner nodes, which at ff and 85 °C leak 0.66 pA/µm² and 0.18 pA/µm (n+) and 0.27 pA/µm of p+ perimeter (junction study of doc/studies/run.sh), and which feed y through the always-on sources. The refresh bench's row refresh_hold, which is not built yet, decides whether the drift of up to 1.6 mV between two updates at ff_hot holds the levels; the pending list names the bound with it.
+The bound is not met. At 20 µm, the solver's first round, the leak charge was 2.10 times the charge allowed, and at the widest side 1.68 times. A step aim of 5 mV, the top of the plan's range, brings it to 1.23 and still leaves it unmet (`mapgm::size::solve` with step_aim 5e-3 on 2026-12-21, store at 22.1 µm). The leak does not follow the switches: it is set by the junctions of the stacks' inner nodes, which at ff and 85 °C leak 0.66 pA/µm² and 0.18 pA/µm (n+) and 0.27 pA/µm of p+ perimeter (junction study of doc/studies/run.sh), and which feed y through the always-on sources. The refresh bench's row refresh_hold, which is not built yet, decides whether the drift between two updates at ff_hot, 1.39 mV by the extracted cell's droop of 0.144 mV/ms over 9.64 ms, holds the levels; the pending list names the bound with it.
 
 The solver's leak is held against the droop of the extracted cell at ff_hot after each sign-off run, by the leak stage of `make test`, within 25 %. In `signoff run signoff/lvq_column.toml` of 2026-12-21 the extracted cell droops 0.1439 mV/ms at its worst, and the solver's 0.120 pA over the low-cap MiM and the gates gives 0.1299 mV/ms, a ratio of 0.90. Test store-7.2 holds the leak deck against the droop bench on the schematic by the store bench's capacitance, within 0.8 to 1.25.
 
@@ -123,7 +123,7 @@ Over 40 mismatch samples at tt the minimum lies from −6.80 to +5.12 mV from y,
 
 The level ratio stays within 0.98 to 1.07 against the limit of 0.8 to 1.25. What is left of it comes from the followers, whose gain falls with level through their body bias. The distance itself is compressed: z at 0.3 V is 2.0 times z at 0.1 V at tt, not three times, because the pair is in weak inversion and runs out of tail current beyond about 0.2 V. A row's sum is therefore a compressed L1 distance.
 
-The slope is held against a hand calculation from the tables in the test distance-3.1. The followers are solved from the tables with their body bias at the bench's own sink unit, and z = I_tail·tanh((gm/ID)·(SMAX − SMIN)/2) with gm/ID of the pair at balance and the bench's own tail. At tt and y = 1.0 V it gives 108.1 nA/V against 111.0 nA/V from the distance bench on the schematic, for the bench's tail of 22.7 nA and sink unit of 40 pA (a hand run of `mapgm::hand::distance` on 2026-12-20). On the ideal reference it gave 72.7 nA/V against 73.2 nA/V for a tail of 14.4 nA.
+The slope is held against a hand calculation from the tables in the test distance-3.1. The followers are solved from the tables with their body bias at the bench's own sink unit, and z = I_tail·tanh((gm/ID)·(SMAX − SMIN)/2) with gm/ID of the pair at balance and the bench's own tail. At tt and y = 1.0 V it gives 108.1 nA/V against 111.0 nA/V from the distance bench on the schematic, for the bench's tail of 22.7 nA and sink unit of 40 pA (a hand run of `mapgm::hand::distance` on 2026-12-20).
 
 ## 7. Column circuit
 
@@ -153,7 +153,7 @@ The PTAT core puts UT·ln 8 across an nfet_01v8_lvt of 0.42 / 20 µm with its ga
 | sf | 82.1 nA | 121.0 nA | 0.71 nA | 503 nA | 60 µs |
 | fs | 76.4 nA | 122.4 nA | 0.71 nA | 498 nA | 66 µs |
 
-At tt the tail is 121 nA against the 100 nA of the offset budget and the readout sink 1.43 nA against its 1 nA; both followers and their sinks scale together, and the offset predicted with the budget's currents is held against the bench in section 7.1. The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 38 and 26 µs after ARM, and the trip lags a ramp by 17 to 19 µs at tt (section 7.1). The bias bench starts the column with one cell from a dead supply: in `signoff run signoff/lvq_column.toml` of 2026-12-21 it draws 1.32 µA at tt and sf, 1.33 µA at fs, 0.75 µA at ss_cold and 2.39 µA at ff_hot (1.28, 1.28, 1.29, 0.74 and 2.31 µA at commit f8412ba, with the tail of one 40 µm device), and 4 ms after the ramp its supply current lies within 0.01 % of the operating point at full supply at every corner. ARM at the end of the ramp presets the latch (design review D10).
+At tt the tail is 121 nA against the 100 nA of the offset budget and the readout sink 1.43 nA against its 1 nA; both followers and their sinks scale together, and the offset predicted with the budget's currents is held against the bench in section 7.1. The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 33 and 18 µs after ARM (settle study of doc/studies/run.sh, output of 2026-12-21), and the trip lags a ramp by 17 to 19 µs at tt (section 7.1). The bias bench starts the column with one cell from a dead supply: in `signoff run signoff/lvq_column.toml` of 2026-12-21 it draws 1.32 µA at tt and sf, 1.33 µA at fs, 0.75 µA at ss_cold and 2.39 µA at ff_hot (1.28, 1.28, 1.29, 0.74 and 2.31 µA at commit f8412ba, with the tail of one 40 µm device), and 4 ms after the ramp its supply current lies within 0.01 % of the operating point at full supply at every corner. ARM at the end of the ramp presets the latch (design review D10).
 
 ### 7.1 Offset
 
@@ -206,7 +206,7 @@ Every cell steps with the sign of x − y and no POLB changes between STROBE and
 
 ### 7.3 Mirrors
 
-Every mirror of the column's bias is drawn from units of one width, because the kit bins its models in width (design review T7). The designed and simulated ratio of each, from one operating point of lvq_learn with one lvq_cell at tt, y = 1.0 V and 1 nA on IREFN and IREFP (mirrors study of doc/studies/run.sh, output of 2026-12-20), are given below. The column before is the same study on the sizes and netlists of commit f8412ba, with the tail of one 40 µm device and the load of one 60 µm device each side.
+Every mirror of the column's bias is drawn from units of one width, because the kit bins its models in width (design review T7). The designed and simulated ratio of each, from one operating point of lvq_learn with one lvq_cell at tt, y = 1.0 V and 1 nA on IREFN and IREFP (mirrors study of doc/studies/run.sh, output of 2026-12-20, which the output of 2026-12-21 repeats to the printed digit), are given below. The column before is the same study on the sizes and netlists of commit f8412ba, with the tail of one 40 µm device and the load of one 60 µm device each side.
 
 | mirror, input to output | designed | simulated | simulated before |
 |---|---|---|---|
@@ -225,7 +225,7 @@ Every mirror of the column's bias is drawn from units of one width, because the 
 | chain of twenty tail units to the cell's tail, XMBT to XMZT | 20 | 13.7 | 13.7 |
 | comparator load, XMN1 to XMN2 | 1 | 1.000 | 1.000 |
 
-The pump masters feed picoamperes. A copy of each pump source with its drain at 1.0 V carries 3.46 pA (down) and 3.42 pA (up) for the 1 nA reference, against the solver's target of 3.48 pA (mirrors study of doc/studies/run.sh of 2026-12-20 on the length-axis sizes). The down source of 0.49 µm carried 3.43 pA, and the sources of the earlier sizes carried 3.47 and 3.29 pA.
+The pump masters feed picoamperes. A copy of each pump source with its drain at 1.0 V carries 4.12 pA (down) and 4.09 pA (up) for the 1 nA reference, against the solver's target of 4.17 pA (mirrors study of doc/studies/run.sh, output of 2026-12-21). On the length-axis sizes they carried 3.46 and 3.42 pA against a target of 3.48 pA (the same study on 2026-12-20).
 
 Only the tail's ratio moved with the units, from 6.5 to 10, and its current at tt from 78 to 120 nA. The gain load read 0.80 before, with the single 60 µm comparator load at 0.65 nA/µm and the gain nfet at 1 nA/µm; with the load drawn from the gain nfet's units both run at one density, and the gain load reads 1.02. The other mirrors were already drawn from units, and their ratios did not change. The PTAT core's outputs run 8 to 29 % above their design, so PB carries 12 nA where the core's twentieth would give 8.5 nA. The chain of twenty tail units in weak inversion carries its copy 13.7 times, not twenty times, as section 6 gives. The comparator load reads 1 because the pair is balanced at this point, which says nothing of its accuracy.
 
@@ -292,33 +292,32 @@ The gm/ID fault is judged on the text "row asymmetry sigma % disagrees", which o
 
 ## 11. Run time
 
-CI runs `make test`, whose stages are timed on a clean clone held to two cores with `taskset -c 0,1`. The stage times at commit f8412ba (before), at commit dc1302b (after the width axis and the benches on the column's bias) and at commit 3f174c9 (the length axis, VGS in 20 mV steps) are given below in seconds, against the budgets of the plan.
+CI runs `make test`, whose stages are timed on a clean clone held to two cores with `taskset -c 0,1`. The stage times at commit f8412ba (before the width axis), at commit 3f174c9 (the length axis) and at commit 28b88f1 (the leak bound on the final sizes) are given below in seconds, against the budgets of the plan.
 
-| stage | before | after | length axis | budget |
+| stage | before | length axis | leak bound | budget |
 |---|---|---|---|---|
-| characterisation and Pelgrom fits | 114 | 222 | 266 | 360 |
-| tcltest suite | 95 | 160 | 109 | 180 |
-| sizing | 71 | 93 | 76 | |
-| netlists and layouts | 26 | 24 | 25 | 180 |
-| prediction check | 320 | 440 | 528 | |
-| sign-off run, faults included | 3,361 | 1,223 | 1,685 | 2,700 |
-| whole run | 3,987 | 2,162 | 2,689 | 3,600 |
+| characterisation and Pelgrom fits | 114 | 266 | 264 | 360 |
+| tcltest suite | 95 | 109 | 117 | 180 |
+| sizing | 71 | 76 | 113 | |
+| netlists and layouts | 26 | 25 | 27 | 180 |
+| prediction check | 320 | 528 | 560 | |
+| sign-off run, faults included | 3,361 | 1,685 | 1,617 | 2,700 |
+| leak check | | | 0 | |
+| whole run | 3,987 | 2,689 | 2,698 | 3,600 |
 
-The sign-off run spent 327 s on the benches and 895 s on the faults at commit dc1302b, and 375 s and 1,309 s at commit 3f174c9. The time of each bench's runs, summed from the timestamps of their files, and of each fault, from its first to its last file, is given below in seconds.
+The sizing now runs two store rounds, each with the step bench and the store bench beside it and a leak balance, where it ran one, so it takes 37 s more; one run of the store bench takes about 10 s on one core, most of it the kit's loading. The time of each bench's runs in the sign-off run, summed from the timestamps of their files, and of each fault, from its first to its last file, is given below in seconds.
 
-| bench or fault | runs | before | after | length axis |
+| bench or fault | runs | before | length axis | leak bound |
 |---|---|---|---|---|
-| step | 45 | 881 | 278 | 325 |
-| droop | 5 | 22 | 13 | 14 |
-| distance | 45 | 2,736 | 175 | 217 |
-| offset | 40 | 128 | 120 | 135 |
-| learn | 5 | 35 | 37 | 34 |
-| bias | 5 | 17 | 18 | 12 |
-| fault up_source_w_doubled | | 1,436 | 379 | 683 |
-| fault gmid_swapped | | 303 | 359 | 476 |
-| fault comparator_pair_l_cut | | 127 | 187 | 245 |
-| fault mim_top_contact_open | | 121 | 28 | 104 |
+| step | 45 | 881 | 325 | 337 |
+| droop | 5 | 22 | 14 | 12 |
+| distance | 45 | 2,736 | 217 | 222 |
+| offset | 40 | 128 | 135 | 134 |
+| learn | 5 | 35 | 34 | 40 |
+| bias | 5 | 17 | 12 | 16 |
+| fault up_source_w_doubled | | 1,436 | 683 | 507 |
+| fault gmid_swapped | | 303 | 476 | 470 |
+| fault comparator_pair_l_cut | | 127 | 245 | 262 |
+| fault mim_top_contact_open | | 121 | 104 | 59 |
 
-The benches did not change between the two last columns, and their runs took up to 24 % longer at commit 3f174c9. The two runs were made in different sessions, so part of that rise may be the machine's. The tables of the length axis are 2.5 times as large, and the crc32 that each table file carries lets the look-up take them without reading every value again (characterisation report, section 2). With that and the look-up tests' operating points run in one deck a corner, the tcltest suite took 109 s and the sizing 76 s, where a run at commit ea296f8, before both and sharing the machine with other work, took 210 s and 131 s.
-
-The distance bench now runs each of its two sweeps once for all three cells, where it ran each three times. The step, droop and distance benches now take the column's bias from lvq_learn, whose schematic carries the pump bias as 31 devices with m, where the benches before ran the extracted pump bias of 497 devices. One run of the step bench at tt took 23.8 s with the extracted pump bias and 8.4 s on lvq_learn's schematic, and one of the distance bench 54.5 s with three sweeps and the extracted pump bias and 5.5 s with one sweep on lvq_learn's schematic (`signoff sim` of 2026-12-20 on one core). That time returns when lvq_learn is drawn and extracted.
+The distance bench runs each of its two sweeps once for all three cells, where before the width axis it ran each three times, and the step, droop and distance benches take the column's bias from lvq_learn's schematic, which carries the pump bias as 31 devices with m where the extracted pump bias has 497. That time returns when lvq_learn is drawn and extracted. The crc32 that each table file carries lets the look-up take the tables of the length axis, 2.5 times as large, without reading every value again (characterisation report, section 2).
