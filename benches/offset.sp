@@ -17,11 +17,11 @@ lvq offset bench: comparator trip point against the stored level at three levels
 
 * Each level takes an ARM pulse, a settle and a ramp of x from y - 20 mV
 * to y + 20 mV at 10 mV/ms. After ARM, RD and the replica output come
-* within 1 mV of their final values in 33 and 18 us at ss_cold (settle
+* within 1 mV of their final values in 33 and 31 us at ss_cold (settle
 * study of doc/studies), so the settle of 100 us holds three times the
 * slower, and the ramp adds 2 ms before any trip. The trip lags the ramp
-* by about 20 us at tt, 0.2 mV. The window holds the samples of the pair
-* fault, whose sigma is near 4 mV, to beyond four sigma.
+* by 1 to 3 us at tt, under 0.05 mV. The window holds the samples of the
+* pair fault, whose sigma is near 4 mV, to beyond four sigma.
 .param t1 = 0
 .param t2 = {tlevel}
 .param t3 = {2*tlevel}

@@ -299,6 +299,61 @@ will bring it, and the open item stands in signoff/pending.
        asymmetry at ff_hot then lies about 2 points under the limit of
        30 %.
      - test step-4.1, a listed miss until the benches are converged
+   * - T1
+     - high
+     - In refresh the latch was clocked by CMP. After a correct capture
+       near 1.5 V, YDA's return to rest lets CMP fall in about 0.2 us,
+       since O2 is pulled up only by the gain load's few nanoamperes,
+       while D already follows LSB again. Under Gear, 3 of 4 columns at
+       tt flipped POLB and 2 of 3 at ss_cold were left at 0.78 V, so an
+       up step becomes a down step. The learn bench cannot see it,
+       since STROBE falls with D equal to the stored bit.
+     - A capture flag of two NOR gates, set by CMP and cleared by ARM,
+       clocks the latch in refresh, so that CLK rises once per
+       conversion and not when CMP falls. The conversion bench found that
+       at fs, with y at 0.497 and 0.5 V, CMP stands high while ARM holds
+       both inputs of the pair low, so the flag set as ARM fell and the
+       latch took the resting LSB. The flag is therefore set only after
+       CMP has been low once since ARM: a second NOR latch, READY, is set
+       by CMP's inverse and cleared by ARM, and the flag's set input is
+       CMP and READY. The conversion bench reads no wrong bit at any
+       corner, and with the latch clocked by CMP again it reads 2 to 5
+       at every corner (sizing report, section 7.5).
+     - row refresh_hold_conversion of the conversion bench at every
+       corner in the sign-off run; the fault capture_flag_bypassed,
+       which clocks the latch from CMP again
+   * - T2
+     - high
+     - At ss_cold the PTAT bias gave the comparator a tail of 32 nA and
+       the gain stage 3 nA. The comparator decided 33 to 34 us after a
+       code edge at 2 mV of overdrive up and 36 to 43 us down, and 10
+       to 15 us at tt and at sf and fs (delay bench on the sizes of
+       commit 89153aa), so a conversion at ss_cold decided in a later
+       code than learning does.
+     - `mapgm size` reads the column's PTAT currents at each corner from
+       an operating point of the bias, and its delay rule, a numerical
+       hand calculation from the front end's operating points, gives
+       the decision time after a code edge at 2 mV past the trip, up and
+       down, at every corner and y = 0.5, 1.0 and 1.5 V. The tail grows
+       in steps until the slowest decision is within 7 us, 70 % of half
+       a code step. The rule showed that the replica output's settling
+       on each code and RD's recovery from the pair's kick, not the tail
+       alone, set most of the time at ss_cold, so the replica chain is
+       now four times the readout chain and the sinks eight units
+       (were two and two); the load is twenty units of 3 / 1 um each
+       side (was five of 12 / 1 um), which quarters the gain stage's
+       gate on the pair's output, and the tail is forty units (was
+       ten). At 2 mV the bench now decides in 6.8 to 7.3 us up and 7.6
+       to 8.3 us down at ss_cold and within 2.9 us at the other corners
+       (sizing report, section 7.4). The rule reads 0.81 and 0.83 of the
+       bench at ss_cold and y = 1.0 V. The offset budget and the
+       headroom are now taken on each corner's bias currents and hold
+       at y = 0.5 and 1.5 V.
+     - row refresh_hold_delay of the delay bench at every corner in the
+       sign-off run; rows "decision up" and "decision down" of `make
+       predict`, which hold the rule against the delay bench within 25 %
+       at ss_cold and y = 1.0 V; tests comparator-12.1 to 13.6 and
+       benches-4.1 to 4.11
    * - T3
      - high
      - The distance, step and droop benches fed VBF an ideal 1 nA at every
@@ -340,6 +395,19 @@ will bring it, and the open item stands in signoff/pending.
        droop bench within 0.8 to 1.25), store-5.8 to 5.13 and size-11.1
        to 11.5; the leak stage of `make test`, which holds the solver's
        droop within 25 % of the extracted cell's; row refresh_hold
+   * - T5
+     - medium
+     - The sign-off refresh window of ten codes from five below y0 runs
+       codes -3 to 6 at 0.5 V and 61 to 70 at 1.5 V, which the staircase
+       does not have, and the port table ended the staircase at code 68.
+     - The conversion bench runs the staircase of codes 0 to 67 only,
+       from benches/staircase.tcl, with YDA at rest at 0.453125 V before
+       and after it, and a cell whose trip lies above code 67 is expected
+       to keep ARM's preset. The cells at 1.484375 and 1.5 V capture
+       codes 65 and 66 at every corner. The windowed form of the refresh
+       bench, clipped to codes 0 to 67, follows with the refresh bench.
+     - conversion bench, cells at 1.484375 and 1.5 V; the refresh bench,
+       with its row refresh_hold, when it is built
    * - T6
      - high
      - `make predict` ran its benches on the committed sizes but predicted
@@ -366,9 +434,9 @@ will bring it, and the open item stands in signoff/pending.
        at every width of its stack and takes the crossings of the target
        current, since a narrow source carries more than its share. Every
        mirror of the column is drawn from units of one width: the tail is
-       ten units of the PB diode and the comparator load five units of the
-       gain stage's nfet each side, and the solver refuses a unit of
-       another size. The tail now mirrors its diode 9.99:1, 120 nA at
+       units of the PB diode and the comparator load units of the gain
+       stage's nfet each side (ten and five, and since T2 forty and
+       twenty), and the solver refuses a unit of another size. The tail now mirrors its diode 9.99:1, 120 nA at
        tt, and the gain load 1.02:1 (mirrors study of doc/studies/run.sh
        of 2026-12-20).
      - tests lut-8.1 to lut-8.3, comparator-4.7 to 4.10 and 7.7a,

@@ -83,7 +83,7 @@ fixed {
     fref_m     2
     fref_p_w   2
     fref_p_l   4
-    gain_n_w   12
+    gain_n_w   3
     gain_n_l   1
     gain_p_w   4
     gain_p_l   1
@@ -117,20 +117,33 @@ cmp_budget_mv  2.6
 cmp_margin_ut  4
 cmp_levels     {0.5 1.0 1.5}
 cmp_well       vdd
-cmp_tail       100e-9
+
+# The comparator must decide within half a code step of 20 us at 2 mV
+# past its trip. The solver grows the tail until its delay rule gives
+# 70 % of that at every corner and level, since the rule read 0.81 to
+# 0.86 of the delay bench at tt and ss_cold on the sizes it first chose.
+cmp_overdrive  2e-3
+cmp_step       15.625e-3
+cmp_delay_aim  7e-6
 
 # The tail is drawn from units of the PB diode and the load from units of
 # the gain stage's nfet, so that each ratio holds within one width bin.
+# A load unit of 3 um keeps the gain stage's gate, the largest load on
+# the pair's output, at a quarter of what a 12 um unit gave.
 cmp_tail_w     4
 cmp_tail_l     1
-cmp_tail_m     10
 cmp_pair_l     1.5
 cmp_pair_w_max 200
-cmp_load_w     12
+cmp_load_w     3
 cmp_load_l     1
-cmp_load_m     5
-rd_current     1e-9
-rep_ratio      2
+cmp_load_m     20
+
+# The replica output settles on each code, and RD recovers from the
+# pair's kick, with their followers' time constants at ss_cold, which
+# set most of the decision time there. The replica is four times the
+# readout chain and the sinks are eight units, where they were two and
+# two.
+rep_ratio      4
 rsink_w        4
 rsink_l        4
-rsink_m        2
+rsink_m        8

@@ -87,7 +87,7 @@ XMN2  OUT  D1   VSS  VSS sky130_fd_pr__nfet_01v8 W={cmp_load_w} L={cmp_load_l} m
 * gain stage runs at the current density of the load and trips where the
 * pair balances.
 XMG   O2   OUT  VSS  VSS sky130_fd_pr__nfet_01v8 W={gain_n_w} L={gain_n_l}
-XMGL  O2   PB   VDD  VDD sky130_fd_pr__pfet_01v8 W={gain_p_w} L={gain_p_l}
+XMGL  O2   PB   VDD  VDD sky130_fd_pr__pfet_01v8 W={gain_p_w} L={gain_p_l} m={gain_p_m} mult={gain_p_m}
 XMCN  CMP  O2   VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
 XMCP  CMP  O2   VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 
@@ -99,15 +99,43 @@ XMBP  LSBB   LSB   VDD VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 XMAN  ARMB   ARM   VSS VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
 XMAP  ARMB   ARM   VDD VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 
-* clock select, STROBE when learning and CMP in refresh
+* capture flag, set by CMP and cleared by ARM
+* CMP falls slowly when YDA returns to rest, because the gain stage pulls
+* O2 up with a few nanoamperes, and D follows LSB again by then. The flag
+* gives the latch one rising clock per conversion and none on that fall.
+* While ARM discharges RD and the replica output, both inputs of the pair
+* sit low and CMP may stand high at fs, so the flag is set only after CMP
+* has been low once since ARM: READY, cleared by ARM, is set by CMPB.
+XMCBN CMPB  CMP   VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XMCBP CMPB  CMP   VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XMR1  READY ARM   VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XMR2  READY RB    VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XMR3  R1    ARM   VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XMR4  READY RB    R1   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XMR5  RB    CMPB  VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XMR6  RB    READY VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XMR7  R2    CMPB  VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XMR8  RB    READY R2   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XMF1  FLAG  ARM   VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XMF2  FLAG  FLAGB VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XMF3  F1    ARM   VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XMF4  FLAG  FLAGB F1   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XMF5  FLAGB CMP   F3   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XMF9  F3    READY VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XMF6  FLAGB FLAG  VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XMF7  F2    CMP   VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XMF10 F2    READY VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XMF8  FLAGB FLAG  F2   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+
+* clock select, STROBE when learning and the flag in refresh
 XMK1  CLKB LEARN  K1   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
 XMK2  K1   STROBE VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
 XMK3  CLKB LEARNB K2   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMK4  K2   CMP    VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XMK4  K2   FLAG   VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
 XMK5  K3   LEARN  VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 XMK6  K3   STROBE VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 XMK7  CLKB LEARNB K3   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
-XMK8  CLKB CMP    K3   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
+XMK8  CLKB FLAG   K3   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 XMKN  CLK  CLKB   VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
 XMKP  CLK  CLKB   VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 
@@ -123,8 +151,8 @@ XMD8  D    LSBB   J3   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 
 * edge-triggered latch, ARM presets POLB high
 * Six NAND gates as in the classic preset flip-flop. No node is driven
-* from two sides at a clock edge, so a slow edge of CMP in refresh cannot
-* corrupt the state, and a change of D while CLK is high is ignored.
+* from two sides at a clock edge, and a change of D while CLK is high is
+* ignored.
 XML1P1 N1    ARMB  VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 XML1P2 N1    N4    VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 XML1P3 N1    N2    VDD   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}

@@ -1,5 +1,5 @@
 # ============================================================================
-# benches.test  control blocks of the offset, learn and bias benches
+# benches.test  control blocks of the offset, learn, bias and delay benches
 # ============================================================================
 
 package require tcltest 2.5
@@ -283,5 +283,117 @@ test benches-3.6 {a run that stops before the end reading gives no started flag}
 test benches-3.7 {a column that draws no current at either reading has not started} -body {
     lindex [started {static 0 final 0}] end
 } -result 0
+
+# ----------------------------------------------------------------------------
+# Delay bench, decision times and trips
+# ----------------------------------------------------------------------------
+
+set decisions {rise_2mv_us rise_5mv_us rise_10mv_us fall_2mv_us fall_5mv_us fall_10mv_us}
+
+# A printed value within the tolerance of its hand value shows as the
+# hand value, any other as printed. A value that is no number stops the
+# case.
+proc near {values hands tolerance} {
+    if {[llength $values] != [llength $hands]} {
+        return "[llength $values] values, not [llength $hands]: $values"
+    }
+    lmap value $values hand $hands {
+        expr {abs($value - $hand) <= $tolerance ? $hand : $value}
+    }
+}
+
+# columns and edges the bench reports without a decision
+proc undecided {text} {
+    lmap {line column edge} [regexp -all -inline -line \
+            {^column (\d+): no decision within 40 us of the edge (up|down) at} $text] {
+        list $column $edge
+    }
+}
+
+test benches-4.1 {every planted decision is read back under its edge and column} -body {
+    set text [simulate delay benches_delay.sp {}]
+    lmap name $decisions hands {
+        {3.2 5.3 7.4} {2.0 3.1 4.4} {1.0 1.7 2.6} {4.1 6.2 8.3} {2.5 3.6 4.9} {1.5 2.2 3.0}
+    } {
+        near [printed $text $name] $hands 0.02
+    }
+} -result {{3.2 5.3 7.4} {2.0 3.1 4.4} {1.0 1.7 2.6} {4.1 6.2 8.3} {2.5 3.6 4.9} {1.5 2.2 3.0}}
+
+test benches-4.2 {the 2 mV delay is printed for the edge up and then down in every column} -body {
+    set text [simulate delay benches_delay.sp {}]
+    near [printed $text delay_2mv_us] {3.2 4.1 5.3 6.2 7.4 8.3} 0.02
+} -result {3.2 4.1 5.3 6.2 7.4 8.3}
+
+test benches-4.3 {a decision 39.9 us after any edge is measured} -body {
+    set text [simulate delay benches_delay.sp {
+        rise2_2 39.9u rise5_2 39.9u rise10_2 39.9u fall2_2 39.9u fall5_2 39.9u fall10_2 39.9u
+    }]
+    list [lmap name $decisions {near [lindex [printed $text $name] 1] 39.9 0.02}] [undecided $text]
+} -result {{39.9 39.9 39.9 39.9 39.9 39.9} {}}
+
+test benches-4.4 {a decision 40.1 us after any edge prints the window and says which edge} -body {
+    set text [simulate delay benches_delay.sp {
+        rise2_1 40.1u rise5_1 40.1u rise10_1 40.1u fall2_1 40.1u fall5_1 40.1u fall10_1 40.1u
+    }]
+    list [lmap name $decisions {lindex [printed $text $name] 0}] [undecided $text]
+} -result {{40 40 40 40 40 40} {{1 up} {1 up} {1 up} {1 down} {1 down} {1 down}}}
+
+# Each window ends 39.95 us after its edge's middle, where the next step
+# of the reference begins, and the last one where the transient stops.
+test benches-4.5 {a decision 39.93 us after the last edge is measured} -body {
+    set text [simulate delay benches_delay.sp {fall10_3 39.93u}]
+    list [near [lindex [printed $text fall_10mv_us] 2] 39.93 0.02] [undecided $text]
+} -result {39.93 {}}
+
+test benches-4.6 {planted trips are printed within the search's last step} -body {
+    set text [simulate delay benches_delay.sp {}]
+    near [printed $text trip_mv] {-1.23 2.46 -2.64} 0.1
+} -result {-1.23 2.46 -2.64}
+
+# Each planted CMP decides against its own trip, and a trip beyond the
+# 2 mV overdrive puts a 2 mV edge on the wrong side of it unless the
+# bench places the edges about the trip it read.
+test benches-4.7 {edges are placed about each column's trip on either side of y} -body {
+    set text [simulate delay benches_delay.sp {trip1 2.64m trip2 -2.46m trip3 1.23m}]
+    list [near [printed $text trip_mv] {2.64 -2.46 1.23} 0.1] \
+        [near [printed $text delay_2mv_us] {3.2 4.1 5.3 6.2 7.4 8.3} 0.02] [undecided $text]
+} -result {{2.64 -2.46 1.23} {3.2 4.1 5.3 6.2 7.4 8.3} {}}
+
+test benches-4.8 {a column whose CMP does not rise within the bracket stops every figure} -body {
+    lmap values {{trip2 3.5m} {trip3 -3.5m}} {
+        set text [simulate delay benches_delay.sp $values]
+        list [regexp -all -inline -line {^column \d: CMP does not rise.*$} $text] \
+            [lmap name [linsert $decisions end delay_2mv_us] {taken $text $name}]
+    }
+} -result {{{{column 2: CMP does not rise within 3 mV of y}} {{no rise_2mv_us} {no rise_5mv_us} {no rise_10mv_us} {no fall_2mv_us} {no fall_5mv_us} {no fall_10mv_us} {no delay_2mv_us}}} {{{column 3: CMP does not rise within 3 mV of y}} {{no rise_2mv_us} {no rise_5mv_us} {no rise_10mv_us} {no fall_2mv_us} {no fall_5mv_us} {no fall_10mv_us} {no delay_2mv_us}}}}
+
+test benches-4.9 {a deck without a column's CMP stops every figure} -body {
+    set text [simulate delay benches_delay.sp {} Xcolumn2]
+    list [regexp -all -inline -line {^column \d: CMP does not rise.*$} $text] \
+        [lmap name [linsert $decisions end delay_2mv_us] {taken $text $name}]
+} -result {{{column 2: CMP does not rise within 3 mV of y}} {{no rise_2mv_us} {no rise_5mv_us} {no rise_10mv_us} {no fall_2mv_us} {no fall_5mv_us} {no fall_10mv_us} {no delay_2mv_us}}}
+
+# A CMP already high at an edge up never crosses up in its window, so the
+# bench reports it as undecided rather than as a zero delay.
+test benches-4.10 {a CMP high before its first edge up reads the window, not zero} -body {
+    set text [simulate delay benches_delay.sp {held1 1}]
+    list [lindex [printed $text rise_2mv_us] 0] [lindex [printed $text delay_2mv_us] 0] \
+        [near [lindex [printed $text fall_2mv_us] 0] 4.1 0.02] [undecided $text]
+} -result {40 40 4.1 {{1 up}}}
+
+# The prediction check reads the bench through the project's run and
+# takes the decisions of its second column. A trip outside the bracket
+# leaves no error in the run but no figures, which the reader refuses.
+proc reading {values {without {}}} {
+    if {[catch {judged delay benches_delay.sp $values $without} text]} {
+        return 1
+    }
+    catch {mapgm::predict::decisions [mapgm::ngspice::figures $text]}
+}
+
+test benches-4.11 {the prediction check fails a late or held decision, a trip outside the bracket or no CMP} -body {
+    list [reading {}] [reading {rise10_3 40.1u}] [reading {held2 1}] [reading {trip1 -3.5m}] \
+        [reading {} Xcolumn3]
+} -result {0 1 1 1 1}
 
 cleanupTests

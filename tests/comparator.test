@@ -173,8 +173,8 @@ test comparator-4.4 {a design with the pair under its minimum is refused before 
 } -match glob -result {1 {MAPGM COMPARATOR MINIMUM pair} *L 0.300 um*}
 
 test comparator-4.5 {a missing design input is refused by name} -body {
-    refusal {mapgm::comparator::size [dict remove [design] cmp_tail] $limits}
-} -result {1 {MAPGM COMPARATOR INPUT cmp_tail} {the design inputs have no cmp_tail}}
+    refusal {mapgm::comparator::size [dict remove [design] cmp_delay_aim] $limits}
+} -result {1 {MAPGM COMPARATOR INPUT cmp_delay_aim} {the design inputs have no cmp_delay_aim}}
 
 test comparator-4.6 {a garbled design input is refused by name} -body {
     refusal {mapgm::comparator::size [dict replace [design] rep_ratio 2.5] $limits}
@@ -182,25 +182,25 @@ test comparator-4.6 {a garbled design input is refused by name} -body {
 
 test comparator-4.7 {a tail unit 10 nm wider than the PB diode is refused, an equal one passes} -body {
     set inputs [design]
-    list [catch {mapgm::comparator::Units $inputs [mapgm::comparator::Sizes $inputs 50]}] \
-        [refusal {mapgm::comparator::Sizes [dict replace $inputs cmp_tail_w 4.01] 50}]
+    list [catch {mapgm::comparator::Units $inputs [mapgm::comparator::Sizes $inputs 50 40]}] \
+        [refusal {mapgm::comparator::Sizes [dict replace $inputs cmp_tail_w 4.01] 50 40}]
 } -result {0 {1 {MAPGM COMPARATOR UNIT {comparator tail}} {the comparator tail's unit is 4.01 / 1 um\
     and its reference (ptat_pb_w, cmp_tail_l) 4 / 1 um: a mirror is drawn from units of one size}}}
 
 test comparator-4.8 {a load unit of another length than the gain stage's nfet is refused} -body {
-    lrange [refusal {mapgm::comparator::Sizes [dict replace [design] cmp_load_l 1.5] 50}] 0 1
+    lrange [refusal {mapgm::comparator::Sizes [dict replace [design] cmp_load_l 1.5] 50 40}] 0 1
 } -result {1 {MAPGM COMPARATOR UNIT {comparator load}}}
 
 test comparator-4.9 {a gain load unit of another width than the PB diode is refused} -body {
     set inputs [design]
     dict set inputs fixed gain_p_w 3.99
-    lrange [refusal {mapgm::comparator::Sizes $inputs 50}] 0 1
+    lrange [refusal {mapgm::comparator::Sizes $inputs 50 40}] 0 1
 } -result {1 {MAPGM COMPARATOR UNIT {gain stage load}}}
 
 test comparator-4.10 {a design without the PB diode's width is refused by name} -body {
     set inputs [design]
     dict unset inputs fixed ptat_pb_w
-    refusal {mapgm::comparator::Sizes $inputs 50}
+    refusal {mapgm::comparator::Sizes $inputs 50 40}
 } -result {1 {MAPGM COMPARATOR INPUT ptat_pb_w} {the design inputs have no fixed size ptat_pb_w}}
 
 test comparator-4.11 {a missing fixed size of the cell is refused} -body {
@@ -212,6 +212,27 @@ test comparator-4.11 {a missing fixed size of the cell is refused} -body {
 test comparator-4.12 {an unknown well tie is refused} -body {
     refusal {mapgm::comparator::size [dict replace [design] cmp_well bulk] $limits}
 } -match glob -result {1 {MAPGM COMPARATOR INPUT cmp_well} *not vdd or source*}
+
+test comparator-4.13 {a tail that is no whole multiple of both load sides is refused} -body {
+    # 2 x 20 load units: 40 per step of the tail
+    list [refusal {mapgm::comparator::Sizes [design] 50 60}] \
+        [lrange [refusal {mapgm::comparator::Sizes [design] 50 20}] 0 1]
+} -result {{1 {MAPGM COMPARATOR INPUT cmp_tail_m} {the tail of 60 units is no multiple of the\
+    40 load units of both sides}} {1 {MAPGM COMPARATOR INPUT cmp_tail_m}}}
+
+test comparator-4.14 {a tail of 40 units takes one gain load unit, one of 80 takes two} -body {
+    lmap units {40 80} {
+        set sizes [mapgm::comparator::Sizes [design] 50 $units]
+        list [dict get $sizes cmp_tail_m] [dict get $sizes gain_p_m]
+    }
+} -result {{40 1} {80 2}}
+
+test comparator-4.15 {the gain stage and inverter take the design's fixed sizes} -body {
+    set sizes [mapgm::comparator::Sizes [design] 50 40]
+    lmap name {gain_n_w gain_n_l gain_p_w gain_p_l logic_n_w logic_p_w logic_l} {
+        dict get $sizes $name
+    }
+} -result {3 1 4 1 0.42 0.84 0.15}
 
 # ----------------------------------------------------------------------------
 # Mismatch coefficients
@@ -345,7 +366,7 @@ test comparator-7.3 {a run with a sample missing fails} -body {
 test comparator-7.4 {an operating point is read by level} -body {
     set point [lindex [mapgm::comparator::Points [readCase comparator_op_good.out] 1] 0]
     list [dict get $point cs] [dict get $point pair_gm] [dict size $point]
-} -result {0.807432 1.30512e-06 17}
+} -result {0.807432 1.30512e-06 32}
 
 test comparator-7.5 {a garbled operating point fails} -body {
     refusal {mapgm::comparator::Points [readCase comparator_op_garbled.out] 1}
@@ -436,7 +457,8 @@ test comparator-9.2 {each budget term agrees with its hand value} -body {
         * [dict get $gmid sink] / [dict get $gmid readout]}]
     set pair [expr {sqrt(2.0) * [dict get $lvt a_vt value] \
         / sqrt([dict get $sized cmp_pair_w] * [dict get $sized cmp_pair_l]) / $gain}]
-    set load [expr {sqrt(2.0) * [lindex [dict get $nfet a_vt single] 3] \
+    # load fingers of 3 um2 take the 4 um2 coefficient
+    set load [expr {sqrt(2.0) * [lindex [dict get $nfet a_vt single] 2] \
         / sqrt([dict get $sized cmp_load_w] * [dict get $sized cmp_load_l] * [dict get $sized cmp_load_m]) \
         * [dict get $gmid load] / [dict get $gmid pair] / $gain}]
     set total [expr {sqrt([tcl::mathop::+ {*}[lmap {name value} $terms {expr {$value ** 2}}]])}]
@@ -469,7 +491,7 @@ test comparator-9.4 {the stage prediction is pair and load at the comparator inp
     set gmid [dict get $sized offset_points tt 1.0 gmid]
     set pair [expr {sqrt(2.0) * [dict get $lvt a_vt value] \
         / sqrt([dict get $sized cmp_pair_w] * [dict get $sized cmp_pair_l])}]
-    set load [expr {sqrt(2.0) * [lindex [dict get $nfet a_vt single] 3] \
+    set load [expr {sqrt(2.0) * [lindex [dict get $nfet a_vt single] 2] \
         / sqrt([dict get $sized cmp_load_w] * [dict get $sized cmp_load_l] * [dict get $sized cmp_load_m]) \
         * [dict get $gmid load] / [dict get $gmid pair]}]
     list [near [dict get $sized stage_sigma_mv] [expr {hypot($pair, $load)}] 1e-9] \
@@ -485,19 +507,36 @@ test comparator-9.5 {the stage Monte Carlo lies within 25 % of the prediction} -
         [expr {abs([dict get $run mean_mv]) < 3.0 * [dict get $run sigma_mv] / sqrt(120)}]
 } -result {120 1 1}
 
+test comparator-9.6 {the sizing's slowest decision is that of its points and lies within the aim} -body {
+    set times {}
+    dict for {corner byLevel} [dict get $sized offset_points] {
+        dict for {level point} $byLevel {
+            lappend times {*}[dict values [dict get $point delay]]
+        }
+    }
+    set delay [dict get $sized delay]
+    set units [dict get $sized cmp_tail_m]
+    list [llength $times] [expr {[dict get $delay slowest time] == [tcl::mathfunc::max {*}$times]}] \
+        [dict get $delay pass] [expr {[dict get $delay aim] == [dict get [design] cmp_delay_aim]}] \
+        [expr {[dict get $delay slowest time] <= [dict get $delay aim]}] \
+        [expr {[dict get $sized gain_p_m] * 40 == $units}] \
+        [near [dict get $sized cmp_tail] [expr {$units * [dict get $delay currents tt pb]}] 1e-18]
+} -result {30 1 1 1 1 1 1}
+
 # ----------------------------------------------------------------------------
 # Worst point from planted operating points
 # ----------------------------------------------------------------------------
 
 # One point in the shape evaluate gives, from its terms and select terms.
 # Gain, gm/ID and select fraction are round values, which the worst point
-# does not depend on.
+# does not depend on. The decisions of 5 and 6 us lie within the aim.
 proc plantedPoint {terms {select {readout_select 0.5 replica_select 0.2}}} {
     dict create \
         terms             $terms \
         total             [mapgm::comparator::budget $terms] \
         gain              0.85 \
         rd                0.6 \
+        delay             {up 5e-6 down 6e-6} \
         gmid              {readout 29 replica 29 pair 25 load 30 sink 26 tail 20} \
         select_fraction   0.2 \
         select_terms      $select \
@@ -517,10 +556,32 @@ proc plantedPoints {entries} {
     return $points
 }
 
-# The sizing on planted points. The operating points come from ngspice
-# inside evaluate, so evaluate is stood in for while the sizing runs and
-# put back after it.
-proc sizedOn {points} {
+# bias currents of every planted corner, those of tt rounded
+set cornerBias {pb 12e-9 unit 0.6875e-9}
+
+proc plantedCurrents {corners} {
+    dict map {name corner} $corners {set ::cornerBias}
+}
+
+# the planted result, each point with the delay given for its tail
+proc plantedDelays {result delays sizes} {
+    set units [dict get $sizes cmp_tail_m]
+    if {![dict exists $delays $units]} {
+        return $result
+    }
+    dict for {corner byLevel} [dict get $result points] {
+        dict for {level point} $byLevel {
+            dict set result points $corner $level delay [dict get $delays $units]
+        }
+    }
+    return $result
+}
+
+# The sizing on planted points. The operating points and the bias
+# currents come from ngspice inside evaluate and Bias, so both are stood
+# in for while the sizing runs and put back after it. Delays by tail
+# units, where given, replace those of every point at that tail.
+proc sizedOn {points {delays {}}} {
     set headroom {}
     dict for {corner byLevel} $points {
         dict for {level point} $byLevel {
@@ -529,12 +590,17 @@ proc sizedOn {points} {
     }
     set result [dict create points $points headroom $headroom sigma {pair 1.0 load 0.5}]
     rename mapgm::comparator::evaluate ::plantedEvaluate
-    proc mapgm::comparator::evaluate {sizes design limits} [list return $result]
+    rename mapgm::comparator::Bias ::plantedBias
+    proc mapgm::comparator::evaluate {sizes design limits currents} \
+        "[list ::plantedDelays $result $delays] \$sizes"
+    proc mapgm::comparator::Bias {design corners} {::plantedCurrents $corners}
     try {
         return [mapgm::comparator::size [design] $::limits]
     } finally {
         rename mapgm::comparator::evaluate {}
         rename ::plantedEvaluate mapgm::comparator::evaluate
+        rename mapgm::comparator::Bias {}
+        rename ::plantedBias mapgm::comparator::Bias
     }
 }
 
@@ -607,7 +673,7 @@ test comparator-10.9 {a missing budget is refused by name} -body {
 
 # Headroom of the pair is read below the higher of the run's and the
 # table's load gate. Levels 1 and 2 of the planted run put the run's gate
-# under and over the table's, which lies near 0.35 V.
+# under and over the table's, which lies near 0.41 V.
 test comparator-10.10 {the pair's headroom is taken from the higher load gate, either one} -setup {
     set tt [file join $cases comparator_tt.limits.toml]
     set ::plantedOutput [readCase comparator_op_levels.out]
@@ -621,7 +687,8 @@ test comparator-10.10 {the pair's headroom is taken from the higher load gate, e
     }
 } -body {
     set inputs [design]
-    set result [mapgm::comparator::evaluate [mapgm::comparator::Sizes $inputs 51.915] $inputs $tt]
+    set result [mapgm::comparator::evaluate [mapgm::comparator::Sizes $inputs 51.915 40] $inputs $tt \
+        [dict create tt $cornerBias]]
     lmap level {0.5 1.0} {
         set run   [dict get $result points tt $level load_gate run]
         set table [dict get $result points tt $level load_gate table]
@@ -634,5 +701,175 @@ test comparator-10.10 {the pair's headroom is taken from the higher load gate, e
     rename mapgm::ngspice::batch {}
     rename ::plantedBatch mapgm::ngspice::batch
 } -result {{0.1 1 1 0} {0.7 1 1 1}}
+
+test comparator-10.11 {bias currents without a corner of the limits are refused before any run} -body {
+    set inputs [design]
+    set tt [file join $cases comparator_tt.limits.toml]
+    refusal {mapgm::comparator::evaluate [mapgm::comparator::Sizes $inputs 51.915 40] $inputs $tt \
+        [dict create ss_cold $cornerBias]}
+} -result {1 {MAPGM COMPARATOR RUN bias} {the bias currents have no corner tt}}
+
+# ----------------------------------------------------------------------------
+# Column bias
+# ----------------------------------------------------------------------------
+
+test comparator-11.1 {the bias deck runs the PTAT bias alone and prints both currents} -body {
+    set lines [split [mapgm::comparator::bias_deck {process tt temp 27 vdd 1.80 passive typ} tt] \n]
+    list [lindex $lines 0] [expr {".include lvq_learn.spice" in $lines}] \
+        [lsearch -inline -glob $lines "xpt *"] [lsearch -all -inline -glob $lines "echo *"] \
+        [lindex $lines end]
+} -result {{column bias at tt} 1 {xpt vdd 0 pb nb lvq_ptat} {{echo pb_current = $&pb}\
+    {echo nb_current = $&nb}} .end}
+
+test comparator-11.2 {a bias run gives the PB current and one NB unit's share} -body {
+    # 1.09998e-8 A over 16 units = 6.874875e-10 A
+    set bias [mapgm::comparator::bias_parse [readCase comparator_bias_good.out] 16]
+    list [dict get $bias pb] [near [dict get $bias unit] 6.874875e-10 1e-22]
+} -result {1.20401E-08 1}
+
+test comparator-11.3 {a bias run without the NB current is refused} -body {
+    refusal {mapgm::comparator::bias_parse [readCase comparator_bias_missing.out] 16}
+} -result {1 {MAPGM COMPARATOR RUN bias} {the bias run prints nb_current 0 times, not once}}
+
+test comparator-11.4 {a bias run that prints the PB current twice is refused} -body {
+    refusal {mapgm::comparator::bias_parse [readCase comparator_bias_twice.out] 16}
+} -result {1 {MAPGM COMPARATOR RUN bias} {the bias run prints pb_current 2 times, not once}}
+
+test comparator-11.5 {a garbled bias current is refused} -body {
+    refusal {mapgm::comparator::bias_parse [readCase comparator_bias_garbled.out] 16}
+} -match glob -result {1 {MAPGM COMPARATOR RUN bias} *nb_current has no number*}
+
+test comparator-11.6 {a bias that carries no current has not started} -body {
+    refusal {mapgm::comparator::bias_parse [readCase comparator_bias_zero.out] 16}
+} -result {1 {MAPGM COMPARATOR RUN bias} {the bias carries pb_current = 0 A, so it has not started}}
+
+# ----------------------------------------------------------------------------
+# Decision time
+# ----------------------------------------------------------------------------
+
+# A point whose output conductance, kick and Miller capacitance are too
+# small to count, so that the pair's output ramps on one current and O2
+# can be solved by hand. The replica settles in 4 ns, about one step of
+# the rule's integration, because at 1 ns its steps swing about the final
+# level without settling and no decision is found.
+set edge {tail 1e-7 gain_load 1e-8 sink 4e-8 vdd 1.8 follower 0.8 follower_g 1e-6
+    pair_gmid 20 refs_c 4e-15 out_c 1e-13 o2_c 1e-13 out_g 1e-12 gate_gmid 25
+    balance 0.4 low 0.3 high 0.5 rd_c 1e-13 kick_c 1e-19 miller_c 1e-19
+    readout_g 1e-6 source_follows 0.5}
+
+test comparator-12.1 {a decision up and down agrees with its hand value within 1 %} -body {
+    # pair current 1e-7 x tanh(20 x 0.8 x 2e-3 / 2) = 1e-7 x tanh(0.016) = 1.59986e-9 A
+    # output ramp 1.59986e-9 / 1e-13 = 15998.6 V/s, 0.1 V to the balance in 6.25053e-6 s
+    # gain nfet past it 1e-8 exp(a t), a = 25 x 15998.6 = 399966 /s
+    # O2 half swing on the load current 1e-13 x 0.9 / 1e-8 = C = 9e-6 s, aC = 3.59969
+    # up: exp(y) - 1 - y = aC, y = 1.86660 by Newton, y / a = 4.66691e-6 s
+    # down: y - 1 + exp(-y) = aC, y = 4.58954, y / a = 1.14748e-5 s
+    # up 1.09174e-5 s, down 1.77254e-5 s, the replica's settling left out
+    set times [mapgm::comparator::decision $edge 2e-3 15.625e-3]
+    list [expr {abs([dict get $times up] / 1.09174e-5 - 1) < 0.01}] \
+        [expr {abs([dict get $times down] / 1.77254e-5 - 1) < 0.01}]
+} -result {1 1}
+
+test comparator-12.2 {half the overdrive takes longer both ways} -body {
+    set full [mapgm::comparator::decision $edge 2e-3 15.625e-3]
+    set half [mapgm::comparator::decision $edge 1e-3 15.625e-3]
+    list [expr {[dict get $half up] > [dict get $full up]}] \
+        [expr {[dict get $half down] > [dict get $full down]}]
+} -result {1 1}
+
+test comparator-12.3 {a point without a node capacitance is refused} -body {
+    refusal {mapgm::comparator::decision [dict remove $edge o2_c] 2e-3 15.625e-3}
+} -result {1 {MAPGM COMPARATOR DELAY o2_c} {the delay rule has no o2_c}}
+
+test comparator-12.4 {a garbled value or overdrive is refused} -body {
+    list [refusal {mapgm::comparator::decision [dict replace $edge out_c 1e-13x] 2e-3 15.625e-3}] \
+        [refusal {mapgm::comparator::decision $edge 2e-3x 15.625e-3}]
+} -result {{1 {MAPGM COMPARATOR DELAY out_c} {the delay rule's out_c is "1e-13x", not a positive number}}\
+    {1 {MAPGM COMPARATOR DELAY overdrive} {the delay rule's overdrive is "2e-3x", not a positive number}}}
+
+test comparator-12.5 {an overdrive of a whole step is refused, 25 uV under it decides} -body {
+    list [refusal {mapgm::comparator::decision $edge 15.625e-3 15.625e-3}] \
+        [lsort [dict keys [mapgm::comparator::decision $edge 15.6e-3 15.625e-3]]]
+} -result {{1 {MAPGM COMPARATOR DELAY overdrive} {an overdrive of 15.625e-3 V is not under the code\
+    step of 15.625e-3 V}} {down up}}
+
+test comparator-12.6 {an output one code before that lies on one side of the balance is refused} -body {
+    lmap sides {{0.45 0.5} {0.3 0.35} {0.4 0.5}} {
+        lassign $sides low high
+        lrange [refusal {mapgm::comparator::decision [dict replace $edge low $low high $high] \
+            2e-3 15.625e-3}] 0 1
+    }
+} -result {{1 {MAPGM COMPARATOR DELAY balance}} {1 {MAPGM COMPARATOR DELAY balance}}\
+    {1 {MAPGM COMPARATOR DELAY balance}}}
+
+# ----------------------------------------------------------------------------
+# Slowest decision and the delay aim
+# ----------------------------------------------------------------------------
+
+proc decided {time} {
+    list time [format %.3g [dict get $time time]] corner [dict get $time corner] \
+        level [dict get $time level] direction [dict get $time direction]
+}
+
+test comparator-13.1 {the slower direction is found, down or up} -body {
+    list [decided [mapgm::comparator::slowest {
+        tt {0.5 {delay {up 2e-6 down 3e-6}} 1.0 {delay {up 1e-6 down 1e-6}}}
+    }]] [decided [mapgm::comparator::slowest {
+        tt {0.5 {delay {up 1e-6 down 1e-6}} 1.0 {delay {up 3e-6 down 2e-6}}}
+    }]]
+} -result {{time 3e-06 corner tt level 0.5 direction down} {time 3e-06 corner tt level 1.0 direction up}}
+
+test comparator-13.2 {the slowest point is found at the first corner and at the last} -body {
+    list [decided [mapgm::comparator::slowest {
+        tt      {0.5 {delay {up 4e-6 down 2e-6}} 1.5 {delay {up 1e-6 down 1e-6}}}
+        ss_cold {0.5 {delay {up 3e-6 down 3.5e-6}} 1.5 {delay {up 1e-6 down 1e-6}}}
+    }]] [decided [mapgm::comparator::slowest {
+        tt      {0.5 {delay {up 3e-6 down 3.5e-6}} 1.5 {delay {up 1e-6 down 1e-6}}}
+        ss_cold {0.5 {delay {up 1e-6 down 1e-6}} 1.5 {delay {up 2e-6 down 4e-6}}}
+    }]]
+} -result {{time 4e-06 corner tt level 0.5 direction up} {time 4e-06 corner ss_cold level 1.5 direction down}}
+
+test comparator-13.3 {points without a decision time are refused} -body {
+    refusal {mapgm::comparator::slowest {tt {0.5 {delay {}}}}}
+} -result {1 {MAPGM COMPARATOR DELAY points} {no decision time was computed}}
+
+# tail, gain load units, tail current, pass of the delay and of the sizing
+proc tailOf {sized} {
+    list [dict get $sized cmp_tail_m] [dict get $sized gain_p_m] \
+        [format %.4g [dict get $sized cmp_tail]] [dict get $sized delay pass] [dict get $sized pass]
+}
+
+test comparator-13.4 {a decision 1 ns within the aim passes at the first tail step} -body {
+    # 40 x 12 nA = 480 nA
+    set aim [dict get [design] cmp_delay_aim]
+    set sized [sizedOn [plantedPoints {tt 0.5 1.0 tt 1.0 1.0 tt 1.5 1.0}] \
+        [dict create 40 [list up [expr {$aim - 1e-9}] down [expr {$aim / 2}]]]]
+    set history [dict get $sized delay history]
+    list {*}[tailOf $sized] [llength $history] \
+        [near [dict get [lindex $history 0] slowest_us] [expr {1e6 * $aim - 1e-3}] 1e-9] \
+        [dict get $sized delay slowest direction]
+} -result {40 1 4.8e-07 1 1 1 1 up}
+
+test comparator-13.5 {a decision 1 ns past the aim moves the tail one step} -body {
+    # 80 x 12 nA = 960 nA
+    set aim [dict get [design] cmp_delay_aim]
+    set sized [sizedOn [plantedPoints {tt 0.5 1.0 tt 1.0 1.0 tt 1.5 1.0}] [dict create \
+        40 [list up [expr {$aim / 2}] down [expr {$aim + 1e-9}]] \
+        80 [list up [expr {$aim / 2}] down [expr {$aim * 0.8}]]]]
+    set history [dict get $sized delay history]
+    list {*}[tailOf $sized] [lmap entry $history {dict get $entry tail_m}] \
+        [lmap entry $history {expr {1e-6 * [dict get $entry slowest_us] > $aim}}]
+} -result {80 2 9.6e-07 1 1 {40 80} {1 0}}
+
+test comparator-13.6 {a decision past the aim at every step fails after the last step} -body {
+    # 8 steps of 40 units, 320 x 12 nA = 3.84 uA
+    set aim [dict get [design] cmp_delay_aim]
+    set delays {}
+    for {set units 40} {$units <= 320} {incr units 40} {
+        dict set delays $units [list up [expr {$aim + 1e-9}] down [expr {$aim / 2}]]
+    }
+    set sized [sizedOn [plantedPoints {tt 0.5 1.0 tt 1.0 1.0 tt 1.5 1.0}] $delays]
+    list {*}[tailOf $sized] [llength [dict get $sized delay history]] [dict get $sized offset pass]
+} -result {320 8 3.84e-06 0 0 8 1}
 
 cleanupTests

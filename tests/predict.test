@@ -83,6 +83,21 @@ test predict-3.2 {a bench with fewer levels than asked fails} -body {
     mapgm::predict::steps [mapgm::ngspice::figures [readCase predict_step.out]] {0.5 0.6 1.0 1.4}
 } -returnCodes error -match glob -result {*3 up and 3 down steps for 4 levels}
 
+# delay bench output
+test predict-3.3 {the decision times are the second column's, up and down} -body {
+    mapgm::predict::decisions [mapgm::ngspice::figures [readCase predict_delay.out]]
+} -result {up 4.58 down 5.38}
+
+test predict-3.4 {a delay bench with a column missing fails} -body {
+    set text [join [lrange [split [readCase predict_delay.out] \n] 0 18] \n]
+    mapgm::predict::decisions [mapgm::ngspice::figures $text]
+} -returnCodes error -match glob -result {the delay bench prints rise_2mv_us 2 times*}
+
+test predict-3.5 {a garbled decision time fails} -body {
+    set text [string map {"fall_2mv_us = 5.38" "fall_2mv_us = 5.3x"} [readCase predict_delay.out]]
+    mapgm::predict::decisions [mapgm::ngspice::figures $text]
+} -returnCodes error -result {output line 16: figure fall_2mv_us has no number ("5.3x")}
+
 # Monte Carlo output
 test predict-4.1 {signed asymmetry of each sample and level} -body {
     set values [mapgm::predict::asymmetry [mapgm::ngspice::figures [readCase predict_mc.out]] {0.6 1.4}]

@@ -13,7 +13,7 @@
 * As at each level of the offset bench, ARM discharges RD and the replica
 * output for 5 us with the bias already running, and the cell is selected
 * with x = y = 1.0 V. The study reads when each output comes within 1 mV
-* of its value 400 us after ARM falls.
+* of its value 400 us after ARM falls for the last time.
 
 Vdd    vdd    0 {vdd}
 Irefn  vdd    irefn 1n
@@ -40,10 +40,22 @@ set num_threads=1
 tran 0.5u 406u
 meas tran rdend find v(rd) at=406u
 meas tran repend find v(xl.refs) at=406u
-let rdnear = rdend - 1m
-let repnear = repend - 1m
-meas tran trd when v(rd)=$&rdnear rise=1
-meas tran trep when v(xl.refs)=$&repnear rise=1
+* Both outputs overshoot when ARM falls, so each settles at the last
+* time it crosses either edge of a band of 1 mV about its final value.
+let rdhigh = rdend + 1m
+let rdlow = rdend - 1m
+let rephigh = repend + 1m
+let replow = repend - 1m
+let rd1 = 0
+let rd2 = 0
+let rep1 = 0
+let rep2 = 0
+meas tran rd1 when v(rd)=$&rdhigh cross=LAST
+meas tran rd2 when v(rd)=$&rdlow cross=LAST
+meas tran rep1 when v(xl.refs)=$&rephigh cross=LAST
+meas tran rep2 when v(xl.refs)=$&replow cross=LAST
+let trd = max(rd1, rd2)
+let trep = max(rep1, rep2)
 let rd_us = (trd - 6u) * 1e6
 let rep_us = (trep - 6u) * 1e6
 echo "study rd_us $&rd_us replica_us $&rep_us rd_v $&rdend replica_v $&repend"

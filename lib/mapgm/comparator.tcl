@@ -4,7 +4,8 @@
 
 namespace eval mapgm::comparator {
     namespace export size evaluate coefficient refer budget dominant required \
-        margin solve round up check offset_deck offset_parse offset_run
+        margin solve round up check offset_deck offset_parse offset_run \
+        bias_deck bias_parse decision
 
     variable repository [file dirname [file dirname $mapgm::home]]
     variable tables     [file join $repository build char]
@@ -17,7 +18,6 @@ namespace eval mapgm::comparator {
         cmp_margin_ut  positive
         cmp_levels     levels
         cmp_well       well
-        cmp_tail       positive
         cmp_pair_l     positive
         cmp_pair_w_max positive
         cmp_load_w     positive
@@ -25,16 +25,18 @@ namespace eval mapgm::comparator {
         cmp_load_m     whole
         cmp_tail_w     positive
         cmp_tail_l     positive
-        cmp_tail_m     whole
-        rd_current     positive
+        cmp_overdrive  positive
+        cmp_step       positive
+        cmp_delay_aim  positive
         rep_ratio      whole
         rsink_w        positive
         rsink_l        positive
         rsink_m        whole
     }
 
-    # sizes of the cell drawn as chosen
-    variable fixed {rd_w rd_l rd_m sel_w sel_l}
+    # sizes of the cell and the column drawn as chosen
+    variable fixed {rd_w rd_l rd_m sel_w sel_l gain_n_w gain_n_l gain_p_w gain_p_l
+                    logic_n_w logic_p_w logic_l}
 
     # devices
     variable nfet sky130_fd_pr__nfet_01v8
@@ -52,6 +54,10 @@ namespace eval mapgm::comparator {
 
     # rounds of the pair width against the budget
     variable rounds 5
+
+    # tail steps of the delay rule, and its integration steps
+    variable tailSteps 8
+    variable slices 4000
 
     variable Cache
 }
@@ -378,16 +384,92 @@ proc mapgm::comparator::margin {vds need} {
 # Operating points
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Column bias
+# ----------------------------------------------------------------------------
+
+# The column's PTAT bias alone at one corner, from the committed netlist
+# and a sizing file of the design's fixed sizes in the run folder.
+proc mapgm::comparator::bias_deck {corner name} {
+    return [join [list "column bias at $name" \
+        {*}[mapgm::ngspice::header [dict get $corner process] [dict get $corner temp] \
+            [dict get $corner passive]] \
+        ".include lvq_learn.spice" \
+        "vdd vdd 0 [dict get $corner vdd]" \
+        "xpt vdd 0 pb nb lvq_ptat" \
+        .control op \
+        "let pb = abs(@m.xpt.xmpb.msky130_fd_pr__pfet_01v8\[id\])" \
+        "let nb = abs(@m.xpt.xmp3.msky130_fd_pr__pfet_01v8_lvt\[id\])" \
+        {echo pb_current = $&pb} {echo nb_current = $&nb} \
+        .endc .end] \n]
+}
+
+# PB diode current and the current of one NB sink unit. A bias that did
+# not start at the operating point carries no current and is refused.
+proc mapgm::comparator::bias_parse {text units} {
+    if {[catch {mapgm::ngspice::figures $text} figures]} {
+        Refuse RUN bias $figures
+    }
+    set found {}
+    foreach {key value} $figures {
+        dict lappend found $key $value
+    }
+    foreach key {pb_current nb_current} {
+        if {![dict exists $found $key] || [llength [dict get $found $key]] != 1} {
+            Refuse RUN bias "the bias run prints $key [expr {[dict exists $found $key] ? \
+                [llength [dict get $found $key]] : 0}] times, not once"
+        }
+        if {[dict get $found $key] < 1e-12} {
+            Refuse RUN bias "the bias carries $key = [dict get $found $key] A, so it has not started"
+        }
+    }
+    return [dict create pb [dict get $found pb_current] \
+        unit [expr {[dict get $found nb_current] / $units}]]
+}
+
+# currents of the bias at every corner
+proc mapgm::comparator::Bias {design corners} {
+    variable runs
+    variable repository
+
+    set jobs {}
+    dict for {name corner} $corners {
+        set folder [file join $runs bias-$name]
+        file delete -force $folder
+        file mkdir $folder
+        set lines [list "* fixed sizes for the bias run"]
+        dict for {size value} [dict get $design fixed] {
+            lappend lines ".param $size = $value"
+        }
+        foreach size {cmp_tail_l rsink_w rsink_l} {
+            lappend lines ".param $size = [Input $design $size]"
+        }
+        set channel [open [file join $folder lvq_sizes.spice] w]
+        puts $channel [join $lines \n]
+        close $channel
+        file copy [file join $repository spice lvq_learn.spice] $folder
+        lappend jobs [list $name [bias_deck $corner $name] $folder]
+    }
+    if {[catch {mapgm::ngspice::batch $jobs} outputs]} {
+        Refuse RUN bias $outputs
+    }
+    set units [Fixed $design ptat_nb_m]
+    return [dict map {name text} $outputs {bias_parse $text $units}]
+}
+
 # Both follower chains, sinks, tail and the pair with its load at one
 # corner, with y and the reference on the same level. The cell's
 # select switch is copied into the replica chain so that the two
-# chains shift alike.
-proc mapgm::comparator::Deck {sizes corner name levels} {
+# chains shift alike. The sinks and the tail carry the corner's bias
+# currents, and the gain stage and output inverter load the pair, so
+# that the node capacitances of the delay rule are read here too.
+proc mapgm::comparator::Deck {sizes corner name levels currents {before 0}} {
     variable nfet
     variable pfet
     variable lvt
 
     dict with sizes {}
+    dict with currents {}
     set well [expr {$cmp_well eq "vdd" ? "vdd" : "cs"}]
     set lines [list "comparator front end at $name, both chains on one level"]
     lappend lines {*}[mapgm::ngspice::header [dict get $corner process] \
@@ -398,18 +480,23 @@ proc mapgm::comparator::Deck {sizes corner name levels} {
         "xmrd vdd y   rs  0 $nfet w=$rd_w l=$rd_l m=$rd_m mult=$rd_m" \
         "xmsl rs  vdd rd  0 $nfet w=$sel_w l=$sel_l" \
         "xmrs rd  vbs 0   0 $nfet w=$rsink_w l=$rsink_l m=$rsink_m mult=$rsink_m" \
-        "xmrp vdd y   qs  0 $nfet w=$rep_w l=$rep_l m=$rep_m mult=$rep_m" \
+        "vdif yr  y   0" \
+        "xmrp vdd yr  qs  0 $nfet w=$rep_w l=$rep_l m=$rep_m mult=$rep_m" \
         "xmql qs  vdd ref 0 $nfet w=$rep_sel_w l=$rep_sel_l m=$rep_sel_m mult=$rep_sel_m" \
         "xmqs ref vbs 0   0 $nfet w=$rsink_w l=$rsink_l m=$rep_sink_m mult=$rep_sink_m" \
         "xmsb vbs vbs 0   0 $nfet w=$rsink_w l=$rsink_l m=$rsink_m mult=$rsink_m" \
-        "ibs  vdd vbs $rd_current" \
-        "xmtb vbt vbt vdd vdd $pfet w=$cmp_tail_w l=$cmp_tail_l m=$cmp_tail_m mult=$cmp_tail_m" \
-        "ibt  vbt 0   $cmp_tail" \
+        "ibs  vdd vbs [expr {$rsink_m * $unit}]" \
+        "xmtb vbt vbt vdd vdd $pfet w=$cmp_tail_w l=$cmp_tail_l" \
+        "ibt  vbt 0   $pb" \
         "xmt  cs  vbt vdd vdd $pfet w=$cmp_tail_w l=$cmp_tail_l m=$cmp_tail_m mult=$cmp_tail_m" \
-        "xmp1 d1  rd  cs  $well $lvt w=$cmp_pair_w l=$cmp_pair_l" \
-        "xmp2 out ref cs  $well $lvt w=$cmp_pair_w l=$cmp_pair_l" \
+        "xmp1 d1  ref cs  $well $lvt w=$cmp_pair_w l=$cmp_pair_l" \
+        "xmp2 out rd  cs  $well $lvt w=$cmp_pair_w l=$cmp_pair_l" \
         "xmn1 d1  d1  0   0 $nfet w=$cmp_load_w l=$cmp_load_l m=$cmp_load_m mult=$cmp_load_m" \
         "xmn2 out d1  0   0 $nfet w=$cmp_load_w l=$cmp_load_l m=$cmp_load_m mult=$cmp_load_m" \
+        "xmg  o2  out 0   0 $nfet w=$gain_n_w l=$gain_n_l" \
+        "xmgl o2  vbt vdd vdd $pfet w=$gain_p_w l=$gain_p_l m=$gain_p_m mult=$gain_p_m" \
+        "xmcn cmp o2  0   0 $nfet w=$logic_n_w l=$logic_l" \
+        "xmcp cmp o2  vdd vdd $pfet w=$logic_p_w l=$logic_l" \
         .control
     set index 0
     foreach level $levels {
@@ -428,6 +515,34 @@ proc mapgm::comparator::Deck {sizes corner name levels} {
                     "echo level${index}_${device}_$quantity = \$&value"
             }
         }
+
+        # node capacitances and conductances
+        foreach {node terms} [list \
+                refs_c [list xmp1 $lvt cgg xmp1 $lvt cgso xmp1 $lvt cgdo xmqs $nfet capbd \
+                           xmqs $nfet cgdo xmql $nfet capbs xmql $nfet capbd xmrp $nfet capbs] \
+                out_c  [list xmg $nfet cgg xmg $nfet cgso xmg $nfet cgdo xmp2 $lvt capbd \
+                           xmn2 $nfet capbd xmn2 $nfet cgd xmn2 $nfet cgdo] \
+                o2_c   [list xmg $nfet capbd xmg $nfet cgdo xmgl $pfet capbd xmgl $pfet cgdo \
+                           xmcn $nfet cgg xmcp $pfet cgg] \
+                out_g  [list xmp2 $lvt gds xmn2 $nfet gds] \
+                rd_c   [list xmp2 $lvt cgg xmp2 $lvt cgso xmp2 $lvt cgdo xmrs $nfet capbd \
+                           xmrs $nfet cgdo xmsl $nfet capbs xmsl $nfet capbd xmrd $nfet capbs] \
+                kick_c [list xmp2 $lvt cgs xmp2 $lvt cgso] \
+                miller_c [list xmp2 $lvt cgd xmp2 $lvt cgdo] \
+                gate_gm [list xmg $nfet gm] \
+                gate_id [list xmg $nfet id]] {
+            set sum [join [lmap {instance model quantity} $terms {
+                format {abs(@m.%s.m%s[%s])} $instance $model $quantity
+            }] " + "]
+            lappend lines "let value = $sum" "echo level${index}_$node = \$&value"
+        }
+
+        # the pair's output one code edge before the decision, both ways
+        foreach {side value} [list low [expr {-$before}] high $before] {
+            lappend lines "alter vdif dc = $value" op "echo level${index}_out_$side = \$&v(out)" \
+                "echo level${index}_cs_$side = \$&v(cs)" "echo level${index}_ref_$side = \$&v(ref)"
+        }
+        lappend lines "alter vdif dc = 0"
     }
     lappend lines .endc .end
     return [join $lines \n]
@@ -439,7 +554,9 @@ proc mapgm::comparator::Points {text count} {
         Refuse RUN output $figures
     }
     set names {rd ref rs cs d1 out readout_gm readout_gmbs readout_id replica_gm
-               replica_gmbs replica_id pair_gm pair_id select_gm select_gmbs select_gds}
+               replica_gmbs replica_id pair_gm pair_id select_gm select_gmbs select_gds
+               refs_c out_c o2_c out_g rd_c kick_c miller_c gate_gm gate_id out_low out_high
+               cs_low cs_high ref_low ref_high}
     set points {}
     for {set index 1} {$index <= $count} {incr index} {
         set point {}
@@ -456,7 +573,7 @@ proc mapgm::comparator::Points {text count} {
             }
             dict set point $name [lindex $values 0]
         }
-        foreach name {readout_id replica_id pair_id readout_gm replica_gm pair_gm} {
+        foreach name {readout_id replica_id pair_id readout_gm replica_gm pair_gm refs_c out_c o2_c out_g rd_c kick_c miller_c gate_gm gate_id} {
             if {[dict get $point $name] <= 0} {
                 Refuse RUN $name "the operating point gives $name = [dict get $point $name]"
             }
@@ -472,14 +589,14 @@ proc mapgm::comparator::Points {text count} {
 
 # Sizes of the front end from the design inputs and a pair width. Every
 # size is on the grid and none is under its device's minimum.
-proc mapgm::comparator::Sizes {design pairWidth} {
+proc mapgm::comparator::Sizes {design pairWidth tailUnits} {
     variable fixed
 
     set sizes {}
     foreach name $fixed {
         dict set sizes $name [Fixed $design $name]
     }
-    foreach name {cmp_tail rd_current rep_ratio rsink_m cmp_load_m cmp_tail_m cmp_well} {
+    foreach name {rep_ratio rsink_m cmp_load_m cmp_well} {
         dict set sizes $name [Input $design $name]
     }
     foreach name {cmp_pair_l cmp_load_w cmp_load_l cmp_tail_w cmp_tail_l rsink_w rsink_l} {
@@ -498,8 +615,18 @@ proc mapgm::comparator::Sizes {design pairWidth} {
     dict set sizes rep_sel_w   [dict get $sizes sel_w]
     dict set sizes rep_sel_l   [dict get $sizes sel_l]
     dict set sizes rep_sel_m   $ratio
-    dict set sizes rep_current [expr {$ratio * [dict get $sizes rd_current]}]
     dict set sizes rep_sink_m  [expr {$ratio * [dict get $sizes rsink_m]}]
+
+    # tail and gain load, units of the PB diode
+    # The gain stage's nfet is one unit of the load, so it trips where the
+    # pair balances when its load carries a unit's share of the tail.
+    set pairs [expr {2 * [dict get $sizes cmp_load_m]}]
+    if {![string is integer -strict $tailUnits] || $tailUnits < $pairs || $tailUnits % $pairs} {
+        Refuse INPUT cmp_tail_m "the tail of $tailUnits units is no multiple of the\
+            $pairs load units of both sides"
+    }
+    dict set sizes cmp_tail_m $tailUnits
+    dict set sizes gain_p_m   [expr {$tailUnits / $pairs}]
 
     foreach {device name width length} {
         nfet_01v8     readout  rd_w       rd_l
@@ -537,18 +664,26 @@ proc mapgm::comparator::Units {design sizes} {
     }
 }
 
-# Offset terms and headroom of one set of sizes at every corner and level.
-proc mapgm::comparator::evaluate {sizes design limits} {
+# Offset terms, headroom and decision times of one set of sizes at every
+# corner and level, on the bias currents of each corner.
+proc mapgm::comparator::evaluate {sizes design limits currents} {
     variable runs
 
     set levels [Input $design cmp_levels]
     set count  [Input $design cmp_margin_ut]
+    set overdrive [Input $design cmp_overdrive]
+    set step   [Input $design cmp_step]
     set corners [Corners $limits]
 
     # runs
     set jobs {}
     dict for {name corner} $corners {
-        lappend jobs [list $name [Deck $sizes $corner $name $levels] [file join $runs op-$name]]
+        if {![dict exists $currents $name]} {
+            Refuse RUN bias "the bias currents have no corner $name"
+        }
+        lappend jobs [list $name [Deck $sizes $corner $name $levels [dict get $currents $name] \
+            [expr {$step - $overdrive}]] \
+            [file join $runs op-$name]]
     }
     if {[catch {mapgm::ngspice::batch $jobs} outputs]} {
         Refuse RUN batch $outputs
@@ -567,21 +702,24 @@ proc mapgm::comparator::evaluate {sizes design limits} {
         load           [Sigma $nfetFit $cmp_load_w $cmp_load_l $cmp_load_m] \
         select         [Sigma $nfetFit $sel_w $sel_l] \
         replica_select [Sigma $nfetFit $rep_sel_w $rep_sel_l $rep_sel_m]]
-    set half [expr {$cmp_tail / 2.0}]
-
     set points {}
     set headroom {}
     dict for {name corner} $corners {
         set temp [dict get $corner temp]
         set vdd  [dict get $corner vdd]
+        set pb   [dict get $currents $name pb]
+        set tail [expr {$cmp_tail_m * $pb}]
+        set half [expr {$tail / 2.0}]
+        set readoutCurrent [expr {$rsink_m * [dict get $currents $name unit]}]
+        set replicaCurrent [expr {$rep_sink_m * [dict get $currents $name unit]}]
         set nTable   [Table nfet_01v8 $name]
         set pTable   [Table pfet_01v8 $name]
         set lvtTable [Table pfet_01v8_lvt $name]
 
         # saturated gm/ID of the devices without body bias, from the tables
-        set sinkGmid [Gmid $nTable $rsink_w $rsink_m $rsink_l $rd_current]
+        set sinkGmid [Gmid $nTable $rsink_w $rsink_m $rsink_l $readoutCurrent]
         set loadGmid [Gmid $nTable $cmp_load_w $cmp_load_m $cmp_load_l $half]
-        set tailGmid [Gmid $pTable $cmp_tail_w $cmp_tail_m $cmp_tail_l $cmp_tail]
+        set tailGmid [Gmid $pTable $cmp_tail_w $cmp_tail_m $cmp_tail_l $tail]
         set loadGate [Diode $nTable $cmp_load_w $cmp_load_m $cmp_load_l $half]
         set peaks [dict create \
             sink [Peak $nTable $rsink_w $rsink_l] \
@@ -613,8 +751,17 @@ proc mapgm::comparator::evaluate {sizes design limits} {
                 readout_select [refer switch [dict get $sigma select] $fraction $gain] \
                 replica_select [refer switch [dict get $sigma replica_select] $fraction $gain]]
 
+            # decision after a code edge, both ways
+            set delay [decision [dict create tail $tail gain_load [expr {$gain_p_m * $pb}] \
+                sink $replicaCurrent vdd $vdd follower [expr {$replica_gm / ($replica_gm + $replica_gmbs)}] \
+                follower_g [expr {$replica_gm + $replica_gmbs}] pair_gmid $pairGmid \
+                refs_c $refs_c out_c $out_c o2_c $o2_c out_g $out_g gate_gmid [expr {$gate_gm / $gate_id}] \
+                balance $out low $out_low high $out_high rd_c $rd_c kick_c $kick_c miller_c $miller_c \
+                readout_g [expr {$readout_gm + $readout_gmbs}] \
+                source_follows [expr {($cs_high - $cs_low) / ($ref_high - $ref_low)}]] $overdrive $step]
+
             dict set points $name $level [dict create \
-                terms $values total [budget $values] gain $gain rd $rd \
+                terms $values total [budget $values] gain $gain rd $rd delay $delay \
                 gmid [dict create readout $readoutGmid replica $replicaGmid pair $pairGmid \
                     load $loadGmid sink $sinkGmid tail $tailGmid] \
                 select_fraction $fraction select_terms $switches \
@@ -635,6 +782,85 @@ proc mapgm::comparator::evaluate {sizes design limits} {
         }
     }
     return [dict create points $points headroom $headroom sigma $sigma]
+}
+
+# ----------------------------------------------------------------------------
+# Decision time
+# ----------------------------------------------------------------------------
+
+# Decision time after a code edge that ends the given overdrive past the
+# trip, up and down, integrated in small steps from the operating points
+# one code before the edge. The replica output settles on the new code
+# as a follower in weak inversion does, its current growing
+# exponentially with the distance below its final level and never
+# falling under nothing, so that it falls at most at its sink current.
+# The pair's output is one node, charged by the pair's current
+# difference I tanh(v gm/ID / 2) and held towards its balance by the
+# output conductance of pair and load. RD is the cell's follower output:
+# the pair's common source, which follows the replica output, and the
+# pair's output both move it through the RD device's gate capacitances
+# until the cell's follower pulls it back. The gain stage's nfet draws
+# its load's current times exp(gm/ID of its overdrive), and the decision
+# is O2 crossing half the supply.
+proc mapgm::comparator::decision {point overdrive step} {
+    variable slices
+
+    foreach key {tail gain_load sink vdd follower follower_g pair_gmid refs_c out_c o2_c
+                 out_g gate_gmid balance low high rd_c kick_c miller_c readout_g source_follows} {
+        if {![dict exists $point $key]} {
+            Refuse DELAY $key "the delay rule has no $key"
+        }
+        set value [dict get $point $key]
+        if {![mapgm::ngspice::Finite $value] || $value <= 0} {
+            Refuse DELAY $key "the delay rule's $key is \"$value\", not a positive number"
+        }
+        set $key $value
+    }
+    foreach {name value} [list overdrive $overdrive step $step] {
+        if {![mapgm::ngspice::Finite $value] || $value <= 0} {
+            Refuse DELAY $name "the delay rule's $name is \"$value\", not a positive number"
+        }
+    }
+    if {$overdrive >= $step} {
+        Refuse DELAY overdrive "an overdrive of $overdrive V is not under the code step of $step V"
+    }
+    if {!($low < $balance && $balance < $high)} {
+        Refuse DELAY balance "the pair's output stands at $low and $high V one code before\
+            the decisions, which do not lie either side of its balance at $balance V"
+    }
+
+    set tau    [expr {$refs_c / $follower_g}]
+    set factor [expr {$follower_g / $sink}]
+    set final  [expr {$tail * tanh($pair_gmid * $follower * $overdrive / 2.0)}]
+    set results {}
+    foreach direction {up down} sign {1 -1} {
+        set output [expr {$direction eq "up" ? $low : $high}]
+        set gate   [expr {$direction eq "up" ? $vdd : 0.0}]
+        set span [expr {$tau * log($step / $overdrive) + $follower * $step / ($sink / $refs_c) \
+            + $out_c * abs($balance - $output) / $final + $o2_c * $vdd / 2.0 / $gain_load}]
+        set dt [expr {min($span / $slices, $tau / 20.0, $rd_c / $readout_g / 20.0)}]
+        set time 0.0
+        set left [expr {-$sign * $follower * $step}]
+        set kick 0.0
+        while {$sign * ($gate - $vdd / 2.0) > 0} {
+            if {$time >= 20 * $span} {
+                Refuse DELAY $direction [format "no decision %s within %.3g s" $direction [expr {20 * $span}]]
+            }
+            set input [expr {$sign * $follower * $overdrive + $left - $kick}]
+            set current [expr {$tail * tanh($pair_gmid * $input / 2.0) - $out_g * ($output - $balance)}]
+            set rise [expr {$dt * $current / ($out_c + $miller_c)}]
+            set output [expr {$output + $rise}]
+            set moved [expr {$dt * $sink / $refs_c * (exp(-$left * $factor) - 1.0)}]
+            set left [expr {$left + $moved}]
+            set kick [expr {$kick + ($kick_c * $source_follows * $moved + $miller_c * $rise \
+                - $dt * $readout_g * $kick) / $rd_c}]
+            set drawn [expr {$gain_load * exp(min($gate_gmid * ($output - $balance), 50.0))}]
+            set gate [expr {min(max($gate + $dt * ($gain_load - $drawn) / $o2_c, 0.0), $vdd)}]
+            set time [expr {$time + $dt}]
+        }
+        dict set results $direction $time
+    }
+    return $results
 }
 
 # gate voltage of a diode-connected device, VDS = VGS
@@ -699,32 +925,55 @@ proc mapgm::comparator::solve {points budget coefficient length widest} {
 # are run again at each new width, a fixed number of rounds at most.
 proc mapgm::comparator::size {design limits} {
     variable rounds
+    variable tailSteps
 
     set budget [Input $design cmp_budget_mv]
     set length [round [Input $design cmp_pair_l]]
     set widest [round [Input $design cmp_pair_w_max]]
     set levels [Input $design cmp_levels]
-    foreach name {cmp_margin_ut cmp_well} {
+    set aim    [Input $design cmp_delay_aim]
+    foreach name {cmp_margin_ut cmp_well cmp_overdrive cmp_step} {
         Input $design $name
     }
-    Sizes $design $widest
+    set pairs [expr {2 * [Input $design cmp_load_m]}]
+    Sizes $design $widest $pairs
     set fit [Fit pfet_01v8_lvt]
+    set corners [Corners $limits]
+    set currents [Bias $design $corners]
 
     # the pair alone with the whole budget, as the first width
     set coefficient [dict get [coefficient $fit $widest $length] value]
     set width [up [expr {2.0 * ($coefficient / $budget) ** 2 / $length}]]
     set width [expr {min($width, $widest)}]
     set short {}
-    for {set round 1} {$round <= $rounds} {incr round} {
-        set sizes [Sizes $design $width]
-        set result [evaluate $sizes $design $limits]
-        set coefficient [dict get [coefficient $fit $width $length] value]
-        lassign [solve [dict get $result points] $budget $coefficient $length $widest] next short
-        if {$next <= $width || $width >= $widest} {
+
+    # The tail grows by one unit of the gain load at a time, each unit a
+    # tail share of both load sides, until the slowest decision at every
+    # corner and level lies within the aim. The pair width is solved
+    # against the budget for each tail.
+    set history {}
+    for {set step 1} {$step <= $tailSteps} {incr step} {
+        set units [expr {$step * $pairs}]
+        for {set round 1} {$round <= $rounds} {incr round} {
+            set sizes [Sizes $design $width $units]
+            set result [evaluate $sizes $design $limits $currents]
+            set coefficient [dict get [coefficient $fit $width $length] value]
+            lassign [solve [dict get $result points] $budget $coefficient $length $widest] next short
+            if {$next <= $width || $width >= $widest} {
+                break
+            }
+            set width $next
+        }
+        set slowest [slowest [dict get $result points]]
+        lappend history [dict create tail_m $units pair_w $width \
+            slowest_us [expr {1e6 * [dict get $slowest time]}] \
+            corner [dict get $slowest corner] level [dict get $slowest level] \
+            direction [dict get $slowest direction]]
+        if {[dict get $slowest time] <= $aim} {
             break
         }
-        set width $next
     }
+    set step [expr {min($step, $tailSteps)}]
 
     # worst point of the budget
     set worst ""
@@ -778,8 +1027,18 @@ proc mapgm::comparator::size {design limits} {
         }
     }
 
+    # bias currents at tt, for the sizing file
+    set unit [dict get $currents tt unit]
+    dict set sizes cmp_tail    [expr {$units * [dict get $currents tt pb]}]
+    dict set sizes rd_current  [expr {[dict get $sizes rsink_m] * $unit}]
+    dict set sizes rep_current [expr {[dict get $sizes rep_sink_m] * $unit}]
+
+    set delay [dict create slowest $slowest aim $aim history $history \
+        pass [expr {[dict get $slowest time] <= $aim}] \
+        overdrive [Input $design cmp_overdrive] currents $currents]
     dict set sizes cmp_mid_input [dict get $typical rd]
     return [dict merge $sizes [dict create \
+        delay          $delay \
         offset         $offset \
         offset_points  [dict get $result points] \
         sigma_vt_mv    [dict get $result sigma] \
@@ -789,7 +1048,25 @@ proc mapgm::comparator::size {design limits} {
         headroom_pass  $passed \
         select         $switched \
         rounds         $round \
-        pass           [expr {$passed && $total <= $budget}]]]
+        pass           [expr {$passed && $total <= $budget && [dict get $delay pass]}]]]
+}
+
+# slowest decision of all corners, levels and both directions
+proc mapgm::comparator::slowest {points} {
+    set worst [dict create time -1]
+    dict for {corner byLevel} $points {
+        dict for {level point} $byLevel {
+            dict for {direction time} [dict get $point delay] {
+                if {$time > [dict get $worst time]} {
+                    set worst [dict create time $time corner $corner level $level direction $direction]
+                }
+            }
+        }
+    }
+    if {[dict get $worst time] < 0} {
+        Refuse DELAY points "no decision time was computed"
+    }
+    return $worst
 }
 
 # ----------------------------------------------------------------------------

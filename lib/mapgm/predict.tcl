@@ -3,7 +3,7 @@
 # ============================================================================
 
 namespace eval mapgm::predict {
-    namespace export agree compare unroll seeds asymmetry steps
+    namespace export agree compare unroll seeds asymmetry steps decisions
 
     variable repository [file dirname [file dirname $mapgm::home]]
 
@@ -14,6 +14,12 @@ namespace eval mapgm::predict {
     variable corners {tt ss_cold ff_hot}
     variable samples 100
     variable groups  4
+
+    # decision after a code edge, at 2 mV and y = 1.0 V, second column of
+    # the delay bench
+    variable delayCorner ss_cold
+    variable delayLevel  1.0
+    variable delayColumn 1
 
     variable says "prediction check failed"
 }
@@ -232,6 +238,11 @@ proc mapgm::predict::Jobs {folder solved} {
             [mapgm::ngspice::deck $bench [mapgm::ngspice::corner $limits $corner] $netlists] \
             [file join $folder step_$corner]]
     }
+    variable delayCorner
+    lappend jobs [list delay \
+        [mapgm::ngspice::deck [file join $repository benches delay.sp] \
+            [mapgm::ngspice::corner $limits $delayCorner] $netlists] \
+        [file join $folder delay]]
     set tt [mapgm::ngspice::corner $limits tt]
     set group 0
     foreach seeds [seeds $samples $groups] {
@@ -285,6 +296,7 @@ proc mapgm::predict::check {folder} {
     }
     dict set measured asymmetry [Pooled $values]
     dict set measured ktc [mapgm::store::noise [dict get $outputs noise]]
+    dict set measured delay [decisions [mapgm::ngspice::figures [dict get $outputs delay]]]
 
     set rows [Rows $solved $measured $levels $outputs]
     if {[catch {compare $rows $band} message options]} {
@@ -333,6 +345,8 @@ proc mapgm::predict::check {folder} {
 proc mapgm::predict::Rows {solved measured levels outputs} {
     variable corners
     variable samples
+    variable delayCorner
+    variable delayLevel
 
     set rows {}
     if {[lindex $solved 0] eq "failed"} {
@@ -344,7 +358,8 @@ proc mapgm::predict::Rows {solved measured levels outputs} {
                 }
             }
         }
-        foreach name {"asymmetry sigma %" "kT/C noise V" "offset sigma mV"} {
+        foreach name [list "asymmetry sigma %" "kT/C noise V" "offset sigma mV" \
+                {*}[lmap direction {up down} {Decision $direction}]] {
             lappend rows [list $name [list failed $reason] -]
         }
         return $rows
@@ -366,7 +381,37 @@ proc mapgm::predict::Rows {solved measured levels outputs} {
     set offset [mapgm::comparator::offset_parse [dict get $outputs offset] $samples]
     lappend rows [list "offset sigma mV" \
         [format %.4g [dict get $solved comparator stage_sigma_mv]] [dict get $offset sigma_mv]]
+    foreach direction {up down} {
+        lappend rows [list [Decision $direction] \
+            [format %.4g [expr {1e6 * [dict get $solved comparator offset_points \
+                $delayCorner $delayLevel delay $direction]}]] \
+            [dict get $measured delay $direction]]
+    }
     return $rows
+}
+
+# name of a decision row
+proc mapgm::predict::Decision {direction} {
+    variable delayCorner
+    variable delayLevel
+    return "decision $direction us $delayCorner $delayLevel"
+}
+
+# Decision times at 2 mV of the delay bench's column at the checked
+# level, up and down. The bench prints each of its three columns in turn.
+proc mapgm::predict::decisions {figures} {
+    variable delayColumn
+
+    set found {}
+    foreach {direction name} {up rise_2mv_us down fall_2mv_us} {
+        set values [mapgm::ngspice::values $figures $name]
+        if {[llength $values] != 3} {
+            return -code error -errorcode {MAPGM PREDICT OUTPUT} \
+                "the delay bench prints $name [llength $values] times, not once for each of three columns"
+        }
+        dict set found $direction [lindex $values $delayColumn]
+    }
+    return $found
 }
 
 # name of a step row

@@ -30,7 +30,7 @@ namespace eval mapgm::size {
 
     # comparator sizes written to the sizing file
     variable comparatorSizes {cmp_pair_w cmp_pair_l cmp_load_w cmp_load_l cmp_load_m
-        cmp_tail_w cmp_tail_l cmp_tail_m cmp_tail rep_w rep_l rep_m rep_sel_w rep_sel_l
+        cmp_tail_w cmp_tail_l cmp_tail_m gain_p_m cmp_tail rep_w rep_l rep_m rep_sel_w rep_sel_l
         rep_sel_m rsink_w rsink_l rsink_m rep_sink_m rd_current rep_current}
 
     # Boltzmann constant over the electron charge, V/K

@@ -43,7 +43,7 @@ The targets used while designing are listed below. Each uses every core unless M
 | `make leak` | holds the solver's hold leak at ff_hot, over the store, against the largest droop of the extracted cell in the last sign-off run within 25 % |
 | `make netlists` | parse-checks the netlists of lvq_cell, lvq_pumpbias and lvq_learn by an operating point |
 
-After `make resize` the fault patches are written again by `tclsh tests/faults/generate.tcl`. CI (.ci/run) runs `make test`, which runs its stages one at a time and prints the time of each. Every ngspice run uses gmin = 1e-15 and abstol = 1e-15, because the pump currents are a few picoamperes.
+After `make resize` the fault patches are written again by `tclsh tests/faults/generate.tcl`. The staircase and LSB sources of the conversion bench are printed by `tclsh benches/staircase.tcl`, whose output stands in the deck between two marker comments. CI (.ci/run) runs `make test`, which runs its stages one at a time and prints the time of each. Every ngspice run uses gmin = 1e-15 and abstol = 1e-15, because the pump currents are a few picoamperes.
 
 While designing, `bin/mapgm bench NAME CORNER` runs benches/NAME.sp on the schematic netlists (lvq_cell, lvq_pumpbias and lvq_learn) at one sign-off corner and prints its figures (for the store bench, the store as the step sees it as store_ff), and `signoff sim signoff/lvq_column.toml NAME` does the same on the extracted cells, with lvq_learn on its schematic until it is drawn. The device studies behind the first-cut sizes are rerun by `doc/studies/run.sh`, and the study of the look-up between the length axis points and of the kit's bin edges by `tclsh doc/studies/lookup.tcl` after `make char`.
 

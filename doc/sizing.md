@@ -19,9 +19,12 @@ The sizes that the solver chose are given below beside the first cut and the siz
 | up master | 121 units of 2 / 8 µm | 147 units of 0.57 / 8 µm | 123 units of 0.58 / 8 µm | centred on the down step in the step bench |
 | drain on y, down and up source | 0.75 and 0.29 µm | 0.29 and 0.69 µm | 0.29 and 0.61 µm | hold leak centred on zero at ff_hot, on the centred sizes |
 | select switch | 2 / 0.15 µm | 8 / 0.15 µm | 8 / 0.15 µm | offset at ss_cold and y = 1.5 V (design review D4) |
-| comparator pair | | 51.915 / 1.5 µm | 51.915 / 1.5 µm | offset budget (section 5) |
-| comparator load | | 5 units of 12 / 1 µm | 5 units of 12 / 1 µm | units of the gain stage's nfet |
-| comparator tail | | 10 units of 4 / 1 µm | 10 units of 4 / 1 µm | units of the PB diode |
+| comparator pair | | 51.915 / 1.5 µm | 50.995 / 1.5 µm | offset budget (section 5) |
+| comparator load | | 5 units of 12 / 1 µm | 20 units of 3 / 1 µm | units of the gain stage's nfet, whose gate loads the pair's output (section 7.4) |
+| comparator tail | | 10 units of 4 / 1 µm | 40 units of 4 / 1 µm | units of the PB diode, the fewest that meet the delay rule (section 7.4) |
+| gain load | | 1 unit of 4 / 1 µm | 1 unit of 4 / 1 µm | a load unit's share of the tail |
+| replica follower | | 8 fingers of 5 / 1 µm, 2 select units | 16 fingers of 5 / 1 µm, 4 select units | four times the readout chain (section 7.4) |
+| follower sinks, RD and replica | | 2 and 4 units of 4 / 4 µm | 8 and 32 units of 4 / 4 µm | settling of the replica output and of RD (section 7.4) |
 
 The store grew from 20.7 to 22.1 µm for the leak bound, and the pump current with it, by 13 %, since the pump is sized for a step of 4 mV on the store as the step sees it (section 3). The cell's outline grew from 528.16 to 594.60 µm² against the limit of 600 µm² (GDS of `make layouts`).
 
@@ -72,13 +75,13 @@ The store bench (benches/store.sp) injects 40 pA for 1 ms into y of a held cell 
 
 ## 5. Comparator front end
 
-The comparator pair and load are sized now and drawn with the column circuit. One budget of 2.6 mV σ covers the readout follower, the replica follower, both follower sinks, the pfet_01v8_lvt pair and the nfet load, each referred to the stored y through gm/ID at its operating point and through the followers' gain. The followers' levels with body bias come from an operating point of the front end at each corner. The terms at the worst point, ss_cold and y = 0.5 V, are given below in mV σ.
+The comparator pair and load are sized now and drawn with the column circuit. One budget of 2.6 mV σ covers the readout follower, the replica follower, both follower sinks, the pfet_01v8_lvt pair and the nfet load, each referred to the stored y through gm/ID at its operating point and through the followers' gain. The followers' levels with body bias come from an operating point of the front end at each corner, whose sinks and tail carry the currents of the column's PTAT bias at that corner, read from an operating point of the bias alone. The terms at the worst point, ss_cold and y = 0.5 V, are given below in mV σ, with those of the sizes before the delay rule in brackets, which took a fixed 100 nA tail and 1 nA readout current at every corner.
 
 | readout | replica | readout sink | replica sink | pair | load | total |
 |---|---|---|---|---|---|---|
-| 0.89 | 0.63 | 0.58 | 0.41 | 1.98 | 0.97 | 2.55 |
+| 0.89 (0.89) | 0.44 (0.63) | 0.29 (0.58) | 0.15 (0.41) | 1.99 (1.98) | 1.17 (0.97) | 2.54 (2.55) |
 
-The pair dominates. It is 51.915 / 1.5 µm per side, with its n-well on VDD, on a 100 nA tail of ten units of pfet_01v8 4 / 1 µm, over an nfet load of five units of 12 / 1 µm each side. The tail's units are those of the PB diode and the load's those of the gain stage's nfet, so both hold their ratio within one width bin, and the solver refuses a unit of another size. Every device keeps at least 4·UT of drain-source voltage beyond its saturation voltage at y = 0.5 and 1.5 V at every corner. The narrowest margins are 23 mV for both follower sinks at ss_cold and y = 0.5 V, 38 mV for the tail at ss_cold and y = 1.5 V, and 73 mV for the pair at fs and y = 0.5 V.
+The pair dominates. It is 50.995 / 1.5 µm per side, with its n-well on VDD, on a tail of forty units of pfet_01v8 4 / 1 µm, over an nfet load of twenty units of 3 / 1 µm each side. The tail and the sinks are sized for the comparator's decision time (section 7.4); the larger replica and sinks lowered their terms, and the pair narrowed from 51.915 µm. The tail's units are those of the PB diode and the load's those of the gain stage's nfet, so both hold their ratio within one width bin, and the solver refuses a unit of another size. Every device keeps at least 4·UT of drain-source voltage beyond its saturation voltage at y = 0.5 and 1.5 V at every corner, on the corner's bias currents. The narrowest margins are 13 mV for the pair at fs and y = 0.5 V, 14 mV for both follower sinks at ss_cold and y = 0.5 V, and 42 mV for the tail at ss_cold and y = 1.5 V (`make size` of 2026-12-21).
 
 ## 6. Distance stage
 
@@ -132,28 +135,28 @@ lvq_learn in spice/lvq_learn.spice is the column's learn and refresh circuit, wi
 | part | devices | size |
 |---|---|---|
 | reference select | transmission gates on LEARN for x and YDA | 0.42 / 0.15 µm each |
-| replica follower | readout device at twice the cell's current, with two always-on select units | 8 fingers of 5 / 1 µm, 2 × 8 / 0.15 µm |
-| follower sinks | RD and the replica output, on NB | 2 and 4 units of 4 / 4 µm |
+| replica follower | readout device at four times the cell's current, with four always-on select units | 16 fingers of 5 / 1 µm, 4 × 8 / 0.15 µm |
+| follower sinks | RD and the replica output, on NB | 8 and 32 units of 4 / 4 µm |
 | ARM discharge | RD, and the replica output with one switch for each select unit | 0.42 / 0.5 µm |
-| comparator | pfet_01v8_lvt pair, its n-well on VDD, nfet mirror load, pfet tail on PB | 51.915 / 1.5 µm, 5 units of 12 / 1 µm and 10 units of 4 / 1 µm |
-| gain stage | nfet on the pair's output at the load's current density, pfet load on PB | 12 / 1 and 4 / 1 µm |
-| output and logic | inverters, clock and data selects, six-NAND latch with ARM as preset | 0.42 and 0.84 / 0.15 µm |
+| comparator | pfet_01v8_lvt pair, its n-well on VDD, nfet mirror load, pfet tail on PB | 50.995 / 1.5 µm, 20 units of 3 / 1 µm and 40 units of 4 / 1 µm |
+| gain stage | nfet on the pair's output at the load's current density, pfet load on PB | 3 / 1 and 4 / 1 µm |
+| output and logic | inverters, capture flag of two NOR gates, clock and data selects, six-NAND latch with ARM as preset | 0.42 and 0.84 / 0.15 µm |
 | VBF reference | two sink units into a pfet mirror, into the diode of lvq_pumpbias | 4 / 4 and 2 / 4 µm |
 | PTAT bias | two pnp_05v5 at 1:8, lvt core mirror and nfets, lvt nfet resistor with its gate on VDD, start-up | see below |
 
-The pair's output swings only up to its common source, near 0.4 V at y = 0.5 V, so a gain stage at the load's current density sits between the pair and the output inverter and trips where the pair balances. In learning the latch samples NOT CMP at STROBE; in refresh it captures LSB when CMP rises. The latch is edge-triggered and built of six NAND gates, so a slow edge of CMP in refresh cannot corrupt it, and ARM presets POLB high, a down step.
+The pair's output swings only up to its common source, near 0.4 V at y = 0.5 V, so a gain stage at the load's current density sits between the pair and the output inverter and trips where the pair balances. In learning the latch samples NOT CMP at STROBE. In refresh it is clocked by a capture flag, two NOR gates that CMP sets and ARM clears, so it captures LSB once, when CMP first rises, and sees no edge when CMP falls again as YDA returns to rest; clocked by CMP itself, it lost the captured bit on that fall (design review T1). The latch is edge-triggered and built of six NAND gates, and ARM presets POLB high, a down step.
 
-The PTAT core puts UT·ln 8 across an nfet_01v8_lvt of 0.42 / 20 µm with its gate on VDD. Its mirror is 20 units of pfet_01v8_lvt 1 / 2 µm and its nfets lvt 20 / 2 µm, because with standard devices the core had no headroom at ss_cold (design review D6). One mirror unit feeds the grounded diode NB of 16 sink units; a copy of 16 units feeds the standard pfet diode PB of 4 / 1 µm, which the tail's ten units and the gain load mirror. The start-up senses a copy of the core current (design review D7). The bias of the ptat study of doc/studies/run.sh (output of 2026-12-20), read 450 µs after a ramp from a dead supply, is given below, with the tail of one 40 µm device (before) and of ten 4 µm units (after).
+The PTAT core puts UT·ln 8 across an nfet_01v8_lvt of 0.42 / 20 µm with its gate on VDD. Its mirror is 20 units of pfet_01v8_lvt 1 / 2 µm and its nfets lvt 20 / 2 µm, because with standard devices the core had no headroom at ss_cold (design review D6). One mirror unit feeds the grounded diode NB of 16 sink units; a copy of 16 units feeds the standard pfet diode PB of 4 / 1 µm, which the tail's forty units and the gain load mirror. The start-up senses a copy of the core current (design review D7). The bias of the ptat study of doc/studies/run.sh, read 450 µs after a ramp from a dead supply, is given below, with the tail of ten 4 µm units (output of 2026-12-20) and of the forty units drawn now (output of 2026-12-21). The supply is that of the bias with the tail.
 
-| corner | comparator tail, before | comparator tail, after | sink unit | supply of the bias, after | tail at 99 % after |
-|---|---|---|---|---|---|
-| tt | 78.6 nA | 120.9 nA | 0.71 nA | 498 nA | 62 µs |
-| ss, −40 °C, 1.62 V | 20.1 nA | 31.8 nA | 0.19 nA | 144 nA | 213 µs |
-| ff, 85 °C, 1.98 V | 158 nA | 239 nA | 1.36 nA | 993 nA | 36 µs |
-| sf | 82.1 nA | 121.0 nA | 0.71 nA | 503 nA | 60 µs |
-| fs | 76.4 nA | 122.4 nA | 0.71 nA | 498 nA | 66 µs |
+| corner | tail, ten units | tail, forty units | sink unit | supply of the bias, ten units | supply of the bias, forty units | tail at 99 %, forty units |
+|---|---|---|---|---|---|---|
+| tt | 120.9 nA | 483.7 nA | 0.71 nA | 498 nA | 861 nA | 65 µs |
+| ss, −40 °C, 1.62 V | 31.8 nA | 127.1 nA | 0.19 nA | 144 nA | 239 nA | 262 µs |
+| ff, 85 °C, 1.98 V | 239 nA | 956 nA | 1.36 nA | 993 nA | 1,710 nA | 37 µs |
+| sf | 121.0 nA | 484.2 nA | 0.71 nA | 503 nA | 866 nA | 64 µs |
+| fs | 122.4 nA | 489.5 nA | 0.71 nA | 498 nA | 866 nA | 67 µs |
 
-At tt the tail is 121 nA against the 100 nA of the offset budget and the readout sink 1.43 nA against its 1 nA; both followers and their sinks scale together, and the offset predicted with the budget's currents is held against the bench in section 7.1. The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 33 and 18 µs after ARM (settle study of doc/studies/run.sh, output of 2026-12-21), and the trip lags a ramp by 17 to 19 µs at tt (section 7.1). The bias bench starts the column with one cell from a dead supply: in `signoff run signoff/lvq_column.toml` of 2026-12-21 it draws 1.32 µA at tt and sf, 1.33 µA at fs, 0.75 µA at ss_cold and 2.39 µA at ff_hot (1.28, 1.28, 1.29, 0.74 and 2.31 µA at commit f8412ba, with the tail of one 40 µm device), and 4 ms after the ramp its supply current lies within 0.01 % of the operating point at full supply at every corner. ARM at the end of the ramp presets the latch (design review D10).
+The solver reads the same bias at each corner from an operating point and gives the PB diode 12.04, 3.16, 23.73, 12.07 and 12.16 nA and the sink unit 0.687, 0.187, 1.321, 0.690 and 0.694 nA at tt, ss_cold, ff_hot, sf and fs (`make size` of 2026-12-21); the offset budget and the delay rule take those currents. The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 33 and 31 µs after ARM (settle study of doc/studies/run.sh, output of 2026-12-21). Both overshoot when ARM falls, and the replica output returns on its sink current alone, so the study takes the last time each leaves a band of 1 mV about its final value. Before, it took the first entry into the band, 33 and 18 µs on the sizes before the delay rule, which an overshoot passes on its way up, and the trip lags a ramp by 17 to 19 µs at tt (section 7.1). The bias bench starts the column with one cell from a dead supply: in `signoff run signoff/lvq_column.toml` of 2026-12-21 it draws 1.32 µA at tt and sf, 1.33 µA at fs, 0.75 µA at ss_cold and 2.39 µA at ff_hot (1.28, 1.28, 1.29, 0.74 and 2.31 µA at commit f8412ba, with the tail of one 40 µm device), and 4 ms after the ramp its supply current lies within 0.01 % of the operating point at full supply at every corner. ARM at the end of the ramp presets the latch (design review D10).
 
 ### 7.1 Offset
 
@@ -180,15 +183,15 @@ The sign-off run draws mismatch at tt only. The same 40 samples at each corner, 
 
 At ss_cold and y = 1.5 V the mean falls by 0.8 mV, where the tail has least headroom. There the level of largest offset changes from sample to sample, so the σ of the worst level, 2.72 mV, exceeds that of each level.
 
-`make predict` holds the predicted σ of the whole budget at tt against a Monte Carlo of the same bench on the schematic cells, 40 samples, and checks the ramp against a DC search of one sample: the search deck keeps the bench's devices in their order, so the seed draws the same sample, holds ARM low and y at each level, and halves a window of ±20 mV on x sixteen times by operating points until CMP crosses half the supply. A ramp read on the wrong edge or in the wrong sense differs from the search by far more than the 0.5 mV allowed. These runs are the longest of the check, so they follow only when the other predictions hold; otherwise the check fails and says that they were not run. The figures of `make predict` of 2026-12-21 are given below; the comparator did not change, and they equal those of 2026-12-20 on the width-axis sizes to the printed digit.
+`make predict` holds the predicted σ of the whole budget at tt against a Monte Carlo of the same bench on the schematic cells, 40 samples, and checks the ramp against a DC search of one sample: the search deck keeps the bench's devices in their order, so the seed draws the same sample, holds ARM low and y at each level, and halves a window of ±20 mV on x sixteen times by operating points until CMP crosses half the supply. A ramp read on the wrong edge or in the wrong sense differs from the search by far more than the 0.5 mV allowed. These runs are the longest of the check, so they follow only when the other predictions hold; otherwise the check fails and says that they were not run. The figures of `make predict` of 2026-12-21 on the present comparator are given below.
 
 | y | predicted σ at tt | σ of the bench, 40 samples | ratio | mean of the bench | ramp, seed 1 | search, seed 1 | difference |
 |---|---|---|---|---|---|---|---|
-| 0.5 V | 2.49 mV | 2.45 mV | 1.019 | 0.46 mV | −1.402 mV | −1.569 mV | 0.167 mV |
-| 1.0 V | 2.42 mV | 2.38 mV | 1.016 | 0.49 mV | −1.314 mV | −1.500 mV | 0.187 mV |
-| 1.5 V | 2.37 mV | 2.33 mV | 1.014 | 0.51 mV | −1.300 mV | −1.465 mV | 0.165 mV |
+| 0.5 V | 2.50 mV | 2.41 mV | 1.037 | 0.30 mV | −1.276 mV | −1.288 mV | 0.011 mV |
+| 1.0 V | 2.41 mV | 2.33 mV | 1.034 | 0.31 mV | −1.199 mV | −1.220 mV | 0.020 mV |
+| 1.5 V | 2.37 mV | 2.29 mV | 1.034 | 0.33 mV | −1.143 mV | −1.175 mV | 0.032 mV |
 
-The difference of ramp and search is the ramp's lag, 17 to 19 µs at 10 mV/ms, where it was 22 to 23 µs with the tail of one 40 µm device. The schematic cell and the extracted one draw different samples, since extraction renumbers the devices, which is within the spread of a σ from 40 samples (±11 %).
+The difference of ramp and search is the ramp's lag, 1 to 3 µs at 10 mV/ms, where it was 17 to 19 µs before the delay rule (section 7.4) and 22 to 23 µs with the tail of one 40 µm device. The schematic cell and the extracted one draw different samples, since extraction renumbers the devices, which is within the spread of a σ from 40 samples (±11 %).
 
 ### 7.2 Learning step in the column
 
@@ -206,28 +209,52 @@ Every cell steps with the sign of x − y and no POLB changes between STROBE and
 
 ### 7.3 Mirrors
 
-Every mirror of the column's bias is drawn from units of one width, because the kit bins its models in width (design review T7). The designed and simulated ratio of each, from one operating point of lvq_learn with one lvq_cell at tt, y = 1.0 V and 1 nA on IREFN and IREFP (mirrors study of doc/studies/run.sh, output of 2026-12-20, which the output of 2026-12-21 repeats to the printed digit), are given below. The column before is the same study on the sizes and netlists of commit f8412ba, with the tail of one 40 µm device and the load of one 60 µm device each side.
+Every mirror of the column's bias is drawn from units of one width, because the kit bins its models in width (design review T7). The designed and simulated ratio of each, from one operating point of lvq_learn with one lvq_cell at tt, y = 1.0 V and 1 nA on IREFN and IREFP (mirrors study of doc/studies/run.sh, output of 2026-12-21 on the present sizes), are given below. The column of the units is the same study on the sizes before the delay rule (output of 2026-12-20), and the column before it on the sizes and netlists of commit f8412ba, with the tail of one 40 µm device and the load of one 60 µm device each side.
 
-| mirror, input to output | designed | simulated | simulated before |
-|---|---|---|---|
-| PTAT core, XMP2 to XMP1 | 1 | 1.080 | 1.080 |
-| PTAT core to NB, XMP2 to XMP3 | 0.05 | 0.0646 | 0.0646 |
-| NB diode to the PB feed, XMNB to XMNP | 1 | 1.095 | 1.095 |
-| NB diode to the RD sink, XMNB to XMRS | 0.125 | 0.130 | 0.130 |
-| NB diode to the replica sink, XMNB to XMQS | 0.25 | 0.260 | 0.260 |
-| NB diode to the follower reference, XMNB to XMFN | 0.125 | 0.137 | 0.137 |
-| PB diode to the comparator tail, XMPB to XMT | 10 | 9.99 | 6.50 |
-| PB diode to the gain load, XMPB to XMGL | 1 | 1.020 | 0.803 |
-| follower reference, XMFD to XMFC | 1 | 1.014 | 1.014 |
-| VBF diode to the cell's max sink, XMBF to XMSX | 0.1 | 0.105 | 0.105 |
-| VBF diode to the cell's min sink, XMBF to XMSN | 0.025 | 0.0263 | 0.0263 |
-| VBF diode to its copy, XMBF to XMBC | 1 | 1.084 | 1.084 |
-| chain of twenty tail units to the cell's tail, XMBT to XMZT | 20 | 13.7 | 13.7 |
-| comparator load, XMN1 to XMN2 | 1 | 1.000 | 1.000 |
+| mirror, input to output | designed | simulated | simulated, ten tail units | simulated before the units |
+|---|---|---|---|---|
+| PTAT core, XMP2 to XMP1 | 1 | 1.080 | 1.080 | 1.080 |
+| PTAT core to NB, XMP2 to XMP3 | 0.05 | 0.0646 | 0.0646 | 0.0646 |
+| NB diode to the PB feed, XMNB to XMNP | 1 | 1.095 | 1.095 | 1.095 |
+| NB diode to the RD sink, XMNB to XMRS | 0.5 (0.125 before) | 0.518 | 0.130 | 0.130 |
+| NB diode to the replica sink, XMNB to XMQS | 2 (0.25 before) | 2.071 | 0.260 | 0.260 |
+| NB diode to the follower reference, XMNB to XMFN | 0.125 | 0.137 | 0.137 | 0.137 |
+| PB diode to the comparator tail, XMPB to XMT | 40 (10 before) | 39.91 | 9.99 | 6.50 |
+| PB diode to the gain load, XMPB to XMGL | 1 | 1.018 | 1.020 | 0.803 |
+| follower reference, XMFD to XMFC | 1 | 1.014 | 1.014 | 1.014 |
+| VBF diode to the cell's max sink, XMBF to XMSX | 0.1 | 0.105 | 0.105 | 0.105 |
+| VBF diode to the cell's min sink, XMBF to XMSN | 0.025 | 0.0263 | 0.0263 | 0.0263 |
+| VBF diode to its copy, XMBF to XMBC | 1 | 1.084 | 1.084 | 1.084 |
+| chain of twenty tail units to the cell's tail, XMBT to XMZT | 20 | 13.7 | 13.7 | 13.7 |
+| comparator load, XMN1 to XMN2 | 1 | 1.000 | 1.000 | 1.000 |
 
 The pump masters feed picoamperes. A copy of each pump source with its drain at 1.0 V carries 4.12 pA (down) and 4.09 pA (up) for the 1 nA reference, against the solver's target of 4.17 pA (mirrors study of doc/studies/run.sh, output of 2026-12-21). On the length-axis sizes they carried 3.46 and 3.42 pA against a target of 3.48 pA (the same study on 2026-12-20).
 
-Only the tail's ratio moved with the units, from 6.5 to 10, and its current at tt from 78 to 120 nA. The gain load read 0.80 before, with the single 60 µm comparator load at 0.65 nA/µm and the gain nfet at 1 nA/µm; with the load drawn from the gain nfet's units both run at one density, and the gain load reads 1.02. The other mirrors were already drawn from units, and their ratios did not change. The PTAT core's outputs run 8 to 29 % above their design, so PB carries 12 nA where the core's twentieth would give 8.5 nA. The chain of twenty tail units in weak inversion carries its copy 13.7 times, not twenty times, as section 6 gives. The comparator load reads 1 because the pair is balanced at this point, which says nothing of its accuracy.
+The tail of forty units mirrors 39.9, 481 nA at tt, and the sinks of eight and thirty-two units 0.52 and 2.07 of the NB diode. With the units, the tail's ratio had moved from 6.5 to 10, and its current at tt from 78 to 120 nA. The gain load read 0.80 before, with the single 60 µm comparator load at 0.65 nA/µm and the gain nfet at 1 nA/µm; with the load drawn from the gain nfet's units both run at one density, and the gain load reads 1.02. The other mirrors were already drawn from units, and their ratios did not change. The PTAT core's outputs run 8 to 29 % above their design, so PB carries 12 nA where the core's twentieth would give 8.5 nA. The chain of twenty tail units in weak inversion carries its copy 13.7 times, not twenty times, as section 6 gives. The comparator load reads 1 because the pair is balanced at this point, which says nothing of its accuracy.
+
+### 7.4 Decision time
+
+In refresh the comparator must decide within half a code step, 10 µs, at 2 mV past its trip at every corner, since LSB changes at the next code edge (design review T2). The delay bench holds y at 0.5, 1.0 and 1.5 V in three columns in refresh mode, finds each column's static trip by a DC sweep of the reference in steps of 0.1 mV, and steps the reference by one code from one side of the trip to 2, 5 and 10 mV past it, up (CMP rises) and down (CMP falls). It prints the time from the middle of each edge to CMP crossing half the supply, and an edge without a decision within 40 µs prints 40. The own row refresh_hold_delay holds both 2 mV decisions of each column within 10 µs. The decision times at 2 mV, over the three levels, before and after the change are given below in µs, from `signoff sim signoff/lvq_column.toml delay --corner CORNER` of 2026-12-21 on the sizes of commit 89153aa and on the present sizes, with the extracted lvq_cell.
+
+| corner | up, before | down, before | up, now | down, now | up at 5 / 10 mV, now | down at 5 / 10 mV, now |
+|---|---|---|---|---|---|---|
+| tt | 10.63 to 10.84 | 11.76 to 15.06 | 2.20 to 2.37 | 2.44 to 2.81 | 1.20 / 0.60 | 1.48 to 1.61 / 0.88 to 0.99 |
+| ss_cold | 33.18 to 34.28 | 35.95 to 42.84 | 6.81 to 7.31 | 7.56 to 8.33 | 3.80 to 3.98 / 2.00 | 4.75 to 5.02 / 2.87 to 2.98 |
+| ff_hot | 6.15 to 6.18 | 7.10 to 8.91 | 1.27 to 1.39 | 1.52 to 1.71 | 0.78 to 0.79 / 0.36 | 0.82 to 0.98 / 0.58 to 0.59 |
+| sf | 10.55 to 10.65 | 13.03 to 14.96 | 2.11 to 2.27 | 2.60 to 2.77 | 1.20 / 0.60 | 1.59 to 1.60 / 0.81 to 0.86 |
+| fs | 10.36 to 10.78 | 9.80 to 14.76 | 2.20 to 2.30 | 2.32 to 2.81 | 1.20 / 0.60 | 1.40 to 1.72 / 0.80 to 0.97 |
+
+The trips lie 0.05 to 1.45 mV under y. Before, the comparator decided inside the next code below 6 mV at ss_cold, so a conversion there read y several millivolts higher than learning does.
+
+`mapgm size` sizes the tail from a delay rule. It reads the column's PTAT bias alone at each corner, PB's current and one sink unit's, and from the operating points of the front end at each corner and level it takes the node capacitances of the replica output, RD, the pair's output and O2 (gate, junction and overlap terms of the devices on each), the followers' and the pair's conductances, and the pair's output one code before each edge. It then integrates, in small steps, the replica output settling on the new code as a follower in weak inversion does, RD kicked by the pair's common source and output through the RD device's gate capacitances and pulled back by the cell's follower, the pair's output charged by I·tanh(v·gm/ID/2) against its output conductance, and O2 moved by the gain stage's nfet against its load, until O2 crosses half the supply. The tail grows by forty units, one gain-load unit's share, until the slowest decision lies within the aim of 7 µs, 70 % of the limit. The tail alone cannot meet the aim, because the replica output's and RD's time constants set most of the decision at ss_cold. With the sinks of two units and a replica of two, as before, the rule's slowest decision at ss_cold is 21.0 µs on forty tail units and 19.4 µs on eighty, where the tail also runs out of headroom at y = 1.5 V; with six sink units it is 9.6 and 8.1 µs (the rule on the pair of 54.565 µm, runs of 2026-12-21). So the replica chain is now four times the readout chain and the sinks eight units, both design inputs, and the solver keeps forty tail units, with the slowest decision of the rule at 6.61 µs at ss_cold, y = 1.5 V, down (`make size` of 2026-12-21). The load's unit shrank from 12 / 1 to 3 / 1 µm, twenty units of the same area each side, because the gain stage's nfet is one of them and its gate was the largest capacitance on the pair's output.
+
+The rule is held against the delay bench at ss_cold and y = 1.0 V by `make predict`: 5.64 µs against 6.94 µs up (0.812) and 6.76 µs against 8.18 µs down (0.826), on the schematic cells (`make predict` of 2026-12-21). It reads 0.82 to 0.88 of the bench at tt as well, so it is some 15 % fast everywhere, and the aim of 70 % covers that. It left out the overlap capacitances at first, with which it read half the bench.
+
+The column draws more current for this. The tail is 484 nA at tt and 956 nA at ff_hot, where it was 121 and 239 nA, and the supply current of one column with one cell, read 4 ms after a ramp from a dead supply by the bias bench, is given below (@@SUPPLY@@).
+
+### 7.5 Conversion
+
+The conversion bench runs one refresh conversion in six columns, each an lvq_learn with one lvq_cell whose y is forced: 0.497 V, 3 mV below code 2, and the five levels 0.5, 0.515625, 1.0, 1.484375 and 1.5 V, which lie on codes. ARM, a settle of 100 µs, the staircase of codes 0 to 67 at 20 µs each, YDA's return to rest and a pump strobe of 300 µs follow. LSB rests at the other level than the bit each column captures, high in four columns and low in two, so that a capture overwritten by the rest level shows. Each column's static trip is found first by operating points, and the bit expected is the LSB of the first code above y plus the trip; within 2 mV over that code either bit is right, since the comparator need only decide within half a code at 2 mV. A column is wrong when POLB differs from the bit expected, lies between the logic levels, changes when YDA returns to rest, during the strobe or away from its capture, when CMP is high at the first code, or when a reading is missing. The own row refresh_hold_conversion holds the count at zero at every corner. @@CONV@@
 
 ## 8. Predictions
 
@@ -241,12 +268,14 @@ Only the tail's ratio moved with the units, from 6.5 to 10, and its current at t
 | down step at ss_cold | 4.45 / 4.57 / 4.67 | 4.50 / 4.62 / 4.68 (step bench) | 0.989 to 1.000 | 1.047 to 1.059 |
 | up step at ff_hot | 3.63 / 3.53 / 3.49 | 3.82 / 3.78 / 3.68 (step bench) | 0.935 to 0.949 | 0.978 to 0.997 |
 | down step at ff_hot | 2.89 / 3.00 / 3.08 | 3.21 / 3.29 / 3.33 (step bench) | 0.902 to 0.924 | 1.013 to 1.038 |
-| σ of the asymmetry | 6.63 % | 6.65 % (step bench, 100 samples) | 0.998 | 1.003 |
+| σ of the asymmetry | 6.63 % | 7.23 % (step bench, 100 samples) | 0.917 | 1.003 |
 | kT/C noise of the store | 64.7 µV | 64.6 µV (.noise of the store and its off pump) | 1.001 | 1.001 |
-| offset σ of pair and load | 1.71 mV | 1.79 mV (Monte Carlo of the stage, 100 samples) | 0.952 | 0.952 |
-| offset σ of the budget at tt | 2.49 / 2.42 / 2.37 at y = 0.5 / 1.0 / 1.5 V | 2.45 / 2.38 / 2.33 (offset bench, 40 samples) | 1.014 to 1.019 | 1.014 to 1.019 |
+| offset σ of pair and load | 1.82 mV | 1.84 mV (Monte Carlo of the stage, 100 samples) | 0.987 | 0.952 |
+| offset σ of the budget at tt | 2.50 / 2.41 / 2.37 at y = 0.5 / 1.0 / 1.5 V | 2.41 / 2.33 / 2.29 (offset bench, 40 samples) | 1.034 to 1.037 | 1.014 to 1.019 |
+| decision at 2 mV, ss_cold, y = 1.0 V, up | 5.64 µs | 6.94 µs (delay bench) | 0.812 | |
+| decision at 2 mV, ss_cold, y = 1.0 V, down | 6.76 µs | 8.18 µs (delay bench) | 0.826 | |
 
-The up step at tt and y = 1.0 V is the one on which the solver centres the up master, so its row is marked as tuned on and its agreement is not independent.
+The up step at tt and y = 1.0 V is the one on which the solver centres the up master, so its row is marked as tuned on and its agreement is not independent. The σ of the asymmetry fell to 0.917 of the bench from 0.998 while the pump did not change: the column's devices changed, so the kit draws other mismatch samples in the step bench's Monte Carlo, whose σ from 100 samples is known to about ±7 %. The offset rows and the decision rows are those of the present comparator (section 7.4).
 
 Each step is predicted from the source current of the tables less the leak of the blocked path during the strobe, which an operating point gives at each corner, over the store as the step sees it: the MiM of the corner's passive corner and the 52 fF of gates on y that the store bench measures at tt (section 4). Before, the prediction divided by the MiM alone, and the steps at tt and ss_cold lay 4 to 7 % high; the gates explain that excess, and those steps now read within 2.2 %. At ff_hot the predictions now lie 5 to 10 % under the bench. There the blocked path leaks 0.78 to 0.91 pA during the strobe (design review D5), a fifth of the source current, and the prediction subtracts it in full; which part of that leak the bench's step does not see is not established. The step bench at the default reltol reads the ff_hot step low, not high (design review D13), so the gap is not the bench's integration. The prediction check has three faults planted against it and the step rows (section 10).
 
