@@ -10,13 +10,13 @@ lvq conversion bench: one refresh conversion of six columns at and beside codes
 .param code0  = 0.46875
 .param code   = 15.625m
 .param tedge  = 1u
-.param tstep  = 1u
+.param tstep  = 2u
 .param tcode  = 20u
 
-* The code edges take 1 us. With edges of 0.1 us ngspice flipped the
-* flag or the latch's output pair of a column at an edge of LSB, with no
-* clock and no change of CMP, in runs at tt and ss_cold that differed only
-* in the time step.
+* The code edges take 2 us. With faster edges ngspice flipped the flag or
+* a pair of the latch of a column at an edge of LSB, with no clock and no
+* change of CMP: at tt and ss_cold with edges of 0.1 us, and at sf with
+* edges of 1 us, in runs that differed only in the edge or the time step.
 .param aon    = 10u
 .param tarm   = 5u
 .param tset   = 100u
