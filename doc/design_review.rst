@@ -10,7 +10,7 @@ before any cell was drawn (R1 to R10), by a second reading of the plan and
 its specification (S1 to S3), while the template cell was being sized
 and drawn (D1 to D5), while the column circuit was being designed
 (D6 to D11), while the length axis of the device tables was repaired
-(D12 and D13), by the third reading of the plan after the column circuit's
+(D12 and D13), while the refresh conversion was built (D14), by the third reading of the plan after the column circuit's
 schematic (T1 to T10) and by the fourth reading after the tables by
 width (V1 and V2), the last two entered here as each is mended or, where
 it stays open, taken as far as it goes. Each row
@@ -299,6 +299,29 @@ will bring it, and the open item stands in signoff/pending.
        asymmetry at ff_hot then lies about 2 points under the limit of
        30 %.
      - test step-4.1, a listed miss until the benches are converged
+   * - D14
+     - high
+     - ngspice flips bistable logic of lvq_learn without a cause in the
+       circuit. In the conversion bench, at an edge of LSB and with no
+       clock and CMP low, the capture flag or a cross-coupled pair of the
+       latch of a column changed state between two time points: at tt
+       and ss_cold with code edges of 0.1 us, at sf with edges of 1 us,
+       in other columns or none when only the edge or the maximum time
+       step changed, and more often with a smaller step. The static
+       gates' inputs held firm at every flip. Separately, the bias
+       bench's operating point at ss_cold leaves the flag's READY latch
+       at its metastable point, both outputs at 0.78 V, and reads 0.64 uA
+       more than the started column, so its row bias_started reads 0
+       there; a node set on the latch did not move it.
+     - The conversion bench's code edges take 2 us, with which no column
+       flipped at any corner in the runs of the present design (sizing
+       report, section 7.5). The cause in the simulator is not found: a
+       tighter reltol or chgtol, the trapezoidal rule and smaller steps
+       did not remove the flips. The bias bench's reference at ss_cold is
+       not mended; the column starts there (0.847 uA 4 ms after the ramp,
+       settled by 2 ms).
+     - conversion bench at every corner; stretch row bias_started, which
+       reads 0 at ss_cold
    * - T1
      - high
      - In refresh the latch was clocked by CMP. After a correct capture
@@ -483,7 +506,12 @@ will bring it, and the open item stands in signoff/pending.
        stage and 3,987 s in all on two cores; at commit dc1302b, with the
        benches on the column's bias, it took 1,223 s (327 s of benches
        and 895 s of faults) and 2,162 s in all, and at commit 28b88f1,
-       with the leak bound on the final sizes, 1,617 s and 2,698 s. The benches now run
+       with the leak bound on the final sizes, 1,617 s and 2,698 s. At commit
+       c2647ab, with the delay and conversion benches and the capture
+       flag's fault, the run had not ended 4,600 s after its start, over
+       the budget: the stages before the sign-off took 1,456 s, the
+       sign-off's spec check 1,081 s, and its faults check was still
+       running (sizing report, section 11). This is open. The benches now run
        lvq_learn's schematic copy of the pump bias, 31 devices, where they
        ran the extracted pump bias of 497, so their time rises again when
        lvq_learn is drawn.

@@ -749,9 +749,8 @@ test comparator-11.6 {a bias that carries no current has not started} -body {
 
 # A point whose output conductance, kick and Miller capacitance are too
 # small to count, so that the pair's output ramps on one current and O2
-# can be solved by hand. The replica settles in 4 ns, about one step of
-# the rule's integration, because at 1 ns its steps swing about the final
-# level without settling and no decision is found.
+# has a closed form. The replica settles in 4 ns, which the closed form
+# leaves out.
 set edge {tail 1e-7 gain_load 1e-8 sink 4e-8 vdd 1.8 follower 0.8 follower_g 1e-6
     pair_gmid 20 refs_c 4e-15 out_c 1e-13 o2_c 1e-13 out_g 1e-12 gate_gmid 25
     balance 0.4 low 0.3 high 0.5 rd_c 1e-13 kick_c 1e-19 miller_c 1e-19

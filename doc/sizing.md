@@ -4,7 +4,7 @@
 
 The template cell stores y on a cap_mim_m3_1 and moves it in steps of one 1 ms pump pulse. The down source is an nfet on VBN and the up source a pfet on VBP, each fed from a diode-connected master in lvq_pumpbias that mirrors a 1 nA reference down to about 4 pA. `mapgm size` solves every size of the pump, the store and the comparator front end from the device tables and Pelgrom fits of `make char`, the design inputs in spice/lvq_design.tcl and the locked specification, and writes spice/lvq_sizes.spice. `make size` fails when the committed sizing file differs from the solver's output.
 
-The solver's figures of sections 2 to 5 come from `make size` of 2026-12-21, after the leak bound was taken on the final sizes (design review T4); those of the sizes before it, on the length axis, from `make size` of 2026-12-20 at commit 3f174c9. The predictions of section 8 come from `make predict` of 2026-12-21 on the sizes that it solves (design review T6). The column circuit's figures of section 7 come from the runs named there, and the sign-off figures of sections 6, 9 and 10 from `signoff run signoff/lvq_column.toml` of 2026-12-21 on the present sizes and of 2026-12-20 on the sizes of commit 3f174c9.
+The solver's figures of sections 2 to 5 come from `make size` of 2026-12-21 on the present sizes, after the comparator's tail and followers were sized for its decision time (design review T2); those of the pump and store are unchanged since the leak bound was taken on the final sizes (design review T4), and those of the sizes before it, on the length axis, come from `make size` of 2026-12-20 at commit 3f174c9. The predictions of section 8 come from `make predict` of 2026-12-21 on the sizes that it solves (design review T6). The column circuit's figures of section 7 come from the runs named there, and the sign-off figures of sections 6, 9 and 10 from `signoff run signoff/lvq_column.toml` of 2026-12-21 on the present sizes and of 2026-12-20 on the sizes of commit 3f174c9.
 
 ## 2. Solved sizes
 
@@ -156,18 +156,20 @@ The PTAT core puts UT·ln 8 across an nfet_01v8_lvt of 0.42 / 20 µm with its ga
 | sf | 121.0 nA | 484.2 nA | 0.71 nA | 503 nA | 866 nA | 64 µs |
 | fs | 122.4 nA | 489.5 nA | 0.71 nA | 498 nA | 866 nA | 67 µs |
 
-The solver reads the same bias at each corner from an operating point and gives the PB diode 12.04, 3.16, 23.73, 12.07 and 12.16 nA and the sink unit 0.687, 0.187, 1.321, 0.690 and 0.694 nA at tt, ss_cold, ff_hot, sf and fs (`make size` of 2026-12-21); the offset budget and the delay rule take those currents. The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 33 and 31 µs after ARM (settle study of doc/studies/run.sh, output of 2026-12-21). Both overshoot when ARM falls, and the replica output returns on its sink current alone, so the study takes the last time each leaves a band of 1 mV about its final value. Before, it took the first entry into the band, 33 and 18 µs on the sizes before the delay rule, which an overshoot passes on its way up, and the trip lags a ramp by 17 to 19 µs at tt (section 7.1). The bias bench starts the column with one cell from a dead supply: in `signoff run signoff/lvq_column.toml` of 2026-12-21 it draws 1.32 µA at tt and sf, 1.33 µA at fs, 0.75 µA at ss_cold and 2.39 µA at ff_hot (1.28, 1.28, 1.29, 0.74 and 2.31 µA at commit f8412ba, with the tail of one 40 µm device), and 4 ms after the ramp its supply current lies within 0.01 % of the operating point at full supply at every corner. ARM at the end of the ramp presets the latch (design review D10).
+The solver reads the same bias at each corner from an operating point and gives the PB diode 12.04, 3.16, 23.73, 12.07 and 12.16 nA and the sink unit 0.687, 0.187, 1.321, 0.690 and 0.694 nA at tt, ss_cold, ff_hot, sf and fs (`make size` of 2026-12-21); the offset budget and the delay rule take those currents. The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 33 and 31 µs after ARM (settle study of doc/studies/run.sh, output of 2026-12-21). Both overshoot when ARM falls, and the replica output returns on its sink current alone, so the study takes the last time each leaves a band of 1 mV about its final value. Before, it took the first entry into the band, 33 and 18 µs on the sizes before the delay rule, which an overshoot passes on its way up. The trip lags a ramp by 1 to 3 µs at tt (section 7.1). The bias bench starts the column with one cell from a dead supply, and 4 ms after the ramp its supply current lies within 0.2 % of the operating point at full supply at tt, ff_hot, sf and fs (section 7.4 gives the currents). At ss_cold it reads 0.847 µA against 1.488 µA at the operating point, and its row bias_started reads 0: the operating point leaves the capture flag's READY latch at its metastable point, both outputs at 0.78 V, where the transient clears it with ARM and keeps it cleared while CMP stays high. The bias is started there, and the bench's reference, not the column, is at fault; a node set on the latch did not move the operating point (design review D14). ARM at the end of the ramp presets the latch (design review D10).
 
 ### 7.1 Offset
 
-The offset bench ramps x from y − 20 mV to y + 20 mV at 10 mV/ms in learning mode, at y = 0.5, 1.0 and 1.5 V, and prints the trip point less y at each level. Each trip is sought in its own level's window, and a level whose CMP never rises there leaves the bench without an offset, so the run fails (design review T9). The locked row takes one value a sample, so the bench prints the level with the largest offset of each sample as offset_mv, and three own rows hold each level's σ. The figures below come from `signoff run signoff/lvq_column.toml` at tt, 40 mismatch samples, on the schematic of lvq_learn with the extracted lvq_cell: of 2026-12-21 on the present sizes, of 2026-12-20 on the width-axis sizes, and at commit f8412ba before the width axis.
+The offset bench ramps x from y − 20 mV to y + 20 mV at 10 mV/ms in learning mode, at y = 0.5, 1.0 and 1.5 V, and prints the trip point less y at each level. Each trip is sought in its own level's window, and a level whose CMP never rises there leaves the bench without an offset, so the run fails (design review T9). The locked row takes one value a sample, so the bench prints the level with the largest offset of each sample as offset_mv, and three own rows hold each level's σ. The figures below come from `signoff run signoff/lvq_column.toml` at tt, 40 mismatch samples, on the schematic of lvq_learn with the extracted lvq_cell: of 2026-12-21 on the present sizes and on the sizes before the delay rule (commit 89153aa), of 2026-12-20 on the width-axis sizes, and at commit f8412ba before the width axis.
 
-| y | σ | σ, width axis | σ before | limit of σ |
-|---|---|---|---|---|
-| 0.5 V | 2.48 mV | 2.36 mV | 2.16 mV | 3 mV |
-| 1.0 V | 2.40 mV | 2.28 mV | 2.07 mV | 3 mV |
-| 1.5 V | 2.36 mV | 2.24 mV | 2.02 mV | 3 mV |
-| worst level of each sample | 2.48 mV | 2.37 mV | 2.16 mV | 3 mV (locked row) |
+| y | σ now | σ before the delay rule | σ, width axis | σ before the width axis | limit of σ |
+|---|---|---|---|---|---|
+| 0.5 V | 2.26 mV | 2.48 mV | 2.36 mV | 2.16 mV | 3 mV |
+| 1.0 V | 2.18 mV | 2.40 mV | 2.28 mV | 2.07 mV | 3 mV |
+| 1.5 V | 2.15 mV | 2.36 mV | 2.24 mV | 2.02 mV | 3 mV |
+| worst level of each sample | 2.27 mV | 2.48 mV | 2.37 mV | 2.16 mV | 3 mV (locked row) |
+
+The budget at tt did not move with the new comparator (2.50, 2.41 and 2.37 mV, section 8), so the fall of about 9 % is the change of the samples, since the column's devices changed, within the ±11 % to which a σ of 40 samples is known.
 
 The comparator did not change between the last two runs; the extracted cell did, and extraction renumbers its devices, so the kit draws other samples. On the width axis the σ rose by a tenth over the run before it, and the tail's current does not explain that: the budget of `mapgm::comparator::evaluate` at tt and y = 1.0 V, on the sizes above, gives 2.411, 2.415 and 2.418 mV for tails of 78.6, 100 and 120.9 nA. The tail's and the load's units change the order in which the kit draws the column's mismatch, so the 40 samples are other samples, and a σ from 40 samples is known to about ±11 %. Section 8 holds the predicted σ against a Monte Carlo of the bench.
 
@@ -244,17 +246,40 @@ In refresh the comparator must decide within half a code step, 10 µs, at 2 mV p
 | sf | 10.55 to 10.65 | 13.03 to 14.96 | 2.11 to 2.27 | 2.60 to 2.77 | 1.20 / 0.60 | 1.59 to 1.60 / 0.81 to 0.86 |
 | fs | 10.36 to 10.78 | 9.80 to 14.76 | 2.20 to 2.30 | 2.32 to 2.81 | 1.20 / 0.60 | 1.40 to 1.72 / 0.80 to 0.97 |
 
-The trips lie 0.05 to 1.45 mV under y. Before, the comparator decided inside the next code below 6 mV at ss_cold, so a conversion there read y several millivolts higher than learning does.
+The trips lie 0.05 to 1.45 mV under y. In the sign-off stage of `.ci/run` at commit c2647ab, on two cores, the bench took 26 to 39 s a corner, 162 s in all, and the worst decision at 2 mV was 8.36 µs, at ss_cold and y = 1.5 V, down. Before, the comparator decided inside the next code below 6 mV at ss_cold, so a conversion there read y several millivolts higher than learning does.
 
 `mapgm size` sizes the tail from a delay rule. It reads the column's PTAT bias alone at each corner, PB's current and one sink unit's, and from the operating points of the front end at each corner and level it takes the node capacitances of the replica output, RD, the pair's output and O2 (gate, junction and overlap terms of the devices on each), the followers' and the pair's conductances, and the pair's output one code before each edge. It then integrates, in small steps, the replica output settling on the new code as a follower in weak inversion does, RD kicked by the pair's common source and output through the RD device's gate capacitances and pulled back by the cell's follower, the pair's output charged by I·tanh(v·gm/ID/2) against its output conductance, and O2 moved by the gain stage's nfet against its load, until O2 crosses half the supply. The tail grows by forty units, one gain-load unit's share, until the slowest decision lies within the aim of 7 µs, 70 % of the limit. The tail alone cannot meet the aim, because the replica output's and RD's time constants set most of the decision at ss_cold. With the sinks of two units and a replica of two, as before, the rule's slowest decision at ss_cold is 21.0 µs on forty tail units and 19.4 µs on eighty, where the tail also runs out of headroom at y = 1.5 V; with six sink units it is 9.6 and 8.1 µs (the rule on the pair of 54.565 µm, runs of 2026-12-21). So the replica chain is now four times the readout chain and the sinks eight units, both design inputs, and the solver keeps forty tail units, with the slowest decision of the rule at 6.61 µs at ss_cold, y = 1.5 V, down (`make size` of 2026-12-21). The load's unit shrank from 12 / 1 to 3 / 1 µm, twenty units of the same area each side, because the gain stage's nfet is one of them and its gate was the largest capacitance on the pair's output.
 
 The rule is held against the delay bench at ss_cold and y = 1.0 V by `make predict`: 5.64 µs against 6.94 µs up (0.812) and 6.76 µs against 8.18 µs down (0.826), on the schematic cells (`make predict` of 2026-12-21). It reads 0.82 to 0.88 of the bench at tt as well, so it is some 15 % fast everywhere, and the aim of 70 % covers that. It left out the overlap capacitances at first, with which it read half the bench.
 
-The column draws more current for this. The tail is 484 nA at tt and 956 nA at ff_hot, where it was 121 and 239 nA, and the supply current of one column with one cell, read 4 ms after a ramp from a dead supply by the bias bench, is given below (@@SUPPLY@@).
+The column draws more current for this. The tail is 484 nA at tt and 956 nA at ff_hot, where it was 121 and 239 nA. The supply current of one column with one cell, read 4 ms after a ramp from a dead supply by the bias bench, is given below, now from `signoff run signoff/lvq_column.toml` of 2026-12-21 on the present sizes and before from that of 2026-12-21 on the sizes of commit 89153aa, where it was read at the operating point, which then agreed with the transient within 0.01 %.
+
+| corner | supply before | supply now |
+|---|---|---|
+| tt | 1.32 µA | 1.70 µA |
+| ss_cold | 0.75 µA | 0.85 µA |
+| ff_hot | 2.39 µA | 3.26 µA |
+| sf | 1.32 µA | 1.70 µA |
+| fs | 1.33 µA | 1.72 µA |
+
 
 ### 7.5 Conversion
 
-The conversion bench runs one refresh conversion in six columns, each an lvq_learn with one lvq_cell whose y is forced: 0.497 V, 3 mV below code 2, and the five levels 0.5, 0.515625, 1.0, 1.484375 and 1.5 V, which lie on codes. ARM, a settle of 100 µs, the staircase of codes 0 to 67 at 20 µs each, YDA's return to rest and a pump strobe of 300 µs follow. LSB rests at the other level than the bit each column captures, high in four columns and low in two, so that a capture overwritten by the rest level shows. Each column's static trip is found first by operating points, and the bit expected is the LSB of the first code above y plus the trip; within 2 mV over that code either bit is right, since the comparator need only decide within half a code at 2 mV. A column is wrong when POLB differs from the bit expected, lies between the logic levels, changes when YDA returns to rest, during the strobe or away from its capture, when CMP is high at the first code, or when a reading is missing. The own row refresh_hold_conversion holds the count at zero at every corner. @@CONV@@
+The conversion bench runs one refresh conversion in six columns, each an lvq_learn with one lvq_cell whose y is forced: 0.497 V, 3 mV below code 2, and the five levels 0.5, 0.515625, 1.0, 1.484375 and 1.5 V, which lie on codes. ARM, a settle of 100 µs, the staircase of codes 0 to 67 at 20 µs each, YDA's return to rest and a pump strobe of 300 µs follow. LSB rests at the other level than the bit each column captures, high in four columns and low in two, so that a capture overwritten by the rest level shows. Each column's static trip is found first by operating points, and the bit expected is the LSB of the first code above y plus the trip; within 2 mV over that code either bit is right, since the comparator need only decide within half a code at 2 mV. A column is wrong when POLB differs from the bit expected, lies between the logic levels, changes when YDA returns to rest, during the strobe or away from its capture, when CMP is high at the first code, or when a reading is missing. The own row refresh_hold_conversion holds the count at zero at every corner. The figures below come from ngspice runs of 2026-12-21 of the sign-off's decks at each corner, with the extracted lvq_cell and the schematic of lvq_learn, on the present sizes; "either" marks a column whose trip lies within 2 mV under a code.
+
+| corner | trips, columns 1 to 6 | codes captured | µs into the code, column 1 | POLB | expected | wrong bits | wrong bits, latch clocked by CMP |
+|---|---|---|---|---|---|---|---|
+| tt | −0.14 to −0.06 mV | 2, 2, 3, 34, 65, 66 | 3.1 | 0 0 1 0 1 0 | 0, then either | 0 | 5 |
+| ss_cold | −1.43 to −0.29 mV | 2, 2, 3, 34, 65, 66 | 6.7 | 0 0 1 0 1 0 | 0, then either | 0 | 3 |
+| ff_hot | −0.49 to −0.33 mV | 2, 2, 3, 34, 65, 66 | 2.4 | 0 0 1 0 1 0 | 0, then either | 0 | 2 |
+| sf | −0.10 to −0.02 mV | 2, 2, 3, 34, 65, 66 | 3.0 | 0 0 1 0 1 0 | 0, then either | 0 | 2 |
+| fs | −0.33 to −0.10 mV | 2, 2, 3, 34, 65, 66 | 3.0 | 0 0 1 0 1 0 | 0, then either | 0 | 1 |
+
+The cell 3 mV below code 2 sees 3.3 mV past its trip at that code and decides 2.4 to 6.7 µs into it, the time from the code's start including its edge of 2 µs. The cells on codes lie 0.02 to 1.43 mV under their trip and decide 4.2 to 17.1 µs into the code, at ss_cold late in it, where either bit is right. With the latch clocked by CMP, the fault of section 10, POLB changes when YDA returns to rest or during the strobe in one to five columns at every corner.
+
+The bench's code edges take 2 µs. With edges of 0.1 µs the flag or a pair of the latch in a column flipped at an edge of LSB, with no clock and CMP low, at tt and ss_cold, and with edges of 1 µs it did so at sf, in 4 of 6 columns; runs that differed only in the edge or the time step flipped other columns or none, and the static gates' inputs held firm at each flip, so the flips are the simulator's (design review D14). The same flips may have been part of the refresh study that found T1. In the sign-off stage of `.ci/run` at commit c2647ab, on a clean clone held to two cores, the bench read no wrong bit at any corner and took 138 to 227 s a corner, 880 s in all; of one run, about 20 s are the reading of the netlist, which grows with the square of the number of columns, and 21 s the nine operating points of the trip search.
+
+
 
 ## 8. Predictions
 
@@ -281,7 +306,7 @@ Each step is predicted from the source current of the tables less the leak of th
 
 ## 9. Sign-off figures
 
-The figures of the extracted cells for the first cut, for the sizes before the leak bound was taken on the final sizes and for the present sizes are given below, each a range over y = 0.6, 1.0 and 1.4 V. The last two columns have the benches fed by the column's own bias from lvq_learn, which runs on its schematic until it is drawn, so those figures are met on the schematic. The first cut's come from the sign-off stage of `.ci/run` at commit 64f3433, the others from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the sizes of commit 3f174c9 and of 2026-12-21 on the present sizes.
+The figures of the extracted cells for the first cut, for the sizes before the leak bound was taken on the final sizes and for the present sizes are given below, each a range over y = 0.6, 1.0 and 1.4 V. The last two columns have the benches fed by the column's own bias from lvq_learn, which runs on its schematic until it is drawn, so those figures are met on the schematic. The first cut's come from the sign-off stage of `.ci/run` at commit 64f3433, the others from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the sizes of commit 3f174c9 and of 2026-12-21 on the present sizes, whose steps, droop and POLB edge equal to the printed digit those of the run before the delay rule.
 
 | figure | first cut | before | now | limit |
 |---|---|---|---|---|
@@ -295,16 +320,16 @@ The figures of the extracted cells for the first cut, for the sizes before the l
 | down step, sf | | 3.47 to 3.60 mV | 3.67 to 3.80 mV | 1 to 10 mV |
 | up step, fs | | 3.49 to 3.62 mV | 3.69 to 3.82 mV | 1 to 10 mV |
 | down step, fs | | 3.48 to 3.62 mV | 3.70 to 3.84 mV | 1 to 10 mV |
-| asymmetry, worst of 40 samples | 21.28 % | 20.40 % | 21.70 % | 30 % |
+| asymmetry, worst of 40 samples | 21.28 % | 20.40 % | 22.60 % | 30 % |
 | droop at 85 °C, worst corner | 0.137 mV/ms | 0.175 mV/ms | 0.144 mV/ms | 5 mV/ms (stretch) |
 | change of y at a POLB edge | 0.23 mV | 0.17 mV | 0.14 mV | 1 mV (own row) |
 | cell area | 528.56 µm² | 528.16 µm² | 594.60 µm² | 600 µm² |
 
-The steps rose by 5 to 13 %, since the pump is now sized for 4 mV on the store and its gates where it was sized for 4 mV on the MiM, and the down step at ss_cold most, by 0.48 mV. The droop fell with the larger store, and the extracted cell's droop at ff_hot is 1.11 times the schematic's where it was 1.20 times. The 40 samples of the asymmetry are other samples, since the cell's devices changed, and the worst of them lies 8.3 points under the limit, close to the solver's expected worst of 22.4 %. The pump bias is 121.85 × 51.55 µm (6,281 µm²), against 6,366 µm² before (sign-off run's figure lvq_pumpbias.area_um2).
+The steps rose by 5 to 13 %, since the pump is now sized for 4 mV on the store and its gates where it was sized for 4 mV on the MiM, and the down step at ss_cold most, by 0.48 mV. The droop fell with the larger store, and the extracted cell's droop at ff_hot is 1.11 times the schematic's where it was 1.20 times. The 40 samples of the asymmetry are other samples, since the column's devices changed, and the worst of them, 22.60 %, lies 7.4 points under the limit, close to the solver's expected worst of 22.4 % (21.70 % on the samples before the delay rule). The pump bias is 121.85 × 51.55 µm (6,281 µm²), against 6,366 µm² before (sign-off run's figure lvq_pumpbias.area_um2).
 
 ## 10. Faults
 
-Four faults are planted by the sign-off run against these parts. Each is a patch in tests/faults/, which `tclsh tests/faults/generate.tcl` writes again after a change of the sizes or the layout.
+Five faults are planted by the sign-off run against these parts. Each is a patch in tests/faults/, which `tclsh tests/faults/generate.tcl` writes again after a change of the sizes or the layout, except the capture flag's, a patch of the netlist written once.
 
 | fault | patch | must fail | result in the sign-off run |
 |---|---|---|---|
@@ -312,8 +337,9 @@ Four faults are planted by the sign-off run against these parts. Each is a patch
 | MiM top contact opened | the store's via3 left out of the layout script | spec:step_up | caught: up step −15.8 to +6.6 mV and down step 11.9 to 19.4 mV over the corners |
 | gm/ID swapped for ID/gm | the look-up | `make predict`, "row asymmetry sigma % disagrees" | caught: predicted σ of the asymmetry 0.0108 % against 6.65 % |
 | comparator pair L cut | cmp_pair_l of the sizing file cut from 1.5 to 0.35 µm | spec:offset | caught: σ 4.37 mV |
+| capture flag bypassed | the latch clocked by CMP in refresh, as before the flag | spec:refresh_hold_conversion | caught at tt, ss_cold and ff_hot: 5, 3 and 2 wrong bits (sf and fs had not ended when this report was written) |
 
-The results are those of `signoff run signoff/lvq_column.toml` of 2026-12-21; each fault turns a row met on the schematic into one missed on the schematic. Under the cut pair the offset of the worst level of each sample has σ 4.37 mV over the same 40 samples against the limit of 3 mV, on the schematic of lvq_learn.
+The results are those of `signoff run signoff/lvq_column.toml` of 2026-12-21, the first four on the sizes before the delay rule and the fifth from the sign-off stage of `.ci/run` at commit c2647ab; each fault turns a row met on the schematic into one missed on the schematic. Under the cut pair the offset of the worst level of each sample has σ 4.37 mV over the same 40 samples against the limit of 3 mV, on the schematic of lvq_learn.
 
 Y is now labelled on the island, the devices' side of the via3 (design review T8), so under the opened contact the bench drives and reads the node that the devices see, which keeps only its gates and wiring. The detached top plate is then a floating node, and ngspice's operating point finds the matrix singular there, falls back to gmin stepping and leaves the three cells at 0.277 V whatever their initial condition, so the step bench reads one step at every level of a corner. The up step is negative at tt and sf, the down step is 12 to 19 mV against the 3.5 to 4.4 mV of the good cell, and the row step_up fails at tt and sf. Before the repair the bench read the detached plate and 0.009 to 0.012 mV.
 
@@ -321,32 +347,37 @@ The gm/ID fault is judged on the text "row asymmetry sigma % disagrees", which o
 
 ## 11. Run time
 
-CI runs `make test`, whose stages are timed on a clean clone held to two cores with `taskset -c 0,1`. The stage times at commit f8412ba (before the width axis), at commit 3f174c9 (the length axis) and at commit 28b88f1 (the leak bound on the final sizes) are given below in seconds, against the budgets of the plan.
+CI runs `make test`, whose stages are timed on a clean clone held to two cores with `taskset -c 0,1`. The stage times at commit f8412ba (before the width axis), at commit 3f174c9 (the length axis), at commit 28b88f1 (the leak bound on the final sizes) and at commit c2647ab (the refresh conversion) are given below in seconds, against the budgets of the plan.
 
-| stage | before | length axis | leak bound | budget |
-|---|---|---|---|---|
-| characterisation and Pelgrom fits | 114 | 266 | 264 | 360 |
-| tcltest suite | 95 | 109 | 117 | 180 |
-| sizing | 71 | 76 | 113 | |
-| netlists and layouts | 26 | 25 | 27 | 180 |
-| prediction check | 320 | 528 | 560 | |
-| sign-off run, faults included | 3,361 | 1,685 | 1,617 | 2,700 |
+| stage | before | length axis | leak bound | conversion | budget |
+|---|---|---|---|---|---|
+| characterisation and Pelgrom fits | 114 | 266 | 264 | 326 | 360 |
+| tcltest suite | 95 | 109 | 117 | 194 | 180 |
+| sizing | 71 | 76 | 113 | 132 | |
+| netlists and layouts | 26 | 25 | 27 | 33 | 180 |
+| prediction check | 320 | 528 | 560 | 771 | |
+| sign-off run, faults included | 3,361 | 1,685 | 1,617 | over 3,100, not ended | 2,700 |
 | leak check | | | 0 | |
-| whole run | 3,987 | 2,689 | 2,698 | 3,600 |
+| whole run | 3,987 | 2,689 | 2,698 | over 4,600, not ended | 3,600 |
 
 The sizing now runs two store rounds, each with the step bench and the store bench beside it and a leak balance, where it ran one, so it takes 37 s more; one run of the store bench takes about 10 s on one core, most of it the kit's loading. The time of each bench's runs in the sign-off run, summed from the timestamps of their files, and of each fault, from its first to its last file, is given below in seconds.
 
-| bench or fault | runs | before | length axis | leak bound |
-|---|---|---|---|---|
-| step | 45 | 881 | 325 | 337 |
-| droop | 5 | 22 | 14 | 12 |
-| distance | 45 | 2,736 | 217 | 222 |
-| offset | 40 | 128 | 135 | 134 |
-| learn | 5 | 35 | 34 | 40 |
-| bias | 5 | 17 | 12 | 16 |
-| fault up_source_w_doubled | | 1,436 | 683 | 507 |
-| fault gmid_swapped | | 303 | 476 | 470 |
-| fault comparator_pair_l_cut | | 127 | 245 | 262 |
-| fault mim_top_contact_open | | 121 | 104 | 59 |
+| bench or fault | runs | before | length axis | leak bound | conversion |
+|---|---|---|---|---|---|
+| step | 45 | 881 | 325 | 337 | 470 |
+| droop | 5 | 22 | 14 | 12 | 18 |
+| distance | 45 | 2,736 | 217 | 222 | 297 |
+| offset | 40 | 128 | 135 | 134 | 212 |
+| learn | 5 | 35 | 34 | 40 | 74 |
+| bias | 5 | 17 | 12 | 16 | 26 |
+| delay | 5 | | | | 162 |
+| conversion | 5 | | | | 880 |
+| fault up_source_w_doubled | | 1,436 | 683 | 507 | 768 |
+| fault gmid_swapped | | 303 | 476 | 470 | 805, not ended |
+| fault comparator_pair_l_cut | | 127 | 245 | 262 | 306 |
+| fault mim_top_contact_open | | 121 | 104 | 59 | 161 |
+| fault capture_flag_bypassed | | | | | 840, not ended |
+
+At commit c2647ab the run did not end within the budget of 3,600 s. At 4,600 s after its start the sign-off stage was still in its faults check, with the gm/ID fault's run of `make predict` and the capture flag's conversion runs at sf and fs left, and this report was written then. The faults check ran a clean `make predict` first, which took 1,225 s beside the faults, and the gm/ID fault runs it again. The prediction check itself rose from 560 to 771 s, of which the delay bench at ss_cold took 97 s, and the characterisation, whose code did not change, from 264 to 326 s on the same machine kind. The refresh conversion added the delay bench (162 s of runs), the conversion bench (880 s of runs) and its fault. The work to bring `.ci/run` back within its budget is open (design review T10).
 
 The distance bench runs each of its two sweeps once for all three cells, where before the width axis it ran each three times, and the step, droop and distance benches take the column's bias from lvq_learn's schematic, which carries the pump bias as 31 devices with m where the extracted pump bias has 497. That time returns when lvq_learn is drawn and extracted. The crc32 that each table file carries lets the look-up take the tables of the length axis, 2.5 times as large, without reading every value again (characterisation report, section 2).
