@@ -973,7 +973,6 @@ proc mapgm::comparator::size {design limits} {
             break
         }
     }
-    set step [expr {min($step, $tailSteps)}]
 
     # worst point of the budget
     set worst ""
