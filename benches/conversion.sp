@@ -10,13 +10,13 @@ lvq conversion bench: one refresh conversion of six columns at and beside codes
 .param code0  = 0.46875
 .param code   = 15.625m
 .param tedge  = 1u
-.param tstep  = 2u
+.param tstep  = 5n
 .param tcode  = 20u
 
-* The code edges take 2 us. With faster edges ngspice flipped the flag or
-* a pair of the latch of a column at an edge of LSB, with no clock and no
-* change of CMP: at tt and ss_cold with edges of 0.1 us, and at sf with
-* edges of 1 us, in runs that differed only in the edge or the time step.
+* The code edges take 5 ns, as from a logic buffer. With edges of 2 us,
+* or of 5 ns at the default trtol, ngspice flipped the flag or a pair of
+* the latch of a column at an edge of LSB, with no clock and no change of
+* CMP, at tt and sf (design review D14).
 .param aon    = 10u
 .param tarm   = 5u
 .param tset   = 100u
@@ -382,13 +382,12 @@ Xc6    x6 vbn6 vbp6 vdn6 sn spb polb6 sel rd6 vbf6 vbt6 zp zn vdd 0 lvq_cell
 .csparam y5      = {y5}
 .csparam y6      = {y6}
 
-* Gear, as in the learn bench. In trial runs at tt, ss_cold, ff_hot and
-* fs, Gear too let the flag or a cross-coupled pair of the latch jump state
-* within one time step, with no input that could set it, at a code edge or
-* shortly before CMP rose. A POLB that leaves the preset before the code
-* in which CMP rises, or changes after its capture, is counted wrong
-* below, so such a jump fails the row unless it lands in that code.
-.option method=gear
+* Gear with trtol = 1, which takes the estimate of each step's truncation
+* error at its full size, where the default of 7 divides it by seven. A
+* POLB that leaves the preset before the code in which CMP rises, or
+* changes after its capture, is counted wrong below, so a jump of the
+* latch with no clock fails the row unless it lands in that code.
+.option method=gear trtol=1
 
 .control
 * static trip of each column

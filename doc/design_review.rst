@@ -10,7 +10,7 @@ before any cell was drawn (R1 to R10), by a second reading of the plan and
 its specification (S1 to S3), while the template cell was being sized
 and drawn (D1 to D5), while the column circuit was being designed
 (D6 to D11), while the length axis of the device tables was repaired
-(D12 and D13), while the refresh conversion was built (D14), by the third reading of the plan after the column circuit's
+(D12 and D13), while the refresh conversion was built and mended (D14 and D15), by the third reading of the plan after the column circuit's
 schematic (T1 to T10) and by the fourth reading after the tables by
 width (V1 and V2), the last two entered here as each is mended or, where
 it stays open, taken as far as it goes. Each row
@@ -302,26 +302,29 @@ will bring it, and the open item stands in signoff/pending.
    * - D14
      - high
      - ngspice flips bistable logic of lvq_learn without a cause in the
-       circuit. In the conversion bench, at an edge of LSB and with no
-       clock and CMP low, the capture flag or a cross-coupled pair of the
-       latch of a column changed state between two time points: at tt
-       and ss_cold with code edges of 0.1 us, at sf with edges of 1 us,
-       in other columns or none when only the edge or the maximum time
-       step changed, and more often with a smaller step. The static
-       gates' inputs held firm at every flip. Separately, the bias
-       bench's operating point at ss_cold leaves the flag's READY latch
-       at its metastable point, both outputs at 0.78 V, and reads 0.64 uA
-       more than the started column, so its row bias_started reads 0
-       there; a node set on the latch did not move it.
-     - The conversion bench's code edges take 2 us, with which no column
-       flipped at any corner in the runs of the present design (sizing
-       report, section 7.5). The cause in the simulator is not found: a
-       tighter reltol or chgtol, the trapezoidal rule and smaller steps
-       did not remove the flips. The bias bench's reference at ss_cold is
-       not mended; the column starts there (0.847 uA 4 ms after the ramp,
-       settled by 2 ms).
-     - conversion bench at every corner; stretch row bias_started, which
-       reads 0 at ss_cold
+       circuit: at an edge of LSB, with the latch's clock steady, the
+       flag or a cross-coupled pair of the latch changes state between
+       two time points. In the conversion bench with code edges of 2 us
+       it happened at tt and sf under Gear at the default trtol and at
+       trtol 1, with first-order Gear, with reltol 1e-4 and with the step
+       bounded to 0.2 or 0.5 us; a capture run of one sample flipped or
+       not as only its end time changed.
+     - The conversion and capture benches give every edge 5 ns and
+       integrate by Gear with trtol 1, with which no column of either
+       flipped at any corner or condition in the sign-off runs of the
+       present column (sizing report, sections 7.5 and 7.6). The capture
+       bench counts a change of POLB with no clock apart, as
+       unclocked_changes. The cause in the simulator is not found.
+     - conversion bench at every corner; capture bench, figure
+       unclocked_changes
+   * - D15
+     - high
+     - With the row selected as ARM rose, CMP could stand high when ARM
+       ended and set the flag before any code, so the latch took the
+       resting LSB at fs and sf, most at -40 C.
+     - ARM holds OUT low and O2 high, so CMP is low when ARM ends.
+     - capture bench, rows refresh_hold_capture_*; fault
+       comparator_reset_removed
    * - T1
      - high
      - In refresh the latch was clocked by CMP. After a correct capture
@@ -333,15 +336,11 @@ will bring it, and the open item stands in signoff/pending.
        since STROBE falls with D equal to the stored bit.
      - A capture flag of two NOR gates, set by CMP and cleared by ARM,
        clocks the latch in refresh, so that CLK rises once per
-       conversion and not when CMP falls. The conversion bench found that
-       at fs, with y at 0.497 and 0.5 V, CMP stands high while ARM holds
-       both inputs of the pair low, so the flag set as ARM fell and the
-       latch took the resting LSB. The flag is therefore set only after
-       CMP has been low once since ARM: a second NOR latch, READY, is set
-       by CMP's inverse and cleared by ARM, and the flag's set input is
-       CMP and READY. The conversion bench reads no wrong bit at any
-       corner, and with the latch clocked by CMP again it reads 2 to 5
-       at every corner (sizing report, section 7.5).
+       conversion and not when CMP falls. ARM holds OUT low and O2 high
+       (D15), so CMP is low when ARM ends and only a flip sets the flag.
+       The conversion bench reads no wrong bit at any corner, and with
+       the latch clocked by CMP again it reads 1 to 5 at every corner
+       (sizing report, section 7.5).
      - row refresh_hold_conversion of the conversion bench at every
        corner in the sign-off run; the fault capture_flag_bypassed,
        which clocks the latch from CMP again

@@ -88,6 +88,13 @@ XMN2  OUT  D1   VSS  VSS sky130_fd_pr__nfet_01v8 W={cmp_load_w} L={cmp_load_l} m
 * pair balances.
 XMG   O2   OUT  VSS  VSS sky130_fd_pr__nfet_01v8 W={gain_n_w} L={gain_n_l}
 XMGL  O2   PB   VDD  VDD sky130_fd_pr__pfet_01v8 W={gain_p_w} L={gain_p_l} m={gain_p_m} mult={gain_p_m}
+
+* comparator reset on ARM
+* ARM holds both inputs of the pair low, where mismatch alone would set
+* CMP, so ARM also holds OUT low and O2 high. CMP is then low when ARM
+* ends, at any width of ARM, and the flag sets only on a flip.
+XMAO  O2   ARMB VDD  VDD sky130_fd_pr__pfet_01v8 W={arm_w} L={arm_l}
+XMAZ  OUT  ARM  VSS  VSS sky130_fd_pr__nfet_01v8 W={arm_w} L={arm_l}
 XMCN  CMP  O2   VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
 XMCP  CMP  O2   VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 
@@ -103,28 +110,13 @@ XMAP  ARMB   ARM   VDD VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 * CMP falls slowly when YDA returns to rest, because the gain stage pulls
 * O2 up with a few nanoamperes, and D follows LSB again by then. The flag
 * gives the latch one rising clock per conversion and none on that fall.
-* While ARM discharges RD and the replica output, both inputs of the pair
-* sit low and CMP may stand high at fs, so the flag is set only after CMP
-* has been low once since ARM: READY, cleared by ARM, is set by CMPB.
-XMCBN CMPB  CMP   VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMCBP CMPB  CMP   VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
-XMR1  READY ARM   VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMR2  READY RB    VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMR3  R1    ARM   VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
-XMR4  READY RB    R1   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
-XMR5  RB    CMPB  VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMR6  RB    READY VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMR7  R2    CMPB  VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
-XMR8  RB    READY R2   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 XMF1  FLAG  ARM   VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
 XMF2  FLAG  FLAGB VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
 XMF3  F1    ARM   VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 XMF4  FLAG  FLAGB F1   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
-XMF5  FLAGB CMP   F3   VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
-XMF9  F3    READY VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
+XMF5  FLAGB CMP   VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
 XMF6  FLAGB FLAG  VSS  VSS sky130_fd_pr__nfet_01v8 W={logic_n_w} L={logic_l}
 XMF7  F2    CMP   VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
-XMF10 F2    READY VDD  VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 XMF8  FLAGB FLAG  F2   VDD sky130_fd_pr__pfet_01v8 W={logic_p_w} L={logic_l}
 
 * clock select, STROBE when learning and the flag in refresh

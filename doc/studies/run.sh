@@ -37,3 +37,7 @@ for corner in "tt 27 1.8" "ss -40 1.62" "ff 85 1.98"; do
   set -- $corner
   run settle "$1" "$2" "$3"
 done
+for corner in "tt 27 1.8" "ss -40 1.62" "ff 85 1.98" "sf 27 1.8" "fs 27 1.8" "fs 85 1.98" "fs -40 1.62" "sf -40 1.62"; do
+  set -- $corner
+  run arm "$1" "$2" "$3"
+done

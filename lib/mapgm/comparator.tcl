@@ -36,7 +36,7 @@ namespace eval mapgm::comparator {
 
     # sizes of the cell and the column drawn as chosen
     variable fixed {rd_w rd_l rd_m sel_w sel_l gain_n_w gain_n_l gain_p_w gain_p_l
-                    logic_n_w logic_p_w logic_l}
+                    logic_n_w logic_p_w logic_l arm_w arm_l}
 
     # devices
     variable nfet sky130_fd_pr__nfet_01v8
@@ -497,6 +497,8 @@ proc mapgm::comparator::Deck {sizes corner name levels currents {before 0}} {
         "xmgl o2  vbt vdd vdd $pfet w=$gain_p_w l=$gain_p_l m=$gain_p_m mult=$gain_p_m" \
         "xmcn cmp o2  0   0 $nfet w=$logic_n_w l=$logic_l" \
         "xmcp cmp o2  vdd vdd $pfet w=$logic_p_w l=$logic_l" \
+        "xmaz out 0   0   0 $nfet w=$arm_w l=$arm_l" \
+        "xmao o2  vdd vdd vdd $pfet w=$arm_w l=$arm_l" \
         .control
     set index 0
     foreach level $levels {
@@ -521,9 +523,10 @@ proc mapgm::comparator::Deck {sizes corner name levels currents {before 0}} {
                 refs_c [list xmp1 $lvt cgg xmp1 $lvt cgso xmp1 $lvt cgdo xmqs $nfet capbd \
                            xmqs $nfet cgdo xmql $nfet capbs xmql $nfet capbd xmrp $nfet capbs] \
                 out_c  [list xmg $nfet cgg xmg $nfet cgso xmg $nfet cgdo xmp2 $lvt capbd \
-                           xmn2 $nfet capbd xmn2 $nfet cgd xmn2 $nfet cgdo] \
+                           xmn2 $nfet capbd xmn2 $nfet cgd xmn2 $nfet cgdo \
+                           xmaz $nfet capbd xmaz $nfet cgdo] \
                 o2_c   [list xmg $nfet capbd xmg $nfet cgdo xmgl $pfet capbd xmgl $pfet cgdo \
-                           xmcn $nfet cgg xmcp $pfet cgg] \
+                           xmcn $nfet cgg xmcp $pfet cgg xmao $pfet capbd xmao $pfet cgdo] \
                 out_g  [list xmp2 $lvt gds xmn2 $nfet gds] \
                 rd_c   [list xmp2 $lvt cgg xmp2 $lvt cgso xmp2 $lvt cgdo xmrs $nfet capbd \
                            xmrs $nfet cgdo xmsl $nfet capbs xmsl $nfet capbd xmrd $nfet capbs] \

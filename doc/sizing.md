@@ -138,13 +138,16 @@ lvq_learn in spice/lvq_learn.spice is the column's learn and refresh circuit, wi
 | replica follower | readout device at four times the cell's current, with four always-on select units | 16 fingers of 5 / 1 µm, 4 × 8 / 0.15 µm |
 | follower sinks | RD and the replica output, on NB | 8 and 32 units of 4 / 4 µm |
 | ARM discharge | RD, and the replica output with one switch for each select unit | 0.42 / 0.5 µm |
+| comparator reset | nfet from OUT to ground and pfet from VDD to O2, both on while ARM is high | 0.42 / 0.5 µm |
 | comparator | pfet_01v8_lvt pair, its n-well on VDD, nfet mirror load, pfet tail on PB | 50.995 / 1.5 µm, 20 units of 3 / 1 µm and 40 units of 4 / 1 µm |
 | gain stage | nfet on the pair's output at the load's current density, pfet load on PB | 3 / 1 and 4 / 1 µm |
 | output and logic | inverters, capture flag of two NOR gates, clock and data selects, six-NAND latch with ARM as preset | 0.42 and 0.84 / 0.15 µm |
 | VBF reference | two sink units into a pfet mirror, into the diode of lvq_pumpbias | 4 / 4 and 2 / 4 µm |
 | PTAT bias | two pnp_05v5 at 1:8, lvt core mirror and nfets, lvt nfet resistor with its gate on VDD, start-up | see below |
 
-The pair's output swings only up to its common source, near 0.4 V at y = 0.5 V, so a gain stage at the load's current density sits between the pair and the output inverter and trips where the pair balances. In learning the latch samples NOT CMP at STROBE. In refresh it is clocked by a capture flag, two NOR gates that CMP sets and ARM clears, so it captures LSB once, when CMP first rises, and sees no edge when CMP falls again as YDA returns to rest; clocked by CMP itself, it lost the captured bit on that fall (design review T1). The latch is edge-triggered and built of six NAND gates, and ARM presets POLB high, a down step.
+The pair's output swings only up to its common source, near 0.4 V at y = 0.5 V, so a gain stage at the load's current density sits between the pair and the output inverter and trips where the pair balances. In learning the latch samples NOT CMP at STROBE. In refresh it is clocked by a capture flag, two NOR gates that CMP sets and ARM clears, so it captures LSB once, when CMP first rises, and sees no edge when CMP falls again as YDA returns to rest; clocked by CMP itself, it lost the captured bit on that fall (design review T1). While ARM holds both inputs of the pair low, mismatch alone would decide CMP, so ARM also holds OUT low and O2 high. CMP is then low when ARM ends, whatever the width of ARM, and only a flip of the comparator sets the flag (design review D15). The latch is edge-triggered and built of six NAND gates, and ARM presets POLB high, a down step.
+
+A refresh cycle selects a row and raises ARM with it. ARM discharges RD and the replica output, presets POLB high, clears the flag and resets the comparator. It must last at least 0.1 µs, about ten times the slowest discharge: after ARM rises with an edge of 5 ns, RD comes within 10 mV of its level under ARM in 9.5 ns at worst (fs, 85 °C and 1.98 V, from a cell at 1.5 V), the replica output in 6.3 ns and O2 within 10 mV of the supply in 3.7 ns, and with ARM of 0.1 µs no latch was clocked before the comparator flipped, at each of the five corners and the three conditions of section 7.6 (arm study of doc/studies/run.sh on the schematic cells, output of 2026-12-21). The benches hold ARM for 2 to 5 µs. YDA rests below code 0 through ARM and then climbs the 68 codes of 20 µs, LSB following each code; the flag clocks the latch once, when CMP first rises, and the pump strobe follows YDA's return to rest. In learning, STROBE samples NOT CMP after ARM and a settle, and the pump strobe follows.
 
 The PTAT core puts UT·ln 8 across an nfet_01v8_lvt of 0.42 / 20 µm with its gate on VDD. Its mirror is 20 units of pfet_01v8_lvt 1 / 2 µm and its nfets lvt 20 / 2 µm, because with standard devices the core had no headroom at ss_cold (design review D6). One mirror unit feeds the grounded diode NB of 16 sink units; a copy of 16 units feeds the standard pfet diode PB of 4 / 1 µm, which the tail's forty units and the gain load mirror. The start-up senses a copy of the core current (design review D7). The bias of the ptat study of doc/studies/run.sh, read 450 µs after a ramp from a dead supply, is given below, with the tail of ten 4 µm units (output of 2026-12-20) and of the forty units drawn now (output of 2026-12-21). The supply is that of the bias with the tail.
 
@@ -156,7 +159,7 @@ The PTAT core puts UT·ln 8 across an nfet_01v8_lvt of 0.42 / 20 µm with its ga
 | sf | 121.0 nA | 484.2 nA | 0.71 nA | 503 nA | 866 nA | 64 µs |
 | fs | 122.4 nA | 489.5 nA | 0.71 nA | 498 nA | 866 nA | 67 µs |
 
-The solver reads the same bias at each corner from an operating point and gives the PB diode 12.04, 3.16, 23.73, 12.07 and 12.16 nA and the sink unit 0.687, 0.187, 1.321, 0.690 and 0.694 nA at tt, ss_cold, ff_hot, sf and fs (`make size` of 2026-12-21); the offset budget and the delay rule take those currents. The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 33 and 31 µs after ARM (settle study of doc/studies/run.sh, output of 2026-12-21). Both overshoot when ARM falls, and the replica output returns on its sink current alone, so the study takes the last time each leaves a band of 1 mV about its final value. Before, it took the first entry into the band, 33 and 18 µs on the sizes before the delay rule, which an overshoot passes on its way up. The trip lags a ramp by 1 to 3 µs at tt (section 7.1). The bias bench starts the column with one cell from a dead supply, and 4 ms after the ramp its supply current lies within 0.2 % of the operating point at full supply at tt, ff_hot, sf and fs (section 7.4 gives the currents). At ss_cold it reads 0.847 µA against 1.488 µA at the operating point, and its row bias_started reads 0: the operating point leaves the capture flag's READY latch at its metastable point, both outputs at 0.78 V, where the transient clears it with ARM and keeps it cleared while CMP stays high. The bias is started there, and the bench's reference, not the column, is at fault; a node set on the latch did not move the operating point (design review D14). ARM at the end of the ramp presets the latch (design review D10).
+The solver reads the same bias at each corner from an operating point and gives the PB diode 12.04, 3.16, 23.73, 12.07 and 12.16 nA and the sink unit 0.687, 0.187, 1.321, 0.690 and 0.694 nA at tt, ss_cold, ff_hot, sf and fs (`make size` of 2026-12-21); the offset budget and the delay rule take those currents. The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 33 and 31 µs after ARM (settle study of doc/studies/run.sh, output of 2026-12-21). Both overshoot when ARM falls, and the replica output returns on its sink current alone, so the study takes the last time each leaves a band of 1 mV about its final value. Before, it took the first entry into the band, 33 and 18 µs on the sizes before the delay rule, which an overshoot passes on its way up. The trip lags a ramp by 1 to 3 µs at tt (section 7.1). The bias bench starts the column with one cell from a dead supply, and 4 ms after the ramp its supply current lies within 0.01 % of the operating point at full supply at every corner (section 7.4 gives the currents). ARM at the end of the ramp presets the latch (design review D10).
 
 ### 7.1 Offset
 
@@ -236,50 +239,62 @@ The tail of forty units mirrors 39.9, 481 nA at tt, and the sinks of eight and t
 
 ### 7.4 Decision time
 
-In refresh the comparator must decide within half a code step, 10 µs, at 2 mV past its trip at every corner, since LSB changes at the next code edge (design review T2). The delay bench holds y at 0.5, 1.0 and 1.5 V in three columns in refresh mode, finds each column's static trip by a DC sweep of the reference in steps of 0.1 mV, and steps the reference by one code from one side of the trip to 2, 5 and 10 mV past it, up (CMP rises) and down (CMP falls). It prints the time from the middle of each edge to CMP crossing half the supply, and an edge without a decision within 40 µs prints 40. The own row refresh_hold_delay holds both 2 mV decisions of each column within 10 µs. The decision times at 2 mV, over the three levels, before and after the change are given below in µs, from `signoff sim signoff/lvq_column.toml delay --corner CORNER` of 2026-12-21 on the sizes of commit 89153aa and on the present sizes, with the extracted lvq_cell.
+In refresh the comparator must decide within half a code step, 10 µs, at 2 mV past its trip at every corner, since LSB changes at the next code edge (design review T2). The delay bench holds y at 0.5, 1.0 and 1.5 V in three columns in refresh mode, finds each column's static trip by a DC sweep of the reference in steps of 0.1 mV, and steps the reference by one code from one side of the trip to 2, 5 and 10 mV past it, up (CMP rises) and down (CMP falls). It prints the time from the middle of each edge to CMP crossing half the supply, and an edge without a decision within 40 µs prints 40. The own row refresh_hold_delay holds both 2 mV decisions of each column within 10 µs. The decision times at 2 mV, over the three levels, before and after the change are given below in µs, from `signoff sim signoff/lvq_column.toml delay --corner CORNER` of 2026-12-21 on the sizes of commit 89153aa and from `signoff run signoff/lvq_column.toml --only spec` of 2026-12-21 on the present column, with the extracted lvq_cell.
 
 | corner | up, before | down, before | up, now | down, now | up at 5 / 10 mV, now | down at 5 / 10 mV, now |
 |---|---|---|---|---|---|---|
-| tt | 10.63 to 10.84 | 11.76 to 15.06 | 2.20 to 2.37 | 2.44 to 2.81 | 1.20 / 0.60 | 1.48 to 1.61 / 0.88 to 0.99 |
-| ss_cold | 33.18 to 34.28 | 35.95 to 42.84 | 6.81 to 7.31 | 7.56 to 8.33 | 3.80 to 3.98 / 2.00 | 4.75 to 5.02 / 2.87 to 2.98 |
-| ff_hot | 6.15 to 6.18 | 7.10 to 8.91 | 1.27 to 1.39 | 1.52 to 1.71 | 0.78 to 0.79 / 0.36 | 0.82 to 0.98 / 0.58 to 0.59 |
-| sf | 10.55 to 10.65 | 13.03 to 14.96 | 2.11 to 2.27 | 2.60 to 2.77 | 1.20 / 0.60 | 1.59 to 1.60 / 0.81 to 0.86 |
-| fs | 10.36 to 10.78 | 9.80 to 14.76 | 2.20 to 2.30 | 2.32 to 2.81 | 1.20 / 0.60 | 1.40 to 1.72 / 0.80 to 0.97 |
+| tt | 10.63 to 10.84 | 11.76 to 15.06 | 2.20 to 2.36 | 2.51 to 2.80 | 1.20 / 0.60 | 1.54 to 1.61 / 0.93 to 0.99 |
+| ss_cold | 33.18 to 34.28 | 35.95 to 42.84 | 6.94 to 7.23 | 7.67 to 8.40 | 3.81 to 3.99 / 2.00 | 4.80 to 5.06 / 2.93 to 2.99 |
+| ff_hot | 6.15 to 6.18 | 7.10 to 8.91 | 1.24 to 1.38 | 1.51 to 1.77 | 0.78 to 0.79 / 0.36 | 0.82 to 0.99 / 0.58 to 0.60 |
+| sf | 10.55 to 10.65 | 13.03 to 14.96 | 2.18 to 2.21 | 2.60 to 2.78 | 1.20 / 0.60 | 1.59 to 1.60 / 0.82 to 0.89 |
+| fs | 10.36 to 10.78 | 9.80 to 14.76 | 2.20 to 2.30 | 2.36 to 2.83 | 1.20 / 0.60 | 1.40 to 1.72 / 0.80 to 0.97 |
 
-The trips lie 0.05 to 1.45 mV under y. In the sign-off stage of `.ci/run` at commit c2647ab, on two cores, the bench took 26 to 39 s a corner, 162 s in all, and the worst decision at 2 mV was 8.36 µs, at ss_cold and y = 1.5 V, down. Before, the comparator decided inside the next code below 6 mV at ss_cold, so a conversion there read y several millivolts higher than learning does.
+The trips lie 0.02 to 1.43 mV under y, and the worst decision at 2 mV is 8.40 µs, at ss_cold and y = 1.5 V, down. In the sign-off stage of `.ci/run` at commit c2647ab, on two cores, the bench took 26 to 39 s a corner, 162 s in all. Before, the comparator decided inside the next code below 6 mV at ss_cold, so a conversion there read y several millivolts higher than learning does.
 
-`mapgm size` sizes the tail from a delay rule. It reads the column's PTAT bias alone at each corner, PB's current and one sink unit's, and from the operating points of the front end at each corner and level it takes the node capacitances of the replica output, RD, the pair's output and O2 (gate, junction and overlap terms of the devices on each), the followers' and the pair's conductances, and the pair's output one code before each edge. It then integrates, in small steps, the replica output settling on the new code as a follower in weak inversion does, RD kicked by the pair's common source and output through the RD device's gate capacitances and pulled back by the cell's follower, the pair's output charged by I·tanh(v·gm/ID/2) against its output conductance, and O2 moved by the gain stage's nfet against its load, until O2 crosses half the supply. The tail grows by forty units, one gain-load unit's share, until the slowest decision lies within the aim of 7 µs, 70 % of the limit. The tail alone cannot meet the aim, because the replica output's and RD's time constants set most of the decision at ss_cold. With the sinks of two units and a replica of two, as before, the rule's slowest decision at ss_cold is 21.0 µs on forty tail units and 19.4 µs on eighty, where the tail also runs out of headroom at y = 1.5 V; with six sink units it is 9.6 and 8.1 µs (the rule on the pair of 54.565 µm, runs of 2026-12-21). So the replica chain is now four times the readout chain and the sinks eight units, both design inputs, and the solver keeps forty tail units, with the slowest decision of the rule at 6.61 µs at ss_cold, y = 1.5 V, down (`make size` of 2026-12-21). The load's unit shrank from 12 / 1 to 3 / 1 µm, twenty units of the same area each side, because the gain stage's nfet is one of them and its gate was the largest capacitance on the pair's output.
+`mapgm size` sizes the tail from a delay rule. It reads the column's PTAT bias alone at each corner, PB's current and one sink unit's, and from the operating points of the front end at each corner and level it takes the node capacitances of the replica output, RD, the pair's output and O2 (gate, junction and overlap terms of the devices on each), the followers' and the pair's conductances, and the pair's output one code before each edge. Its deck holds the comparator's reset devices, off, on the pair's output and O2. It then integrates, in small steps, the replica output settling on the new code as a follower in weak inversion does, RD kicked by the pair's common source and output through the RD device's gate capacitances and pulled back by the cell's follower, the pair's output charged by I·tanh(v·gm/ID/2) against its output conductance, and O2 moved by the gain stage's nfet against its load, until O2 crosses half the supply. The tail grows by forty units, one gain-load unit's share, until the slowest decision lies within the aim of 7 µs, 70 % of the limit. The tail alone cannot meet the aim, because the replica output's and RD's time constants set most of the decision at ss_cold. With the sinks of two units and a replica of two, as before, the rule's slowest decision at ss_cold is 21.0 µs on forty tail units and 19.4 µs on eighty, where the tail also runs out of headroom at y = 1.5 V; with six sink units it is 9.6 and 8.1 µs (the rule on the pair of 54.565 µm, runs of 2026-12-21). So the replica chain is now four times the readout chain and the sinks eight units, both design inputs, and the solver keeps forty tail units, with the slowest decision of the rule at 6.94 µs at ss_cold, y = 1.5 V, down (`make size` of 2026-12-21 on the present column; 6.61 µs before the comparator's reset on ARM). The load's unit shrank from 12 / 1 to 3 / 1 µm, twenty units of the same area each side, because the gain stage's nfet is one of them and its gate was the largest capacitance on the pair's output.
 
 The rule is held against the delay bench at ss_cold and y = 1.0 V by `make predict`: 5.64 µs against 6.94 µs up (0.812) and 6.76 µs against 8.18 µs down (0.826), on the schematic cells (`make predict` of 2026-12-21). It reads 0.82 to 0.88 of the bench at tt as well, so it is some 15 % fast everywhere, and the aim of 70 % covers that. It left out the overlap capacitances at first, with which it read half the bench.
 
-The column draws more current for this. The tail is 484 nA at tt and 956 nA at ff_hot, where it was 121 and 239 nA. The supply current of one column with one cell, read 4 ms after a ramp from a dead supply by the bias bench, is given below, now from `signoff run signoff/lvq_column.toml` of 2026-12-21 on the present sizes and before from that of 2026-12-21 on the sizes of commit 89153aa, where it was read at the operating point, which then agreed with the transient within 0.01 %.
+The column draws more current for this. The tail is 484 nA at tt and 956 nA at ff_hot, where it was 121 and 239 nA. The supply current of one column with one cell, read 4 ms after a ramp from a dead supply by the bias bench, is given below, now from `signoff run signoff/lvq_column.toml --only spec` of 2026-12-21 on the present column and before from `signoff run signoff/lvq_column.toml` of 2026-12-21 on the sizes of commit 89153aa, where it was read at the operating point, which then agreed with the transient within 0.01 %.
 
 | corner | supply before | supply now |
 |---|---|---|
 | tt | 1.32 µA | 1.70 µA |
 | ss_cold | 0.75 µA | 0.85 µA |
-| ff_hot | 2.39 µA | 3.26 µA |
+| ff_hot | 2.39 µA | 3.15 µA |
 | sf | 1.32 µA | 1.70 µA |
 | fs | 1.33 µA | 1.72 µA |
 
 
 ### 7.5 Conversion
 
-The conversion bench runs one refresh conversion in six columns, each an lvq_learn with one lvq_cell whose y is forced: 0.497 V, 3 mV below code 2, and the five levels 0.5, 0.515625, 1.0, 1.484375 and 1.5 V, which lie on codes. ARM, a settle of 100 µs, the staircase of codes 0 to 67 at 20 µs each, YDA's return to rest and a pump strobe of 300 µs follow. LSB rests at the other level than the bit each column captures, high in four columns and low in two, so that a capture overwritten by the rest level shows. Each column's static trip is found first by operating points, and the bit expected is the LSB of the first code above y plus the trip; within 2 mV over that code either bit is right, since the comparator need only decide within half a code at 2 mV. A column is wrong when POLB differs from the bit expected, lies between the logic levels, changes when YDA returns to rest, during the strobe or away from its capture, when CMP is high at the first code, or when a reading is missing. The own row refresh_hold_conversion holds the count at zero at every corner. The figures below come from ngspice runs of 2026-12-21 of the sign-off's decks at each corner, with the extracted lvq_cell and the schematic of lvq_learn, on the present sizes; "either" marks a column whose trip lies within 2 mV under a code.
+The conversion bench runs one refresh conversion in six columns, each an lvq_learn with one lvq_cell whose y is forced: 0.497 V, 3 mV below code 2, and the five levels 0.5, 0.515625, 1.0, 1.484375 and 1.5 V, which lie on codes. ARM, a settle of 100 µs, the staircase of codes 0 to 67 at 20 µs each with edges of 5 ns, YDA's return to rest and a pump strobe of 300 µs follow. LSB rests at the other level than the bit each column captures, high in four columns and low in two, so that a capture overwritten by the rest level shows. Each column's static trip is found first by operating points, and the bit expected is the LSB of the first code above y plus the trip; within 2 mV over that code either bit is right, since the comparator need only decide within half a code at 2 mV. A column is wrong when POLB differs from the bit expected, lies between the logic levels, changes when YDA returns to rest, during the strobe or away from its capture, when CMP is high at the first code, or when a reading is missing. The own row refresh_hold_conversion holds the count at zero at every corner. The figures below come from `signoff run signoff/lvq_column.toml --only spec` of 2026-12-21 on the present column, with the extracted lvq_cell and the schematic of lvq_learn; the last column, with the latch clocked by CMP, comes from ngspice runs of the same decks with that netlist. "Either" marks a column whose trip lies within 2 mV under a code.
 
 | corner | trips, columns 1 to 6 | codes captured | µs into the code, column 1 | POLB | expected | wrong bits | wrong bits, latch clocked by CMP |
 |---|---|---|---|---|---|---|---|
-| tt | −0.14 to −0.06 mV | 2, 2, 3, 34, 65, 66 | 3.1 | 0 0 1 0 1 0 | 0, then either | 0 | 5 |
-| ss_cold | −1.43 to −0.29 mV | 2, 2, 3, 34, 65, 66 | 6.7 | 0 0 1 0 1 0 | 0, then either | 0 | 3 |
-| ff_hot | −0.49 to −0.33 mV | 2, 2, 3, 34, 65, 66 | 2.4 | 0 0 1 0 1 0 | 0, then either | 0 | 2 |
-| sf | −0.10 to −0.02 mV | 2, 2, 3, 34, 65, 66 | 3.0 | 0 0 1 0 1 0 | 0, then either | 0 | 2 |
-| fs | −0.33 to −0.10 mV | 2, 2, 3, 34, 65, 66 | 3.0 | 0 0 1 0 1 0 | 0, then either | 0 | 1 |
+| tt | −0.14 to −0.06 mV | 2, 2, 3, 34, 65, 66 | 1.8 | 0 0 1 0 1 0 | 0, then either | 0 | 6 |
+| ss_cold | −1.43 to −0.29 mV | 2, 2, 3, 34, 65, 66 | 5.1 | 0 0 1 0 1 0 | 0, then either | 0 | not run |
+| ff_hot | −0.49 to −0.33 mV | 2, 2, 3, 34, 65, 66 | 1.0 | 0 0 1 0 1 0 | 0, then either | 0 | not run |
+| sf | −0.10 to −0.02 mV | 2, 2, 3, 34, 65, 66 | 1.7 | 0 0 1 0 1 0 | 0, then either | 0 | 6 |
+| fs | −0.33 to −0.10 mV | 2, 2, 3, 34, 65, 66 | 1.6 | 0 0 1 0 1 0 | 0, then either | 0 | not run |
 
-The cell 3 mV below code 2 sees 3.3 mV past its trip at that code and decides 2.4 to 6.7 µs into it, the time from the code's start including its edge of 2 µs. The cells on codes lie 0.02 to 1.43 mV under their trip and decide 4.2 to 17.1 µs into the code, at ss_cold late in it, where either bit is right. With the latch clocked by CMP, the fault of section 10, POLB changes when YDA returns to rest or during the strobe in one to five columns at every corner.
+The cell 3 mV below code 2 sees 3.3 mV past its trip at that code and decides 1.0 to 5.1 µs into it. The cells on codes lie 0.02 to 1.43 mV under their trip and decide 2.7 to 16.0 µs into the code, at ss_cold late in it, where either bit is right. With the latch clocked by CMP, the fault of section 10, POLB changes when YDA returns to rest in every column at tt and sf.
 
-The bench's code edges take 2 µs. With edges of 0.1 µs the flag or a pair of the latch in a column flipped at an edge of LSB, with no clock and CMP low, at tt and ss_cold, and with edges of 1 µs it did so at sf, in 4 of 6 columns; runs that differed only in the edge or the time step flipped other columns or none, and the static gates' inputs held firm at each flip, so the flips are the simulator's (design review D14). The same flips may have been part of the refresh study that found T1. In the sign-off stage of `.ci/run` at commit c2647ab, on a clean clone held to two cores, the bench read no wrong bit at any corner and took 138 to 227 s a corner, 880 s in all; of one run, about 20 s are the reading of the netlist, which grows with the square of the number of columns, and 21 s the nine operating points of the trip search.
+The bench's code edges take 5 ns and it integrates by Gear with trtol = 1. With edges of 2 µs, at the default trtol of 7 and at 1, with first-order Gear, with reltol 1e-4 and with steps bounded to 0.2 or 0.5 µs, and with edges of 5 ns at the default trtol, the flag or a pair of the latch of a column flipped at an edge of LSB at tt or sf, with no clock and CMP steady, in two to six columns (ngspice runs of 2026-12-21 of the sign-off's decks). A capture run of one mismatch sample, repeated with only its end time changed, flipped in one and not in the other, so the flips are the simulator's (design review D14). The edges of 2 µs had read no wrong bit on the column before the reset on ARM. In the sign-off stage of `.ci/run` at commit c2647ab, on a clean clone held to two cores, the bench with edges of 2 µs took 138 to 227 s a corner, 880 s in all; of one run, about 20 s are the reading of the netlist, which grows with the square of the number of columns, and 21 s the nine operating points of the trip search.
 
+### 7.6 Capture after ARM
 
+The capture bench runs the start of a conversion whose row is selected as ARM rises, a case that the conversion bench, with its settle of 100 µs after ARM, does not reach. SEL and ARM rise together, YDA rests at 0.4 V through ARM and climbs from code 0 as soon as ARM ends, and LSB switches with the codes, every edge taking 5 ns. Each of two columns is an lvq_learn with four extracted lvq_cell: ARM lasts 2 µs in one and 5 µs in the other. The selected cell holds 0.5078 V, between codes 2 and 3, so the comparator flips in code 3 (LSB 1) while LSB is 0 at rest and in codes 0 and 2, and the other three cells hold 0.8, 1.2 and 1.5 V with their rows off. A column counts when the latch's clock is high at any time from 0.2 µs after ARM rises to the edge of the code in which CMP last rises, or when CMP is low at the end. The own rows refresh_hold_capture_* hold the count at zero at fs, 1.98 V and 85 °C, at fs, 1.62 V and −40 °C and at sf, 1.62 V and −40 °C, nominal and over 20 mismatch samples, where CMP is slowest to fall after ARM.
+
+The counts below come from `signoff run signoff/lvq_column.toml --only spec` of 2026-12-21 on the present column and from `signoff sim` of the same bench on the column of commit 59343dc, before the comparator's reset on ARM; each pair gives the column with ARM of 2 µs and the one with 5 µs.
+
+| condition | before, nominal | before, samples clocked early of 20 | now, nominal | now, samples clocked early of 20 | now, POLB changed with no clock, of 40 columns |
+|---|---|---|---|---|---|
+| fs, 1.98 V, 85 °C | 0, 0 | 6, 5 | 0, 0 | 0, 0 | 0 |
+| fs, 1.62 V, −40 °C | 1, 1 | 16, 11 | 0, 0 | 0, 0 | 0 |
+| sf, 1.62 V, −40 °C | 1, 0 | 12, 2 | 0, 0 | 0, 0 | 0 |
+
+Before the reset, CMP stood high when ARM ended in both nominal columns at fs and −40 °C, and the flag then set as CMP fell, before any code. With the reset, CMP reads under 0.1 mV at the end of ARM in every run. A change of POLB while the latch's clock stands low, which no input of the static latch can make, is counted apart as unclocked_changes (design review D14). With edges of 2 µs, ngspice made such changes in 1, 2 and 11 of the 40 sampled columns at the three conditions; with the edges of 5 ns it made none.
 
 ## 8. Predictions
 
@@ -320,16 +335,16 @@ The figures of the extracted cells for the first cut, for the sizes before the l
 | down step, sf | | 3.47 to 3.60 mV | 3.67 to 3.80 mV | 1 to 10 mV |
 | up step, fs | | 3.49 to 3.62 mV | 3.69 to 3.82 mV | 1 to 10 mV |
 | down step, fs | | 3.48 to 3.62 mV | 3.70 to 3.84 mV | 1 to 10 mV |
-| asymmetry, worst of 40 samples | 21.28 % | 20.40 % | 22.60 % | 30 % |
+| asymmetry, worst of 40 samples at tt | 21.28 % | 20.40 % | 19.77 % | 30 % |
 | droop at 85 °C, worst corner | 0.137 mV/ms | 0.175 mV/ms | 0.144 mV/ms | 5 mV/ms (stretch) |
 | change of y at a POLB edge | 0.23 mV | 0.17 mV | 0.14 mV | 1 mV (own row) |
 | cell area | 528.56 µm² | 528.16 µm² | 594.60 µm² | 600 µm² |
 
-The steps rose by 5 to 13 %, since the pump is now sized for 4 mV on the store and its gates where it was sized for 4 mV on the MiM, and the down step at ss_cold most, by 0.48 mV. The droop fell with the larger store, and the extracted cell's droop at ff_hot is 1.11 times the schematic's where it was 1.20 times. The 40 samples of the asymmetry are other samples, since the column's devices changed, and the worst of them, 22.60 %, lies 7.4 points under the limit, close to the solver's expected worst of 22.4 % (21.70 % on the samples before the delay rule). The pump bias is 121.85 × 51.55 µm (6,281 µm²), against 6,366 µm² before (sign-off run's figure lvq_pumpbias.area_um2).
+The steps rose by 5 to 13 %, since the pump is now sized for 4 mV on the store and its gates where it was sized for 4 mV on the MiM, and the down step at ss_cold most, by 0.48 mV. The droop fell with the larger store, and the extracted cell's droop at ff_hot is 1.11 times the schematic's where it was 1.20 times. The 40 samples of the asymmetry are other samples, since the column's devices changed, and the worst of them, 19.77 % on the present column (`signoff run signoff/lvq_column.toml --only spec` of 2026-12-21), lies under the solver's expected worst of 22.4 % (22.60 % before the comparator's reset on ARM and 21.70 % before the delay rule). The pump bias is 121.85 × 51.55 µm (6,281 µm²), against 6,366 µm² before (sign-off run's figure lvq_pumpbias.area_um2).
 
 ## 10. Faults
 
-Five faults are planted by the sign-off run against these parts. Each is a patch in tests/faults/, which `tclsh tests/faults/generate.tcl` writes again after a change of the sizes or the layout, except the capture flag's, a patch of the netlist written once.
+Six faults are planted by the sign-off run against these parts. Each is a patch in tests/faults/, which `tclsh tests/faults/generate.tcl` writes again after a change of the sizes or the layout, except the two of the column's netlist, written with diff.
 
 | fault | patch | must fail | result in the sign-off run |
 |---|---|---|---|
@@ -337,9 +352,10 @@ Five faults are planted by the sign-off run against these parts. Each is a patch
 | MiM top contact opened | the store's via3 left out of the layout script | spec:step_up | caught: up step −15.8 to +6.6 mV and down step 11.9 to 19.4 mV over the corners |
 | gm/ID swapped for ID/gm | the look-up | `make predict`, "row asymmetry sigma % disagrees" | caught: predicted σ of the asymmetry 0.0108 % against 6.65 % |
 | comparator pair L cut | cmp_pair_l of the sizing file cut from 1.5 to 0.35 µm | spec:offset | caught: σ 4.37 mV |
-| capture flag bypassed | the latch clocked by CMP in refresh, as before the flag | spec:refresh_hold_conversion | caught at tt, ss_cold and ff_hot: 5, 3 and 2 wrong bits (sf and fs had not ended when this report was written) |
+| capture flag bypassed | the latch clocked by CMP in refresh, as before the flag | spec:refresh_hold_conversion | 6 wrong bits at tt and sf in ngspice runs of the sign-off's decks with the patched netlist (section 7.5) |
+| comparator reset removed | the two devices that hold OUT low and O2 high during ARM left out | spec:refresh_hold_capture_fs_cold | 2 columns clocked early at fs, 1.62 V and −40 °C in `signoff sim` of the capture bench on the patched copy |
 
-The results are those of `signoff run signoff/lvq_column.toml` of 2026-12-21, the first four on the sizes before the delay rule and the fifth from the sign-off stage of `.ci/run` at commit c2647ab; each fault turns a row met on the schematic into one missed on the schematic. Under the cut pair the offset of the worst level of each sample has σ 4.37 mV over the same 40 samples against the limit of 3 mV, on the schematic of lvq_learn.
+The results of the first four are those of `signoff run signoff/lvq_column.toml` of 2026-12-21 on the sizes before the delay rule, and the last two come from the runs named in the table on the present column; each fault turns a row met on the schematic into one missed on the schematic. Under the cut pair the offset of the worst level of each sample has σ 4.37 mV over the same 40 samples against the limit of 3 mV, on the schematic of lvq_learn.
 
 Y is now labelled on the island, the devices' side of the via3 (design review T8), so under the opened contact the bench drives and reads the node that the devices see, which keeps only its gates and wiring. The detached top plate is then a floating node, and ngspice's operating point finds the matrix singular there, falls back to gmin stepping and leaves the three cells at 0.277 V whatever their initial condition, so the step bench reads one step at every level of a corner. The up step is negative at tt and sf, the down step is 12 to 19 mV against the 3.5 to 4.4 mV of the good cell, and the row step_up fails at tt and sf. Before the repair the bench read the detached plate and 0.009 to 0.012 mV.
 
