@@ -339,8 +339,8 @@ will bring it, and the open item stands in signoff/pending.
        conversion and not when CMP falls. ARM holds OUT low and O2 high
        (D15), so CMP is low when ARM ends and only a flip sets the flag.
        The conversion bench reads no wrong bit at any corner, and with
-       the latch clocked by CMP again it reads 1 to 5 at every corner
-       (sizing report, section 7.5).
+       the latch clocked by CMP again it reads 6 at tt and sf (sizing
+       report, section 7.5).
      - row refresh_hold_conversion of the conversion bench at every
        corner in the sign-off run; the fault capture_flag_bypassed,
        which clocks the latch from CMP again
@@ -508,9 +508,11 @@ will bring it, and the open item stands in signoff/pending.
        with the leak bound on the final sizes, 1,617 s and 2,698 s. At commit
        c2647ab, with the delay and conversion benches and the capture
        flag's fault, the run had not ended 4,600 s after its start, over
-       the budget: the stages before the sign-off took 1,456 s, the
-       sign-off's spec check 1,081 s, and its faults check was still
-       running (sizing report, section 11). This is open. The benches now run
+       the budget, on a machine that ran the characterisation 1.6 times
+       slower. At commit cc2b9d0, with the capture bench and its fault,
+       it took 2,119 s for the sign-off stage (1,132 s of spec and 987 s
+       of faults) and 2,994 s in all (sizing report, section 11), within
+       the budget with 606 s to spare. The benches now run
        lvq_learn's schematic copy of the pump bias, 31 devices, where they
        ran the extracted pump bias of 497, so their time rises again when
        lvq_learn is drawn.

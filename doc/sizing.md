@@ -159,7 +159,7 @@ The PTAT core puts UT·ln 8 across an nfet_01v8_lvt of 0.42 / 20 µm with its ga
 | sf | 121.0 nA | 484.2 nA | 0.71 nA | 503 nA | 866 nA | 64 µs |
 | fs | 122.4 nA | 489.5 nA | 0.71 nA | 498 nA | 866 nA | 67 µs |
 
-The solver reads the same bias at each corner from an operating point and gives the PB diode 12.04, 3.16, 23.73, 12.07 and 12.16 nA and the sink unit 0.687, 0.187, 1.321, 0.690 and 0.694 nA at tt, ss_cold, ff_hot, sf and fs (`make size` of 2026-12-21); the offset budget and the delay rule take those currents. The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 33 and 31 µs after ARM (settle study of doc/studies/run.sh, output of 2026-12-21). Both overshoot when ARM falls, and the replica output returns on its sink current alone, so the study takes the last time each leaves a band of 1 mV about its final value. Before, it took the first entry into the band, 33 and 18 µs on the sizes before the delay rule, which an overshoot passes on its way up. The trip lags a ramp by 1 to 3 µs at tt (section 7.1). The bias bench starts the column with one cell from a dead supply, and 4 ms after the ramp its supply current lies within 0.01 % of the operating point at full supply at every corner (section 7.4 gives the currents). ARM at the end of the ramp presets the latch (design review D10).
+The solver reads the same bias at each corner from an operating point and gives the PB diode 12.04, 3.16, 23.73, 12.07 and 12.16 nA and the sink unit 0.687, 0.187, 1.321, 0.690 and 0.694 nA at tt, ss_cold, ff_hot, sf and fs (`make size` of 2026-12-21); the offset budget and the delay rule take those currents. The MOS resistor follows the supply and the temperature, so the currents span a factor of eight over the corners (design review D8), and the timing of the benches is set at ss_cold. There RD and the replica output come within 1 mV of their final values 33 and 31 µs after ARM (settle study of doc/studies/run.sh, output of 2026-12-21). Both overshoot when ARM falls, and the replica output returns on its sink current alone, so the study takes the last time each leaves a band of 1 mV about its final value. Before, it took the first entry into the band, 33 and 18 µs on the sizes before the delay rule, which an overshoot passes on its way up. The trip lags a ramp by 2.5 to 5 µs at tt (section 7.1). The bias bench starts the column with one cell from a dead supply, and 4 ms after the ramp its supply current lies within 0.01 % of the operating point at full supply at every corner (section 7.4 gives the currents). ARM at the end of the ramp presets the latch (design review D10).
 
 ### 7.1 Offset
 
@@ -188,15 +188,15 @@ The sign-off run draws mismatch at tt only. The same 40 samples at each corner, 
 
 At ss_cold and y = 1.5 V the mean falls by 0.8 mV, where the tail has least headroom. There the level of largest offset changes from sample to sample, so the σ of the worst level, 2.72 mV, exceeds that of each level.
 
-`make predict` holds the predicted σ of the whole budget at tt against a Monte Carlo of the same bench on the schematic cells, 40 samples, and checks the ramp against a DC search of one sample: the search deck keeps the bench's devices in their order, so the seed draws the same sample, holds ARM low and y at each level, and halves a window of ±20 mV on x sixteen times by operating points until CMP crosses half the supply. A ramp read on the wrong edge or in the wrong sense differs from the search by far more than the 0.5 mV allowed. These runs are the longest of the check, so they follow only when the other predictions hold; otherwise the check fails and says that they were not run. The figures of `make predict` of 2026-12-21 on the present comparator are given below.
+`make predict` holds the predicted σ of the whole budget at tt against a Monte Carlo of the same bench on the schematic cells, 40 samples, and checks the ramp against a DC search of one sample: the search deck keeps the bench's devices in their order, so the seed draws the same sample, holds ARM low and y at each level, and halves a window of ±20 mV on x sixteen times by operating points until CMP crosses half the supply. A ramp read on the wrong edge or in the wrong sense differs from the search by far more than the 0.5 mV allowed. These runs are the longest of the check, so they follow only when the other predictions hold; otherwise the check fails and says that they were not run. The figures of `make predict` in `.ci/run` at commit cc2b9d0, with the comparator's reset on ARM, are given below.
 
 | y | predicted σ at tt | σ of the bench, 40 samples | ratio | mean of the bench | ramp, seed 1 | search, seed 1 | difference |
 |---|---|---|---|---|---|---|---|
-| 0.5 V | 2.50 mV | 2.41 mV | 1.037 | 0.30 mV | −1.276 mV | −1.288 mV | 0.011 mV |
-| 1.0 V | 2.41 mV | 2.33 mV | 1.034 | 0.31 mV | −1.199 mV | −1.220 mV | 0.020 mV |
-| 1.5 V | 2.37 mV | 2.29 mV | 1.034 | 0.33 mV | −1.143 mV | −1.175 mV | 0.032 mV |
+| 0.5 V | 2.50 mV | 2.55 mV | 0.978 | 0.36 mV | 0.497 mV | 0.445 mV | 0.052 mV |
+| 1.0 V | 2.41 mV | 2.48 mV | 0.974 | 0.37 mV | 0.560 mV | 0.525 mV | 0.035 mV |
+| 1.5 V | 2.37 mV | 2.44 mV | 0.972 | 0.39 mV | 0.600 mV | 0.575 mV | 0.025 mV |
 
-The difference of ramp and search is the ramp's lag, 1 to 3 µs at 10 mV/ms, where it was 17 to 19 µs before the delay rule (section 7.4) and 22 to 23 µs with the tail of one 40 µm device. The schematic cell and the extracted one draw different samples, since extraction renumbers the devices, which is within the spread of a σ from 40 samples (±11 %).
+The difference of ramp and search is the ramp's lag, 2.5 to 5 µs at 10 mV/ms, where it was 17 to 19 µs before the delay rule (section 7.4) and 22 to 23 µs with the tail of one 40 µm device. The schematic cell and the extracted one draw different samples, since extraction renumbers the devices, which is within the spread of a σ from 40 samples (±11 %). The reset devices changed the column's device list, so these are other samples than before the reset, when the bench read 2.41, 2.33 and 2.29 mV.
 
 ### 7.2 Learning step in the column
 
@@ -249,11 +249,11 @@ In refresh the comparator must decide within half a code step, 10 µs, at 2 mV p
 | sf | 10.55 to 10.65 | 13.03 to 14.96 | 2.18 to 2.21 | 2.60 to 2.78 | 1.20 / 0.60 | 1.59 to 1.60 / 0.82 to 0.89 |
 | fs | 10.36 to 10.78 | 9.80 to 14.76 | 2.20 to 2.30 | 2.36 to 2.83 | 1.20 / 0.60 | 1.40 to 1.72 / 0.80 to 0.97 |
 
-The trips lie 0.02 to 1.43 mV under y, and the worst decision at 2 mV is 8.40 µs, at ss_cold and y = 1.5 V, down. In the sign-off stage of `.ci/run` at commit c2647ab, on two cores, the bench took 26 to 39 s a corner, 162 s in all. Before, the comparator decided inside the next code below 6 mV at ss_cold, so a conversion there read y several millivolts higher than learning does.
+The trips lie 0.02 to 1.43 mV under y, and the worst decision at 2 mV is 8.40 µs, at ss_cold and y = 1.5 V, down. In the sign-off stage of `.ci/run` at commit cc2b9d0, on two cores, the bench took 71 s of runs in all. Before, the comparator decided inside the next code below 6 mV at ss_cold, so a conversion there read y several millivolts higher than learning does.
 
 `mapgm size` sizes the tail from a delay rule. It reads the column's PTAT bias alone at each corner, PB's current and one sink unit's, and from the operating points of the front end at each corner and level it takes the node capacitances of the replica output, RD, the pair's output and O2 (gate, junction and overlap terms of the devices on each), the followers' and the pair's conductances, and the pair's output one code before each edge. Its deck holds the comparator's reset devices, off, on the pair's output and O2. It then integrates, in small steps, the replica output settling on the new code as a follower in weak inversion does, RD kicked by the pair's common source and output through the RD device's gate capacitances and pulled back by the cell's follower, the pair's output charged by I·tanh(v·gm/ID/2) against its output conductance, and O2 moved by the gain stage's nfet against its load, until O2 crosses half the supply. The tail grows by forty units, one gain-load unit's share, until the slowest decision lies within the aim of 7 µs, 70 % of the limit. The tail alone cannot meet the aim, because the replica output's and RD's time constants set most of the decision at ss_cold. With the sinks of two units and a replica of two, as before, the rule's slowest decision at ss_cold is 21.0 µs on forty tail units and 19.4 µs on eighty, where the tail also runs out of headroom at y = 1.5 V; with six sink units it is 9.6 and 8.1 µs (the rule on the pair of 54.565 µm, runs of 2026-12-21). So the replica chain is now four times the readout chain and the sinks eight units, both design inputs, and the solver keeps forty tail units, with the slowest decision of the rule at 6.94 µs at ss_cold, y = 1.5 V, down (`make size` of 2026-12-21 on the present column; 6.61 µs before the comparator's reset on ARM). The load's unit shrank from 12 / 1 to 3 / 1 µm, twenty units of the same area each side, because the gain stage's nfet is one of them and its gate was the largest capacitance on the pair's output.
 
-The rule is held against the delay bench at ss_cold and y = 1.0 V by `make predict`: 5.64 µs against 6.94 µs up (0.812) and 6.76 µs against 8.18 µs down (0.826), on the schematic cells (`make predict` of 2026-12-21). It reads 0.82 to 0.88 of the bench at tt as well, so it is some 15 % fast everywhere, and the aim of 70 % covers that. It left out the overlap capacitances at first, with which it read half the bench.
+The rule is held against the delay bench at ss_cold and y = 1.0 V by `make predict`: 5.67 µs against 6.91 µs up (0.819) and 6.80 µs against 8.26 µs down (0.823), on the schematic cells (`make predict` in `.ci/run` at commit cc2b9d0). It reads 0.82 to 0.88 of the bench at tt as well, so it is some 15 % fast everywhere, and the aim of 70 % covers that. It left out the overlap capacitances at first, with which it read half the bench.
 
 The column draws more current for this. The tail is 484 nA at tt and 956 nA at ff_hot, where it was 121 and 239 nA. The supply current of one column with one cell, read 4 ms after a ramp from a dead supply by the bias bench, is given below, now from `signoff run signoff/lvq_column.toml --only spec` of 2026-12-21 on the present column and before from `signoff run signoff/lvq_column.toml` of 2026-12-21 on the sizes of commit 89153aa, where it was read at the operating point, which then agreed with the transient within 0.01 %.
 
@@ -268,19 +268,19 @@ The column draws more current for this. The tail is 484 nA at tt and 956 nA at f
 
 ### 7.5 Conversion
 
-The conversion bench runs one refresh conversion in six columns, each an lvq_learn with one lvq_cell whose y is forced: 0.497 V, 3 mV below code 2, and the five levels 0.5, 0.515625, 1.0, 1.484375 and 1.5 V, which lie on codes. ARM, a settle of 100 µs, the staircase of codes 0 to 67 at 20 µs each with edges of 5 ns, YDA's return to rest and a pump strobe of 300 µs follow. LSB rests at the other level than the bit each column captures, high in four columns and low in two, so that a capture overwritten by the rest level shows. Each column's static trip is found first by operating points, and the bit expected is the LSB of the first code above y plus the trip; within 2 mV over that code either bit is right, since the comparator need only decide within half a code at 2 mV. A column is wrong when POLB differs from the bit expected, lies between the logic levels, changes when YDA returns to rest, during the strobe or away from its capture, when CMP is high at the first code, or when a reading is missing. The own row refresh_hold_conversion holds the count at zero at every corner. The figures below come from `signoff run signoff/lvq_column.toml --only spec` of 2026-12-21 on the present column, with the extracted lvq_cell and the schematic of lvq_learn; the last column, with the latch clocked by CMP, comes from ngspice runs of the same decks with that netlist. "Either" marks a column whose trip lies within 2 mV under a code.
+The conversion bench runs one refresh conversion in six columns, each an lvq_learn with one lvq_cell whose y is forced: 0.497 V, 3 mV below code 2, and the five levels 0.5, 0.515625, 1.0, 1.484375 and 1.5 V, which lie on codes. ARM, a settle of 100 µs, the staircase of codes 0 to 67 at 20 µs each with edges of 5 ns, YDA's return to rest and a pump strobe of 300 µs follow. LSB rests at the other level than the bit each column captures, high in four columns and low in two, so that a capture overwritten by the rest level shows. Each column's static trip is found first by operating points, and the bit expected is the LSB of the first code above y plus the trip; within 2 mV over that code either bit is right, since the comparator need only decide within half a code at 2 mV. A column is wrong when POLB differs from the bit expected, lies between the logic levels, changes when YDA returns to rest, during the strobe or away from its capture, when CMP is high at the first code, or when a reading is missing. The own row refresh_hold_conversion holds the count at zero at every corner. The figures below come from `signoff run signoff/lvq_column.toml --only spec` of 2026-12-21 on the present column, with the extracted lvq_cell and the schematic of lvq_learn; the last column, with the latch clocked by CMP, comes from the faults check of `.ci/run` at commit cc2b9d0. "Either" marks a column whose trip lies within 2 mV under a code.
 
 | corner | trips, columns 1 to 6 | codes captured | µs into the code, column 1 | POLB | expected | wrong bits | wrong bits, latch clocked by CMP |
 |---|---|---|---|---|---|---|---|
 | tt | −0.14 to −0.06 mV | 2, 2, 3, 34, 65, 66 | 1.8 | 0 0 1 0 1 0 | 0, then either | 0 | 6 |
-| ss_cold | −1.43 to −0.29 mV | 2, 2, 3, 34, 65, 66 | 5.1 | 0 0 1 0 1 0 | 0, then either | 0 | not run |
-| ff_hot | −0.49 to −0.33 mV | 2, 2, 3, 34, 65, 66 | 1.0 | 0 0 1 0 1 0 | 0, then either | 0 | not run |
+| ss_cold | −1.43 to −0.29 mV | 2, 2, 3, 34, 65, 66 | 5.1 | 0 0 1 0 1 0 | 0, then either | 0 | 6 |
+| ff_hot | −0.49 to −0.33 mV | 2, 2, 3, 34, 65, 66 | 1.0 | 0 0 1 0 1 0 | 0, then either | 0 | 6 |
 | sf | −0.10 to −0.02 mV | 2, 2, 3, 34, 65, 66 | 1.7 | 0 0 1 0 1 0 | 0, then either | 0 | 6 |
-| fs | −0.33 to −0.10 mV | 2, 2, 3, 34, 65, 66 | 1.6 | 0 0 1 0 1 0 | 0, then either | 0 | not run |
+| fs | −0.33 to −0.10 mV | 2, 2, 3, 34, 65, 66 | 1.6 | 0 0 1 0 1 0 | 0, then either | 0 | 6 |
 
-The cell 3 mV below code 2 sees 3.3 mV past its trip at that code and decides 1.0 to 5.1 µs into it. The cells on codes lie 0.02 to 1.43 mV under their trip and decide 2.7 to 16.0 µs into the code, at ss_cold late in it, where either bit is right. With the latch clocked by CMP, the fault of section 10, POLB changes when YDA returns to rest in every column at tt and sf.
+The cell 3 mV below code 2 sees 3.3 mV past its trip at that code and decides 1.0 to 5.1 µs into it. The cells on codes lie 0.02 to 1.43 mV under their trip and decide 2.7 to 16.0 µs into the code, at ss_cold late in it, where either bit is right. With the latch clocked by CMP, the fault of section 10, every column is wrong at every corner; in ngspice runs of the tt and sf decks with that netlist, POLB changed when YDA returned to rest in each column.
 
-The bench's code edges take 5 ns and it integrates by Gear with trtol = 1. With edges of 2 µs, at the default trtol of 7 and at 1, with first-order Gear, with reltol 1e-4 and with steps bounded to 0.2 or 0.5 µs, and with edges of 5 ns at the default trtol, the flag or a pair of the latch of a column flipped at an edge of LSB at tt or sf, with no clock and CMP steady, in two to six columns (ngspice runs of 2026-12-21 of the sign-off's decks). A capture run of one mismatch sample, repeated with only its end time changed, flipped in one and not in the other, so the flips are the simulator's (design review D14). The edges of 2 µs had read no wrong bit on the column before the reset on ARM. In the sign-off stage of `.ci/run` at commit c2647ab, on a clean clone held to two cores, the bench with edges of 2 µs took 138 to 227 s a corner, 880 s in all; of one run, about 20 s are the reading of the netlist, which grows with the square of the number of columns, and 21 s the nine operating points of the trip search.
+The bench's code edges take 5 ns and it integrates by Gear with trtol = 1. With edges of 2 µs, at the default trtol of 7 and at 1, with first-order Gear, with reltol 1e-4 and with steps bounded to 0.2 or 0.5 µs, and with edges of 5 ns at the default trtol, the flag or a pair of the latch of a column flipped at an edge of LSB at tt or sf, with no clock and CMP steady, in two to six columns (ngspice runs of 2026-12-21 of the sign-off's decks). A capture run of one mismatch sample, repeated with only its end time changed, flipped in one and not in the other, so the flips are the simulator's (design review D14). The edges of 2 µs had read no wrong bit on the column before the reset on ARM. In the sign-off stage of `.ci/run` at commit cc2b9d0, on a clean clone held to two cores, the bench took 123 to 180 s a corner, 698 s in all; of one run, about 20 s are the reading of the netlist, which grows with the square of the number of columns, and 21 s the nine operating points of the trip search (measured at commit c2647ab).
 
 ### 7.6 Capture after ARM
 
@@ -294,11 +294,11 @@ The counts below come from `signoff run signoff/lvq_column.toml --only spec` of 
 | fs, 1.62 V, −40 °C | 1, 1 | 16, 11 | 0, 0 | 0, 0 | 0 |
 | sf, 1.62 V, −40 °C | 1, 0 | 12, 2 | 0, 0 | 0, 0 | 0 |
 
-Before the reset, CMP stood high when ARM ended in both nominal columns at fs and −40 °C, and the flag then set as CMP fell, before any code. With the reset, CMP reads under 0.1 mV at the end of ARM in every run. A change of POLB while the latch's clock stands low, which no input of the static latch can make, is counted apart as unclocked_changes (design review D14). With edges of 2 µs, ngspice made such changes in 1, 2 and 11 of the 40 sampled columns at the three conditions; with the edges of 5 ns it made none.
+Before the reset, CMP stood high when ARM ended in both nominal columns at fs and −40 °C, and the flag then set as CMP fell, before any code. With the reset, CMP reads under 0.1 mV at the end of ARM in every run. A change of POLB while the latch's clock stands low, which no input of the static latch can make, is counted apart as unclocked_changes (design review D14). With edges of 2 µs under the same integration, ngspice made such changes in 1, 2 and 11 of the 40 sampled columns at the three conditions (`signoff sim` of the bench on 2026-12-21); with the edges of 5 ns it made none.
 
 ## 8. Predictions
 
-`make predict` solves again, writes the solved sizes with copies of the cells into its run folder and simulates those, and holds each prediction against an independent ngspice run within 25 % (design review T6). A row that disagrees fails as "row NAME disagrees", and one that the solver could not predict, as after a look-up outside a table, as "row NAME not predicted". The results of `make predict` of 2026-12-21 are given below, with the steps in mV at y = 0.6, 1.0 and 1.4 V, and beside them the ratios of the same check at commit 3f174c9, whose runs then simulated the committed sizes.
+`make predict` solves again, writes the solved sizes with copies of the cells into its run folder and simulates those, and holds each prediction against an independent ngspice run within 25 % (design review T6). A row that disagrees fails as "row NAME disagrees", and one that the solver could not predict, as after a look-up outside a table, as "row NAME not predicted". The results of `make predict` in `.ci/run` at commit cc2b9d0 are given below, with the steps in mV at y = 0.6, 1.0 and 1.4 V, and beside them the ratios of the same check at commit 3f174c9, whose runs then simulated the committed sizes.
 
 | prediction | predicted | run | ratio | ratio before |
 |---|---|---|---|---|
@@ -308,14 +308,14 @@ Before the reset, CMP stood high when ARM ended in both nominal columns at fs an
 | down step at ss_cold | 4.45 / 4.57 / 4.67 | 4.50 / 4.62 / 4.68 (step bench) | 0.989 to 1.000 | 1.047 to 1.059 |
 | up step at ff_hot | 3.63 / 3.53 / 3.49 | 3.82 / 3.78 / 3.68 (step bench) | 0.935 to 0.949 | 0.978 to 0.997 |
 | down step at ff_hot | 2.89 / 3.00 / 3.08 | 3.21 / 3.29 / 3.33 (step bench) | 0.902 to 0.924 | 1.013 to 1.038 |
-| σ of the asymmetry | 6.63 % | 7.23 % (step bench, 100 samples) | 0.917 | 1.003 |
+| σ of the asymmetry | 6.63 % | 7.24 % (step bench, 100 samples) | 0.916 | 1.003 |
 | kT/C noise of the store | 64.7 µV | 64.6 µV (.noise of the store and its off pump) | 1.001 | 1.001 |
 | offset σ of pair and load | 1.82 mV | 1.84 mV (Monte Carlo of the stage, 100 samples) | 0.987 | 0.952 |
-| offset σ of the budget at tt | 2.50 / 2.41 / 2.37 at y = 0.5 / 1.0 / 1.5 V | 2.41 / 2.33 / 2.29 (offset bench, 40 samples) | 1.034 to 1.037 | 1.014 to 1.019 |
-| decision at 2 mV, ss_cold, y = 1.0 V, up | 5.64 µs | 6.94 µs (delay bench) | 0.812 | |
-| decision at 2 mV, ss_cold, y = 1.0 V, down | 6.76 µs | 8.18 µs (delay bench) | 0.826 | |
+| offset σ of the budget at tt | 2.50 / 2.41 / 2.37 at y = 0.5 / 1.0 / 1.5 V | 2.55 / 2.48 / 2.44 (offset bench, 40 samples) | 0.972 to 0.978 | 1.014 to 1.019 |
+| decision at 2 mV, ss_cold, y = 1.0 V, up | 5.67 µs | 6.91 µs (delay bench) | 0.819 | |
+| decision at 2 mV, ss_cold, y = 1.0 V, down | 6.80 µs | 8.26 µs (delay bench) | 0.823 | |
 
-The up step at tt and y = 1.0 V is the one on which the solver centres the up master, so its row is marked as tuned on and its agreement is not independent. The σ of the asymmetry fell to 0.917 of the bench from 0.998 while the pump did not change: the column's devices changed, so the kit draws other mismatch samples in the step bench's Monte Carlo, whose σ from 100 samples is known to about ±7 %. The offset rows and the decision rows are those of the present comparator (section 7.4).
+The up step at tt and y = 1.0 V is the one on which the solver centres the up master, so its row is marked as tuned on and its agreement is not independent. The σ of the asymmetry fell to 0.916 of the bench from 0.998 while the pump did not change: the column's devices changed, so the kit draws other mismatch samples in the step bench's Monte Carlo, whose σ from 100 samples is known to about ±7 %. The offset rows and the decision rows are those of the present comparator (section 7.4).
 
 Each step is predicted from the source current of the tables less the leak of the blocked path during the strobe, which an operating point gives at each corner, over the store as the step sees it: the MiM of the corner's passive corner and the 52 fF of gates on y that the store bench measures at tt (section 4). Before, the prediction divided by the MiM alone, and the steps at tt and ss_cold lay 4 to 7 % high; the gates explain that excess, and those steps now read within 2.2 %. At ff_hot the predictions now lie 5 to 10 % under the bench. There the blocked path leaks 0.78 to 0.91 pA during the strobe (design review D5), a fifth of the source current, and the prediction subtracts it in full; which part of that leak the bench's step does not see is not established. The step bench at the default reltol reads the ff_hot step low, not high (design review D13), so the gap is not the bench's integration. The prediction check has three faults planted against it and the step rows (section 10).
 
@@ -352,10 +352,10 @@ Six faults are planted by the sign-off run against these parts. Each is a patch 
 | MiM top contact opened | the store's via3 left out of the layout script | spec:step_up | caught: up step −15.8 to +6.6 mV and down step 11.9 to 19.4 mV over the corners |
 | gm/ID swapped for ID/gm | the look-up | `make predict`, "row asymmetry sigma % disagrees" | caught: predicted σ of the asymmetry 0.0108 % against 6.65 % |
 | comparator pair L cut | cmp_pair_l of the sizing file cut from 1.5 to 0.35 µm | spec:offset | caught: σ 4.37 mV |
-| capture flag bypassed | the latch clocked by CMP in refresh, as before the flag | spec:refresh_hold_conversion | 6 wrong bits at tt and sf in ngspice runs of the sign-off's decks with the patched netlist (section 7.5) |
-| comparator reset removed | the two devices that hold OUT low and O2 high during ARM left out | spec:refresh_hold_capture_fs_cold | 2 columns clocked early at fs, 1.62 V and −40 °C in `signoff sim` of the capture bench on the patched copy |
+| capture flag bypassed | the latch clocked by CMP in refresh, as before the flag | spec:refresh_hold_conversion | caught: 6 wrong bits at every corner |
+| comparator reset removed | the two devices that hold OUT low and O2 high during ARM left out | spec:refresh_hold_capture_fs_cold | caught: 2 columns clocked early at fs, 1.62 V and −40 °C |
 
-The results of the first four are those of `signoff run signoff/lvq_column.toml` of 2026-12-21 on the sizes before the delay rule, and the last two come from the runs named in the table on the present column; each fault turns a row met on the schematic into one missed on the schematic. Under the cut pair the offset of the worst level of each sample has σ 4.37 mV over the same 40 samples against the limit of 3 mV, on the schematic of lvq_learn.
+The results of the first four are those of `signoff run signoff/lvq_column.toml` of 2026-12-21 on the sizes before the delay rule, and the last two come from the faults check of `.ci/run` at commit cc2b9d0; each fault turns a row met on the schematic into one missed on the schematic. Under the cut pair the offset of the worst level of each sample has σ 4.37 mV over the same 40 samples against the limit of 3 mV, on the schematic of lvq_learn.
 
 Y is now labelled on the island, the devices' side of the via3 (design review T8), so under the opened contact the bench drives and reads the node that the devices see, which keeps only its gates and wiring. The detached top plate is then a floating node, and ngspice's operating point finds the matrix singular there, falls back to gmin stepping and leaves the three cells at 0.277 V whatever their initial condition, so the step bench reads one step at every level of a corner. The up step is negative at tt and sf, the down step is 12 to 19 mV against the 3.5 to 4.4 mV of the good cell, and the row step_up fails at tt and sf. Before the repair the bench read the detached plate and 0.009 to 0.012 mV.
 
@@ -363,37 +363,39 @@ The gm/ID fault is judged on the text "row asymmetry sigma % disagrees", which o
 
 ## 11. Run time
 
-CI runs `make test`, whose stages are timed on a clean clone held to two cores with `taskset -c 0,1`. The stage times at commit f8412ba (before the width axis), at commit 3f174c9 (the length axis), at commit 28b88f1 (the leak bound on the final sizes) and at commit c2647ab (the refresh conversion) are given below in seconds, against the budgets of the plan.
+CI runs `make test`, whose stages are timed on a clean clone held to two cores with `taskset -c 0,1`. The stage times at commit f8412ba (before the width axis), at commit 3f174c9 (the length axis), at commit 28b88f1 (the leak bound on the final sizes), at commit c2647ab (the refresh conversion) and at commit cc2b9d0 (the comparator's reset on ARM and the capture bench) are given below in seconds, against the budgets of the plan.
 
-| stage | before | length axis | leak bound | conversion | budget |
-|---|---|---|---|---|---|
-| characterisation and Pelgrom fits | 114 | 266 | 264 | 326 | 360 |
-| tcltest suite | 95 | 109 | 117 | 194 | 180 |
-| sizing | 71 | 76 | 113 | 132 | |
-| netlists and layouts | 26 | 25 | 27 | 33 | 180 |
-| prediction check | 320 | 528 | 560 | 771 | |
-| sign-off run, faults included | 3,361 | 1,685 | 1,617 | over 3,100, not ended | 2,700 |
-| leak check | | | 0 | |
-| whole run | 3,987 | 2,689 | 2,698 | over 4,600, not ended | 3,600 |
+| stage | before | length axis | leak bound | conversion | capture | budget |
+|---|---|---|---|---|---|---|
+| characterisation and Pelgrom fits | 114 | 266 | 264 | 326 | 200 | 360 |
+| tcltest suite | 95 | 109 | 117 | 194 | 133 | 180 |
+| sizing | 71 | 76 | 113 | 132 | 115 | |
+| netlists and layouts | 26 | 25 | 27 | 33 | 22 | 180 |
+| prediction check | 320 | 528 | 560 | 771 | 405 | |
+| sign-off run, faults included | 3,361 | 1,685 | 1,617 | over 3,100, not ended | 2,119 | 2,700 |
+| leak check | | | 0 | | 0 | |
+| whole run | 3,987 | 2,689 | 2,698 | over 4,600, not ended | 2,994 | 3,600 |
 
 The sizing now runs two store rounds, each with the step bench and the store bench beside it and a leak balance, where it ran one, so it takes 37 s more; one run of the store bench takes about 10 s on one core, most of it the kit's loading. The time of each bench's runs in the sign-off run, summed from the timestamps of their files, and of each fault, from its first to its last file, is given below in seconds.
 
-| bench or fault | runs | before | length axis | leak bound | conversion |
-|---|---|---|---|---|---|
-| step | 45 | 881 | 325 | 337 | 470 |
-| droop | 5 | 22 | 14 | 12 | 18 |
-| distance | 45 | 2,736 | 217 | 222 | 297 |
-| offset | 40 | 128 | 135 | 134 | 212 |
-| learn | 5 | 35 | 34 | 40 | 74 |
-| bias | 5 | 17 | 12 | 16 | 26 |
-| delay | 5 | | | | 162 |
-| conversion | 5 | | | | 880 |
-| fault up_source_w_doubled | | 1,436 | 683 | 507 | 768 |
-| fault gmid_swapped | | 303 | 476 | 470 | 805, not ended |
-| fault comparator_pair_l_cut | | 127 | 245 | 262 | 306 |
-| fault mim_top_contact_open | | 121 | 104 | 59 | 161 |
-| fault capture_flag_bypassed | | | | | 840, not ended |
+| bench or fault | runs | before | length axis | leak bound | conversion | capture |
+|---|---|---|---|---|---|---|
+| step | 45 | 881 | 325 | 337 | 470 | 267 |
+| droop | 5 | 22 | 14 | 12 | 18 | 8 |
+| distance | 45 | 2,736 | 217 | 222 | 297 | 181 |
+| offset | 40 | 128 | 135 | 134 | 212 | 131 |
+| learn | 5 | 35 | 34 | 40 | 74 | 26 |
+| bias | 5 | 17 | 12 | 16 | 26 | 10 |
+| delay | 5 | | | | 162 | 71 |
+| conversion | 5 | | | | 880 | 698 |
+| capture | 63 | | | | | 848 |
+| fault up_source_w_doubled | | 1,436 | 683 | 507 | 768 | 254 |
+| fault gmid_swapped | | 303 | 476 | 470 | 805, not ended | 359 |
+| fault comparator_pair_l_cut | | 127 | 245 | 262 | 306 | 129 |
+| fault mim_top_contact_open | | 121 | 104 | 59 | 161 | 52 |
+| fault capture_flag_bypassed | | | | | 840, not ended | 548 |
+| fault comparator_reset_removed | | | | | | 11 |
 
-At commit c2647ab the run did not end within the budget of 3,600 s. At 4,600 s after its start the sign-off stage was still in its faults check, with the gm/ID fault's run of `make predict` and the capture flag's conversion runs at sf and fs left, and this report was written then. The faults check ran a clean `make predict` first, which took 1,225 s beside the faults, and the gm/ID fault runs it again. The prediction check itself rose from 560 to 771 s, of which the delay bench at ss_cold took 97 s, and the characterisation, whose code did not change, from 264 to 326 s on the same machine kind. The refresh conversion added the delay bench (162 s of runs), the conversion bench (880 s of runs) and its fault. The work to bring `.ci/run` back within its budget is open (design review T10).
+At commit cc2b9d0 the run ended in 2,994 s, within the budget of 3,600 s. The capture bench runs 10 to 19 s a run, 848 s of runs, and the conversion bench with edges of 5 ns 123 to 180 s a corner. The faults check ran its six faults in 987 s, and the latch clocked by CMP read 6 wrong bits at every corner. At commit c2647ab the run did not end within the budget: at 4,600 s after its start the sign-off stage was still in its faults check, and the characterisation, whose code did not change, took 326 s where it took 200 s at commit cc2b9d0, so the machine of that run was the slower by about that factor, and the times of the two columns compare only roughly. Bringing the run further under its budget is open (design review T10).
 
 The distance bench runs each of its two sweeps once for all three cells, where before the width axis it ran each three times, and the step, droop and distance benches take the column's bias from lvq_learn's schematic, which carries the pump bias as 31 devices with m where the extracted pump bias has 497. That time returns when lvq_learn is drawn and extracted. The crc32 that each table file carries lets the look-up take the tables of the length axis, 2.5 times as large, without reading every value again (characterisation report, section 2).
