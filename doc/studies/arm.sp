@@ -14,9 +14,10 @@
 * so that RD starts at its highest, and ARM rises as SEL moves to a cell
 * at 0.5078 V. Column 1 holds ARM for 5 us and gives the time after ARM
 * rises at which RD and the replica output come within 10 mV of their
-* levels at its end, and O2 within 10 mV of the supply. Column 2 holds ARM for the shortest width, tshort, and then
-* climbs the codes of the capture bench; the study gives its latch clock
-* and POLB at the edge of code 3, in which CMP rises.
+* levels at its end, and O2 within 10 mV of the supply. Column 2 holds
+* ARM for the shortest width, tshort, and then climbs the codes of the
+* capture bench; the study gives its latch clock and POLB at the edge of
+* code 3, in which CMP rises.
 
 .param rest   = 0.4
 .param code0  = 0.46875

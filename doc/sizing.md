@@ -286,7 +286,7 @@ The bench's code edges take 5 ns and it integrates by Gear with trtol = 1. With 
 
 The capture bench runs the start of a conversion whose row is selected as ARM rises, a case that the conversion bench, with its settle of 100 µs after ARM, does not reach. SEL and ARM rise together, YDA rests at 0.4 V through ARM and climbs from code 0 as soon as ARM ends, and LSB switches with the codes, every edge taking 5 ns. Each of two columns is an lvq_learn with four extracted lvq_cell: ARM lasts 2 µs in one and 5 µs in the other. The selected cell holds 0.5078 V, between codes 2 and 3, so the comparator flips in code 3 (LSB 1) while LSB is 0 at rest and in codes 0 and 2, and the other three cells hold 0.8, 1.2 and 1.5 V with their rows off. A column counts when the latch's clock is high at any time from 0.2 µs after ARM rises to the edge of the code in which CMP last rises, or when CMP is low at the end. The own rows refresh_hold_capture_* hold the count at zero at fs, 1.98 V and 85 °C, at fs, 1.62 V and −40 °C and at sf, 1.62 V and −40 °C, nominal and over 20 mismatch samples, where CMP is slowest to fall after ARM.
 
-The counts below come from `signoff run signoff/lvq_column.toml --only spec` of 2026-12-21 on the present column and from `signoff sim` of the same bench on the column of commit 59343dc, before the comparator's reset on ARM; each pair gives the column with ARM of 2 µs and the one with 5 µs.
+The counts below come from `signoff run signoff/lvq_column.toml --only spec` of 2026-12-21 on the present column and from `signoff sim` of the same bench of 2026-12-21 on the column of commit 59343dc, before the comparator's reset on ARM; each pair gives the column with ARM of 2 µs and the one with 5 µs.
 
 | condition | before, nominal | before, samples clocked early of 20 | now, nominal | now, samples clocked early of 20 | now, POLB changed with no clock, of 40 columns |
 |---|---|---|---|---|---|
