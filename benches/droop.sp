@@ -44,8 +44,8 @@ Xb2   x vbn vbp vdn sn spb polb1 sel rd vbf vbt zp zn vdd 0 lvq_cell
 Xb3   x vbn vbp vdn sn spb polb1 sel rd vbf vbt zp zn vdd 0 lvq_cell
 
 * stored levels
-.ic v(xa1.y)=0.6 v(xa2.y)=1.0 v(xa3.y)=1.4
-.ic v(xb1.y)=0.6 v(xb2.y)=1.0 v(xb3.y)=1.4
+.ic v(xa1.y)=0.5 v(xa2.y)=1.0 v(xa3.y)=1.5
+.ic v(xb1.y)=0.5 v(xb2.y)=1.0 v(xb3.y)=1.5
 
 .tran 10u 1m
 

@@ -10,7 +10,7 @@ before any cell was drawn (R1 to R10), by a second reading of the plan and
 its specification (S1 to S3), while the template cell was being sized
 and drawn (D1 to D5), while the column circuit was being designed
 (D6 to D11), while the length axis of the device tables was repaired
-(D12 and D13), while the refresh conversion was built and mended (D14 and D15), by the third reading of the plan after the column circuit's
+(D12 and D13), while the refresh conversion was built and mended (D14 and D15), while the pump was mended at ff_hot (D16), by the third reading of the plan after the column circuit's
 schematic (T1 to T10) and by the fourth reading after the tables by
 width (V1 and V2), the last two entered here as each is mended or, where
 it stays open, taken as far as it goes. Each row
@@ -35,13 +35,14 @@ will bring it, and the open item stands in signoff/pending.
        y through its source.
      - The down path ends on VDN, a seventh of the supply from a divider
        in lvq_pumpbias, so every off nfet switch sits 0.23 to 0.28 V below
-       its source. The pfet switches are 1 um long. Each stack is one
-       diffusion without inner contacts, and the junctions on y are
-       balanced at the hot corner by the drain length of one source on y,
-       which mapgm size chooses from the hold leak. The solver keeps each
-       master's gate 4·UT from its rail at ff_hot, with body bias, and
-       reports 184 mV (nfet) and 402 mV (pfet) against 123 mV (make size
-       of 2026-12-21).
+       its source. The pfet switches are 1 um long. Between strobes a
+       park switch holds the node next to each source where the source is
+       off, so the switches' leak goes to the park switch and not to y.
+       The junctions on y are balanced at the hot corner by the drain
+       length of the sources on y, which mapgm size chooses from the hold
+       leak. The solver keeps each master's gate 4·UT from its rail at
+       ff_hot, with body bias, and reports 183 mV (nfet) and 392 mV (pfet)
+       against 123 mV (make size of 2026-12-21).
      - step and droop benches at every corner in the sign-off run
    * - R2
      - high
@@ -151,7 +152,9 @@ will bring it, and the open item stands in signoff/pending.
        other polarity, shared their charge with the source at the next
        strobe and pulled the steps apart at ss_cold and sf.
      - Minimum-width switches on the stack with a jog to the source's
-       width, so the inner nodes hold little charge.
+       width, so the inner nodes hold little charge, and a park switch on
+       the node next to each source, which sets that node to the same
+       level before every strobe (D16).
      - step bench at every corner in the sign-off run
    * - D3
      - medium
@@ -178,13 +181,15 @@ will bring it, and the open item stands in signoff/pending.
        predicted from the source alone would lie 20 to 22 % above the step
        bench (make predict of 2026-12-21, with that leak added back).
      - The solver predicts each step from the source current less the
-       blocked path's leak from an operating point at the strobe. The
-       predictions at ff_hot now lie 5 to 10 % under the step bench, so
-       the bench's step sees less of that leak than the operating point
-       gives. The extracted cell's down step at ff_hot is larger still,
-       3.51 to 3.63 mV against 3.21 to 3.33 mV on the schematic (sign-off
-       run and make predict of 2026-12-21); the schematic writes each
-       inner diffusion's perimeter as 2·(W + gap), gate edges included.
+       blocked path's leak. With the park switches (D16) the blocked
+       path's node starts every strobe at its park level and moves by
+       millivolts in the strobe, so the leak is read from an operating
+       point with the strobes off and the park switches on, where an
+       operating point with the strobes on let that node settle where its
+       source conducts, 1.0 to 1.1 pA at ff_hot. The leak is now 0.07 pA at
+       most, and the step predictions lie within 1.00 to 1.035 of the
+       step bench at tt, ss_cold and ff_hot (make size and make predict
+       of 2026-12-21).
      - step predictions held against the step bench at ff_hot
    * - D6
      - high
@@ -223,9 +228,10 @@ will bring it, and the open item stands in signoff/pending.
      - offset and learn benches at ss_cold
    * - D9
      - medium
-     - Selecting a row and ARM move y by -1.0 to -1.9 mV in the extracted
-       cell through the readout device's gate, while the row is selected
-       (learn bench of the sign-off run of 2026-12-21).
+     - Selecting a row and ARM move y by -2.5 to -3.4 mV in the extracted
+       cell on the store of 20 um through the readout device's gate, while
+       the row is selected (learn bench of the sign-off run of
+       2026-12-21).
        Learning and refresh both decide on the shifted y, so the stable
        levels hold, but the distance of an unselected row is computed on
        the unshifted y, so a learned template sits that much above x.
@@ -291,14 +297,12 @@ will bring it, and the open item stands in signoff/pending.
        The step rows are therefore signed off on a reading several points
        of asymmetry off (probes of 2026-12-20 on the decks of the sign-off
        run, with only the reltol changed).
-     - None yet. The benches that read a step must run at a reltol at
-       which their figures have settled, which costs little time (6.5 s
-       against 8.1 s for one run of the step bench at 1e-5). The solver
-       centres the up master on the step bench at tt, so the centring and
-       the asymmetry budget must be taken again, and the nominal
-       asymmetry at ff_hot then lies about 2 points under the limit of
-       30 %.
-     - test step-4.1, a listed miss until the benches are converged
+     - The misreading was of the charge that reached y after the pulse
+       through the always-on sources. With the park switches (D16) that
+       charge goes to the rails, and the step bench at ff_hot reads each
+       step within 0.05 mV of the same bench at reltol 1e-5 on the
+       schematic (test step-4.1, which passes since that change).
+     - test step-4.1
    * - D14
      - high
      - ngspice flips bistable logic of lvq_learn without a cause in the
@@ -325,6 +329,13 @@ will bring it, and the open item stands in signoff/pending.
      - ARM holds OUT low and O2 high, so CMP is low when ARM ends.
      - capture bench, rows refresh_hold_capture_*; fault
        comparator_reset_removed
+   * - D16
+     - high
+     - At ff_hot, floating inner nodes and 8 um masters set settled steps
+       38 to 65 % apart.
+     - Park switches hold each source's inner node between strobes;
+       masters have the sources' length.
+     - update bench rows step_update_*; fault pump_park_open
    * - T1
      - high
      - In refresh the latch was clocked by CMP. After a correct capture
@@ -406,12 +417,13 @@ will bring it, and the open item stands in signoff/pending.
        drains on y and takes the bound on the sizes it writes: the leak
        charge of four cycles at ff_hot, times 1.2 for the drawn cell's
        larger droop, against a third of the low-cap MiM by the least
-       predicted ff_hot step. The store grew to the widest side that the
-       600 um2 outline allows, 22.1 um, and the bound is still not met
-       (figures in the sizing report, section 4). The leak is set by the
-       junctions of the pump stacks' inner nodes at 85 degC, which feed y
-       through the always-on sources, so the store cannot outgrow it in
-       the cell. The leak stays open under the refresh bench's row.
+       predicted ff_hot step. The leak was set by the junctions of the
+       pump stacks' inner nodes at 85 degC, which fed y through the
+       always-on sources. With the park switches (D16) they no longer
+       reach y, the worst leak at ff_hot is 4.9 fA and the bound holds at
+       0.055 of the charge allowed on a store of 20 um (sizing report,
+       section 4). Whether the levels hold between updates stays open
+       under the refresh bench's row.
      - tests store-3.3 to 3.3b (the bound just past on each side),
        store-7.2 (the leak over the store bench's capacitance meets the
        droop bench within 0.8 to 1.25), store-5.8 to 5.13 and size-11.1
@@ -458,9 +470,11 @@ will bring it, and the open item stands in signoff/pending.
        mirror of the column is drawn from units of one width: the tail is
        units of the PB diode and the comparator load units of the gain
        stage's nfet each side (ten and five, and since T2 forty and
-       twenty), and the solver refuses a unit of another size. The tail now mirrors its diode 9.99:1, 120 nA at
-       tt, and the gain load 1.02:1 (mirrors study of doc/studies/run.sh
-       of 2026-12-20).
+       twenty), and the solver refuses a unit of another size. The
+       pump masters are units of their source's width and length, since
+       the kit's nfet models of 8 and 16 um part with the corner (D16).
+       The tail mirrors its diode 39.9:1, and the gain load 1.02:1
+       (mirrors study of doc/studies/run.sh of 2026-12-21).
      - tests lut-8.1 to lut-8.3, comparator-4.7 to 4.10 and 7.7a,
        size-8.1 to 8.5; mirrors study of doc/studies/run.sh
    * - T8

@@ -22,9 +22,17 @@ set plateSpace  1.34
 set m3Space     0.4
 set islandWidth 0.42
 
-# The device rows below need at least this frame whatever the store.
+# The device rows below need at least this frame whatever the store. The
+# park switches sit in a strip of substrate above the up stack's n-well,
+# with their gate contacts on the SPB row, so that strip sets the height.
 set minWidth    24.4
-set minHeight   21.2
+set wellTop     20.55
+set parkY       [expr {$wellTop + 0.34 + [size park_w] / 2.0}]
+
+# The park gate is shorter than its contact, so the contact sits 0.36 out
+# rather than 0.275, to keep its local interconnect clear of the ends'.
+set parkGateY   [grid [expr {$wellTop + 0.34 + [size park_w] + 0.36}]]
+set minHeight   [grid [expr {$parkGateY + 0.43}]]
 
 # The cap is mirrored, so its bottom-plate tab lies on the west edge and
 # the east side is free for the y island. The tab also keeps the island of
@@ -59,6 +67,11 @@ set colVbn   4.5
 set colVbp   5.35
 set colY     [expr {($islandX1 + $islandX2) / 2.0}]
 set track    0.26
+
+# DA rises on metal 2 between the two bias columns, and UA on metal 1
+# between the VBF and RD columns.
+set daX      [expr {($colVbn + $colVbp) / 2.0}]
+set uaX      [expr {($colVbf + $colRd) / 2.0}]
 
 # Metal-2 stubs keep this distance from a column wire and from each other.
 set stubSpace 0.4
@@ -251,10 +264,12 @@ via via2 $colVss [expr {$capCentreY}]
 # Pump stacks
 # ----------------------------------------------------------------------------
 
-# The down and up paths are each one diffusion with three gates, so their
-# inner nodes have no contact and almost no junction. Their order keeps the
-# polarity switch at the rail: a change of POLB between strobes then cannot
-# reach the source next to y.
+# The down and up paths are each one diffusion with three gates. Their
+# order keeps the polarity switch at the rail: a change of POLB between
+# strobes then cannot reach the source next to y. The node between the
+# polarity and strobe switches has no contact and almost no junction. The
+# node next to the source is held by its park switch between strobes, so
+# it carries a contact.
 set jog 0.1
 set down [stack ndiff ndiffc $stackX $stackDownY [list \
     [list end  0.29             [size dsw_w]] \
@@ -262,7 +277,7 @@ set down [stack ndiff ndiffc $stackX $stackDownY [list \
     [list gap  [size gap]       [size dsw_w]] \
     [list gate [size dsw_l]     [size dsw_w]] \
     [list gap  $jog             [size dsw_w]] \
-    [list gap  [size gap]       [size pump_n_w]] \
+    [list end  0.29             [size pump_n_w]] \
     [list gate [size pump_n_l]  [size pump_n_w]] \
     [list end  [size pump_n_ext] [size pump_n_w]]]]
 
@@ -272,12 +287,18 @@ set up [stack pdiff pdiffc $stackX $stackUpY [list \
     [list gap  [size gap]       [size usw_w]] \
     [list gate [size usw_l]     [size usw_w]] \
     [list gap  $jog             [size usw_w]] \
-    [list gap  [size gap]       [size pump_p_w]] \
+    [list end  0.29             [size pump_p_w]] \
     [list gate [size pump_p_l]  [size pump_p_w]] \
     [list end  [size pump_p_ext] [size pump_p_w]]]]
 
-lassign $down vdnEnd gPolbN gSn gVbn yEndN
-lassign $up   vddEnd gPolbP gSpb gVbp yEndP
+lassign $down vdnEnd gPolbN gSn daEnd gVbn yEndN
+lassign $up   vddEnd gPolbP gSpb uaEnd gVbp yEndP
+
+# The contact on the node next to each source pushes that source east,
+# and its bias contact must still land on the gate.
+if {[lindex $gVbn 1] > $colVbn - 0.165 || [lindex $gVbp 1] > $colVbp - 0.165} {
+    error "the source bias contacts fall off their gates"
+}
 
 # down rail
 set x [lindex $vdnEnd 4]
@@ -303,6 +324,12 @@ set vbnY [grid [gate_contact $stackDownY [size pump_n_w] 1 $colVbn]]
 via mcon $colVbn $vbnY
 via via1 $colVbn $vbnY
 
+# DA east to its wire
+set x [lindex $daEnd 4]
+via mcon $x $stackDownY
+wire m1 0.23 $x $stackDownY $daX $stackDownY
+via via1 $daX $stackDownY
+
 # down source to y
 set x [lindex $yEndN 4]
 via mcon $x $stackDownY
@@ -323,10 +350,18 @@ wire m1 0.26 $x $y $colPolb $y
 via via1 $colPolb $y
 
 # up strobe switch
-set x [expr {([lindex $gSpb 1] + [lindex $gSpb 2]) / 2.0}]
-set y [gate_contact $stackUpY [size usw_w] 1 $x 0.32]
-via mcon $x $y vert
-wire m1 0.23 $x $y $x $rowSpb
+set strobeX [expr {([lindex $gSpb 1] + [lindex $gSpb 2]) / 2.0}]
+set y [gate_contact $stackUpY [size usw_w] 1 $strobeX 0.32]
+via mcon $strobeX $y vert
+wire m1 0.23 $strobeX $y $strobeX $rowSpb
+
+# UA west past the strobe contact to its wire
+if {$strobeX - $uaX < 0.37 || $uaX - [lindex $vddEnd 4] < 0.4} {
+    error "the UA wire does not fit between the up rail and the strobe contact"
+}
+set x [lindex $uaEnd 4]
+via mcon $x $stackUpY
+wire m1 0.23 $x $stackUpY $uaX $stackUpY
 
 # up source bias
 set y [gate_contact $stackUpY [size pump_p_w] -1 $colVbp 0.32]
@@ -340,7 +375,7 @@ via via1 $x $stackUpY
 wire m2 $track $x $stackUpY $colY $stackUpY
 
 # n-well over the up stack and its tap row
-rect nwell 0 $wellY $width 20.55
+rect nwell 0 $wellY $width $wellTop
 
 # ----------------------------------------------------------------------------
 # Taps
@@ -365,6 +400,47 @@ via via1 $colVss $tapSubY
 tapRow nsubdiff nsubdiffcont 0.2 23.9 $tapWellY
 via mcon $colVdd $tapWellY
 via via1 $colVdd $tapWellY
+
+# ----------------------------------------------------------------------------
+# Park switches
+# ----------------------------------------------------------------------------
+
+# An n-channel switch with contacts at both ends and its gate contact on
+# the SPB row. Returns the x of its west contact, gate and east contact.
+proc parkSwitch {x y} {
+    set w [size park_w]
+    lassign [stack ndiff ndiffc $x $y [list \
+        [list end  0.29          $w] \
+        [list gate [size park_l] $w] \
+        [list end  0.29          $w]]] west gate east
+    lassign $gate kind x1 x2
+    set gateX [expr {($x1 + $x2) / 2.0}]
+    rect poly $x1 $y $x2 $::parkGateY
+    poly_contact $gateX $::parkGateY
+    via mcon $gateX $::parkGateY vert
+    wire m1 0.23 $gateX $::parkGateY $gateX $::rowSpb
+    return [list [lindex $west 4] $gateX [lindex $east 4]]
+}
+
+# up park: VSS, SPB, UA, with a substrate tap to the west
+set parkX [expr {$uaX - 0.29 - [size park_l] - 0.145}]
+lassign [parkSwitch $parkX $parkY] vssX gateX x
+wire m1 0.23 $uaX $stackUpY $uaX $parkY
+via mcon $uaX $parkY vert
+
+set tapX [expr {$parkX - 0.27}]
+tapRow psubdiff psubdiffcont [expr {$tapX - 0.49}] $tapX $parkY
+via mcon [expr {$tapX - 0.205}] $parkY
+via mcon $vssX $parkY vert
+wire m1 0.23 $colVss $parkY $vssX $parkY
+via via1 $colVss $parkY
+
+# down park: DA, SPB, VDD, with VDD down to the n-well's tap row
+lassign [parkSwitch [expr {$daX - 0.145}] $parkY] x gateX vddX
+via mcon $daX $parkY
+via via1 $daX $parkY
+vwire m2 $daX $stackDownY $parkY
+rect li [expr {$vddX - 0.085}] $tapWellY [expr {$vddX + 0.085}] $parkY
 
 # ----------------------------------------------------------------------------
 # Row A: follower sinks

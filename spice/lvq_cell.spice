@@ -11,13 +11,12 @@ XC1   Y    VSS       sky130_fd_pr__cap_mim_m3_1 W={cap_w} L={cap_l}
 
 * pump, down stack to the down rail
 * The strobe switch sits next to the source and the polarity switch next to
-* the rail, so that a change of POLB between strobes cannot reach y. The
-* stack is one diffusion, so its inner nodes carry almost no junction, and
-* the drain of the up source is drawn longer so that its junction balances
-* those of the down source and the blocked paths at the hot corner.
+* the rail, so that a change of POLB between strobes cannot reach y. Each
+* stack is one diffusion. The node next to the source carries the contact
+* of its park switch; the node between the switches has none.
 XMDS  Y    VBN  DA   VSS sky130_fd_pr__nfet_01v8 W={pump_n_w} L={pump_n_l}
 +     ad={pump_n_w*pump_n_ext} pd={2*(pump_n_w+pump_n_ext)}
-+     as={pump_n_w*gap} ps={2*(pump_n_w+gap)}
++     as={pump_n_w*end} ps={2*(pump_n_w+end)}
 XMDN  DA   SN   DB   VSS sky130_fd_pr__nfet_01v8 W={dsw_w} L={dsw_l}
 +     ad={dsw_w*gap} pd={2*(dsw_w+gap)} as={dsw_w*gap} ps={2*(dsw_w+gap)}
 XMDP  DB   POLB VDN  VSS sky130_fd_pr__nfet_01v8 W={dsw_w} L={dsw_l}
@@ -26,11 +25,18 @@ XMDP  DB   POLB VDN  VSS sky130_fd_pr__nfet_01v8 W={dsw_w} L={dsw_l}
 * pump, up stack to VDD
 XMUS  Y    VBP  UA   VDD sky130_fd_pr__pfet_01v8 W={pump_p_w} L={pump_p_l}
 +     ad={pump_p_w*pump_p_ext} pd={2*(pump_p_w+pump_p_ext)}
-+     as={pump_p_w*gap} ps={2*(pump_p_w+gap)}
++     as={pump_p_w*end} ps={2*(pump_p_w+end)}
 XMUN  UA   SPB  UB   VDD sky130_fd_pr__pfet_01v8 W={usw_w} L={usw_l}
 +     ad={usw_w*gap} pd={2*(usw_w+gap)} as={usw_w*gap} ps={2*(usw_w+gap)}
 XMUP  UB   POLB VDD  VDD sky130_fd_pr__pfet_01v8 W={usw_w} L={usw_l}
 +     ad={usw_w*gap} pd={2*(usw_w+gap)} as={usw_w*end} ps={2*(usw_w+end)}
+
+* park of the inner nodes between strobes
+* While SPB is high the inner node next to each source is held where that
+* source is off, so no charge left on it after a strobe reaches y and a
+* blocked path starts every strobe from the same level.
+XMUK  UA   SPB  VSS  VSS sky130_fd_pr__nfet_01v8 W={park_w} L={park_l}
+XMDK  VDD  SPB  DA   VSS sky130_fd_pr__nfet_01v8 W={park_w} L={park_l}
 
 * distance, max of x and y
 * Devices of several fingers carry mult too, so that each finger draws its

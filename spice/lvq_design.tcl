@@ -10,7 +10,7 @@ pulse       1e-3
 step_aim    4e-3
 pump_n_l    16
 pump_p_l    16
-master_l    8
+master_l    16
 pump_n_w_max 1
 pump_p_w_max 2
 gate_step   0.005
@@ -53,6 +53,8 @@ fixed {
     dsw_l      0.5
     usw_w      0.42
     usw_l      1
+    park_w     0.42
+    park_l     0.15
     gap        0.25
     end        0.29
     div_l      45

@@ -17,9 +17,9 @@ set configuration [read $channel]
 close $channel
 set patches [regexp -all -inline -line {^patch\s*=\s*"([^"]+)"} $configuration]
 
-test faults-1.1 {the configuration lists the six faults} -body {
+test faults-1.1 {the configuration lists the seven faults} -body {
     lmap {line path} $patches {file tail $path}
-} -result {up_source_w_doubled.patch gmid_swapped.patch mim_top_contact_open.patch comparator_pair_l_cut.patch capture_flag_bypassed.patch comparator_reset_removed.patch}
+} -result {up_source_w_doubled.patch gmid_swapped.patch mim_top_contact_open.patch comparator_pair_l_cut.patch capture_flag_bypassed.patch comparator_reset_removed.patch pump_park_open.patch}
 
 foreach {line path} $patches {
     test faults-2.[file rootname [file tail $path]] "$path is a deliberate test bug that applies" -body {

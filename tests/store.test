@@ -368,12 +368,13 @@ test store-strobe-1.2 {a strobe case that is not printed fails} -body {
     mapgm::store::strobe [readCase store_strobe_missing.out]
 } -returnCodes error -match glob -result {*leak_strobe_down_1000mv*}
 
-test store-strobe-1.3 {the strobe deck turns the active source off on its rail} -body {
+test store-strobe-1.3 {the strobe deck turns the active source off on its rail and parks the inner nodes} -body {
     set corner {process ff temp 85 vdd 1.98 passive low}
     set deck [mapgm::store::strobe_deck [file join $root spice lvq_sizes.spice] $corner]
-    list [regexp -line {^Xstrobe_up_500mv  x vbn poff vdn son spon pup } $deck] \
-        [regexp -line {^Xstrobe_down_1500mv  x noff vbp vdn son spon pdn } $deck] \
-        [regexp -line {^Vnoff noff  vdn 0$} $deck] [regexp -line {^Vpoff poff  vdd 0$} $deck]
-} -result {1 1 1 1}
+    list [regexp -line {^Xstrobe_up_500mv  x vbn poff vdn snp spbp pup } $deck] \
+        [regexp -line {^Xstrobe_down_1500mv  x noff vbp vdn snp spbp pdn } $deck] \
+        [regexp -line {^Vnoff noff  vdn 0$} $deck] [regexp -line {^Vpoff poff  vdd 0$} $deck] \
+        [regexp -line {^Vsnp  snp   0 0$} $deck] [regexp -line {^Vspbp spbp  0 \{vdd\}$} $deck]
+} -result {1 1 1 1 1 1}
 
 cleanupTests

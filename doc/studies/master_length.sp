@@ -3,33 +3,34 @@
 .temp 27
 .param vdd = 1.8
 .option gmin=1e-15 abstol=1e-15
+.include ../../spice/lvq_sizes.spice
 Vdd vdd 0 {vdd}
 Vdn vdn 0 {vdd/7}
 
 Irn1 vdd bn1 1n
-Xmn1 bn1 bn1 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=4 m=100
+Xmn1 bn1 bn1 vdn 0 sky130_fd_pr__nfet_01v8 W={pump_n_w} L=4 m=100
 Vn1 yn1 0 1.0
-Xn1 yn1 bn1 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=16
+Xn1 yn1 bn1 vdn 0 sky130_fd_pr__nfet_01v8 W={pump_n_w} L=16
 Irp1 bp1 0 1n
-Xmp1 bp1 bp1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 m=100
+Xmp1 bp1 bp1 vdd vdd sky130_fd_pr__pfet_01v8 W={pump_p_w} L=4 m=100
 Vp1 yp1 0 1.0
-Xp1 yp1 bp1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=16
+Xp1 yp1 bp1 vdd vdd sky130_fd_pr__pfet_01v8 W={pump_p_w} L=16
 Irn2 vdd bn2 1n
-Xmn2 bn2 bn2 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=8 m=100
+Xmn2 bn2 bn2 vdn 0 sky130_fd_pr__nfet_01v8 W={pump_n_w} L=8 m=100
 Vn2 yn2 0 1.0
-Xn2 yn2 bn2 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=16
+Xn2 yn2 bn2 vdn 0 sky130_fd_pr__nfet_01v8 W={pump_n_w} L=16
 Irp2 bp2 0 1n
-Xmp2 bp2 bp2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=100
+Xmp2 bp2 bp2 vdd vdd sky130_fd_pr__pfet_01v8 W={pump_p_w} L=8 m=100
 Vp2 yp2 0 1.0
-Xp2 yp2 bp2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=16
+Xp2 yp2 bp2 vdd vdd sky130_fd_pr__pfet_01v8 W={pump_p_w} L=16
 Irn3 vdd bn3 1n
-Xmn3 bn3 bn3 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=16 m=100
+Xmn3 bn3 bn3 vdn 0 sky130_fd_pr__nfet_01v8 W={pump_n_w} L=16 m=100
 Vn3 yn3 0 1.0
-Xn3 yn3 bn3 vdn 0 sky130_fd_pr__nfet_01v8 W=0.6 L=16
+Xn3 yn3 bn3 vdn 0 sky130_fd_pr__nfet_01v8 W={pump_n_w} L=16
 Irp3 bp3 0 1n
-Xmp3 bp3 bp3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=16 m=100
+Xmp3 bp3 bp3 vdd vdd sky130_fd_pr__pfet_01v8 W={pump_p_w} L=16 m=100
 Vp3 yp3 0 1.0
-Xp3 yp3 bp3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=16
+Xp3 yp3 bp3 vdd vdd sky130_fd_pr__pfet_01v8 W={pump_p_w} L=16
 .control
 op
 let n1 = -i(vn1) * 1e12

@@ -32,7 +32,10 @@ for corner in "tt 27 1.8" "ss -40 1.62" "ff 85 1.98" "sf 27 1.8" "fs 27 1.8"; do
   set -- $corner
   run ptat "$1" "$2" "$3"
 done
-run mirrors tt 27 1.8
+for corner in "tt 27 1.8" "ss -40 1.62" "ff 85 1.98" "sf 27 1.8" "fs 27 1.8"; do
+  set -- $corner
+  run mirrors "$1" "$2" "$3"
+done
 for corner in "tt 27 1.8" "ss -40 1.62" "ff 85 1.98"; do
   set -- $corner
   run settle "$1" "$2" "$3"

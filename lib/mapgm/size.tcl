@@ -653,7 +653,7 @@ proc mapgm::size::Groups {} {
         "pump sources and masters"
                         {pump_n_w pump_n_l pump_n_ext pump_p_w pump_p_l pump_p_ext
                          master_l master_n_w master_n_m master_p_w master_p_m}
-        "pump switches" {dsw_w dsw_l usw_w usw_l gap end}
+        "pump switches" {dsw_w dsw_l usw_w usw_l park_w park_l gap end}
         "down rail divider"
                         {div_l div_top_n}
         "distance followers, sinks and output pair"

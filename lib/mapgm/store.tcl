@@ -304,13 +304,16 @@ proc mapgm::store::Case {polarity level} {
 # direction of the step. The active path's source has its gate on its own
 # rail, so that only the blocked path, the junctions on y and the off
 # source's channel reach y; the solver adds this to the table's pump
-# current.
+# current. The blocked path's inner node leaves its park level only as
+# its junctions discharge it, millivolts in a strobe, so the deck holds
+# the cell's strobes off and its park devices on; an operating point with
+# the strobes on would let that node settle where its source conducts.
 proc mapgm::store::strobe_deck {sizes corner {netlists ""}} {
     variable levels
 
     set lines [Opening "lvq store strobe leak: blocked path during each strobe" $sizes $corner $netlists]
-    lappend lines "* strobes on, sources off on their rails" \
-        "Vson  son   0 {vdd}" "Vspon spon  0 0" "Vpup  pup   0 0" "Vpdn  pdn   0 {vdd}" \
+    lappend lines "* inner nodes parked, sources off on their rails" \
+        "Vsnp  snp   0 0" "Vspbp spbp  0 {vdd}" "Vpup  pup   0 0" "Vpdn  pdn   0 {vdd}" \
         "Vnoff noff  vdn 0" "Vpoff poff  vdd 0" "" \
         "Xpb   vbn vbp vdn vbf vbt vdd 0 lvq_pumpbias"
     set cases {}
@@ -326,7 +329,7 @@ proc mapgm::store::strobe_deck {sizes corner {netlists ""}} {
                 set polarity pdn
             }
             lappend lines \
-                "X$name  x $bias vdn son spon $polarity sel rd 0 vdd zp zn vdd 0 lvq_cell" \
+                "X$name  x $bias vdn snp spbp $polarity sel rd 0 vdd zp zn vdd 0 lvq_cell" \
                 "V$name  x$name.y 0 $level"
         }
     }

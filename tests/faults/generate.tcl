@@ -102,3 +102,23 @@ writePatch gmid_swapped.patch {
     "where gm/ID is asked for. The asymmetry prediction goes through gm/ID,"
     "so the prediction check must fail on that row's disagreement with its run."
 } [unified $path $before $swapped]
+
+# park switches cut off the inner nodes
+set path layout/lvq_cell.tcl
+set before [readFile [file join $root $path]]
+set lines [list "via mcon \$uaX \$parkY vert" "via via1 \$daX \$parkY"]
+set cut $before
+foreach line $lines {
+    set count [regexp -all -line "^[string map {$ \\$} $line]\$" $before]
+    if {$count != 1} {
+        error "$path has $count lines \"$line\", expected one"
+    }
+    set cut [string map [list "$line\n" ""] $cut]
+}
+writePatch pump_park_open.patch {
+    "Deliberate test bug for the faults check: the contacts that join the"
+    "park switches to UA and DA are left out of the cell's layout script, so"
+    "both inner nodes float between strobes as they did before the park"
+    "switches, and the charge left on them reaches y after each strobe. The"
+    "row of repeated updates must fail."
+} [unified $path $before $cut]

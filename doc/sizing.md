@@ -2,33 +2,34 @@
 
 ## 1. Design
 
-The template cell stores y on a cap_mim_m3_1 and moves it in steps of one 1 ms pump pulse. The down source is an nfet on VBN and the up source a pfet on VBP, each fed from a diode-connected master in lvq_pumpbias that mirrors a 1 nA reference down to about 4 pA. `mapgm size` solves every size of the pump, the store and the comparator front end from the device tables and Pelgrom fits of `make char`, the design inputs in spice/lvq_design.tcl and the locked specification, and writes spice/lvq_sizes.spice. `make size` fails when the committed sizing file differs from the solver's output.
+The template cell stores y on a cap_mim_m3_1 and moves it in steps of one 1 ms pump pulse. The down source is an nfet on VBN and the up source a pfet on VBP, each fed from a diode-connected master in lvq_pumpbias that mirrors a 1 nA reference down to about 3.5 pA. Between strobes a park switch holds the node next to each source where that source is off. `mapgm size` solves every size of the pump, the store and the comparator front end from the device tables and Pelgrom fits of `make char`, the design inputs in spice/lvq_design.tcl and the locked specification, and writes spice/lvq_sizes.spice. `make size` fails when the committed sizing file differs from the solver's output.
 
-The solver's figures of sections 2 to 5 come from `make size` of 2026-12-21 on the present sizes, after the comparator's tail and followers were sized for its decision time (design review T2); those of the pump and store are unchanged since the leak bound was taken on the final sizes (design review T4), and those of the sizes before it, on the length axis, come from `make size` of 2026-12-20 at commit 3f174c9. The predictions of section 8 come from `make predict` of 2026-12-21 on the sizes that it solves (design review T6). The column circuit's figures of section 7 come from the runs named there, and the sign-off figures of sections 6, 9 and 10 from `signoff run signoff/lvq_column.toml` of 2026-12-21 on the present sizes and of 2026-12-20 on the sizes of commit 3f174c9.
+The solver's figures of sections 2 to 5 come from `make size` of 2026-12-21 on the present sizes, and the predictions of section 8 from `make predict` of the same day on the sizes that it solves (design review T6). The column circuit's figures of section 7 come from the runs named there, and the sign-off figures of sections 6, 9 and 10 from `signoff run signoff/lvq_column.toml` of 2026-12-21 on the present sizes.
 
 ## 2. Solved sizes
 
-The sizes that the solver chose are given below beside the first cut and the sizes before the leak bound was taken on the final sizes.
+The sizes that the solver chose are given below with the rule that sets each.
 
-| size | first cut | before (commit 3f174c9) | now | rule |
-|---|---|---|---|---|
-| store | 20 × 20 µm | 20.7 × 20.7 µm | 22.1 × 22.1 µm | noise, and the leak of four cycles up to the widest side of the outline (section 4) |
-| down source | 0.6 / 16 µm | 0.48 / 16 µm | 0.45 / 16 µm | current at the chosen gate voltage, read at each width |
-| down master | 132 units of 0.6 / 8 µm | 175 units of 0.48 / 8 µm | 156 units of 0.45 / 8 µm | reference at the same gate voltage |
-| up source | 2 / 16 µm | 0.57 / 16 µm | 0.58 / 16 µm | current at the chosen gate voltage, read at each width |
-| up master | 121 units of 2 / 8 µm | 147 units of 0.57 / 8 µm | 123 units of 0.58 / 8 µm | centred on the down step in the step bench |
-| drain on y, down and up source | 0.75 and 0.29 µm | 0.29 and 0.69 µm | 0.29 and 0.61 µm | hold leak centred on zero at ff_hot, on the centred sizes |
-| select switch | 2 / 0.15 µm | 8 / 0.15 µm | 8 / 0.15 µm | offset at ss_cold and y = 1.5 V (design review D4) |
-| comparator pair | | 51.915 / 1.5 µm | 50.995 / 1.5 µm | offset budget (section 5) |
-| comparator load | | 5 units of 12 / 1 µm | 20 units of 3 / 1 µm | units of the gain stage's nfet, whose gate loads the pair's output (section 7.4) |
-| comparator tail | | 10 units of 4 / 1 µm | 40 units of 4 / 1 µm | units of the PB diode, the fewest that meet the delay rule (section 7.4) |
-| gain load | | 1 unit of 4 / 1 µm | 1 unit of 4 / 1 µm | a load unit's share of the tail |
-| replica follower | | 8 fingers of 5 / 1 µm, 2 select units | 16 fingers of 5 / 1 µm, 4 select units | four times the readout chain (section 7.4) |
-| follower sinks, RD and replica | | 2 and 4 units of 4 / 4 µm | 8 and 32 units of 4 / 4 µm | settling of the replica output and of RD (section 7.4) |
+| size | now | rule |
+|---|---|---|
+| store | 20 × 20 µm | noise, and the leak of four cycles (section 4) |
+| down source | 0.49 / 16 µm | current at the chosen gate voltage, read at each width |
+| down master | 301 units of 0.49 / 16 µm | reference at the same gate voltage |
+| up source | 0.57 / 16 µm | current at the chosen gate voltage, read at each width |
+| up master | 295 units of 0.57 / 16 µm | centred on the down step in the step bench |
+| drain on y, down and up source | 0.29 and 0.29 µm | hold leak centred on zero at ff_hot, on the centred sizes |
+| park switches | 0.42 / 0.15 µm | hold the node next to each source between strobes (section 3) |
+| select switch | 8 / 0.15 µm | offset at ss_cold and y = 1.5 V (design review D4) |
+| comparator pair | 50.995 / 1.5 µm | offset budget (section 5) |
+| comparator load | 20 units of 3 / 1 µm | units of the gain stage's nfet, whose gate loads the pair's output (section 7.4) |
+| comparator tail | 40 units of 4 / 1 µm | units of the PB diode, the fewest that meet the delay rule (section 7.4) |
+| gain load | 1 unit of 4 / 1 µm | a load unit's share of the tail |
+| replica follower | 16 fingers of 5 / 1 µm, 4 select units | four times the readout chain (section 7.4) |
+| follower sinks, RD and replica | 8 and 32 units of 4 / 4 µm | settling of the replica output and of RD (section 7.4) |
 
-The store grew from 20.7 to 22.1 µm for the leak bound, and the pump current with it, by 13 %, since the pump is sized for a step of 4 mV on the store as the step sees it (section 3). The cell's outline grew from 528.16 to 594.60 µm² against the limit of 600 µm² (GDS of `make layouts`).
+The store stays at the solver's first side of 20 µm, since the leak bound holds there (section 4). The cell's outline is 24.4 × 22.1 µm, 539.24 µm² against the limit of 600 µm² (sign-off run's figure lvq_cell.area_um2). Its height is set by the strip above the up stack's n-well that holds the park switches, whose gates sit on the SPB row.
 
-The source lengths of 16 µm, the master length of 8 µm and the switch sizes are design inputs. Transistor widths of the pump are rounded to 0.01 µm, the step in which the kit's generators draw them, and every other size to the 0.005 µm grid, the comparator pair's width among them, which is not drawn yet and must be rounded to 0.01 µm when it is.
+The source lengths of 16 µm, the master length and the switch sizes are design inputs. The masters have the sources' length as well as their width, because the kit's nfet models at 8 and 16 µm part with the corner: at the sources' widths, 100 master units of 8 µm on 1 nA give one nfet source of 16 µm 5.91, 7.20 and 5.39 pA at tt, ss_cold and ff_hot, where units of 16 µm give 10.24, 10.21 and 10.27 pA, and the pfet holds within 1 % at either length (master_length study of doc/studies/run.sh, output of 2026-12-21). With masters of 8 µm the down step led the up step at ss_cold and trailed it at ff_hot. Transistor widths of the pump are rounded to 0.01 µm, the step in which the kit's generators draw them, and every other size to the 0.005 µm grid, the comparator pair's width among them, which is not drawn yet and must be rounded to 0.01 µm when it is.
 
 ## 3. Pump
 
@@ -38,40 +39,43 @@ The asymmetry is taken in two parts. The systematic part over y = 0.5 to 1.5 V i
 
 The solver's pump figures are given below.
 
-| figure | down, now | up, now | down, before | up, before |
-|---|---|---|---|---|
-| target current at tt | 4.17 pA | 4.17 pA | 3.48 pA | 3.48 pA |
-| gate voltage at tt | 0.295 V | 0.550 V | 0.290 V | 0.540 V |
-| master gate at ff_hot, 4·UT needed | 184 mV | 402 mV | 178 mV | 392 mV |
-| σ(ΔI/I) from mismatch | 4.81 % | 4.56 % | 4.67 % | 4.67 % |
+| figure | down | up |
+|---|---|---|
+| target current at tt | 3.46 pA | 3.46 pA |
+| gate voltage at tt | 0.290 V | 0.540 V |
+| master gate at ff_hot, 4·UT needed | 183 mV | 392 mV |
+| σ(ΔI/I) from mismatch | 4.66 % | 4.65 % |
 
-The systematic asymmetry is 6.8 %, 0 and −5.6 % at 0.5, 1.0 and 1.5 V, the mismatch σ of the asymmetry 6.63 %, and the expected worst of 40 samples 22.4 % against the 24 % allowed; before, the same figures were 7.0 %, 0 and −5.7 %, 6.63 % and 22.6 %. The masters take 1,123 µm² of gate.
+The systematic asymmetry is 7.1 %, 0 and −5.8 % at 0.5, 1.0 and 1.5 V, the mismatch σ of the asymmetry 6.58 %, and the expected worst of 40 samples 22.5 % against the 24 % allowed. The masters take 5,050 µm² of gate. The solver then runs the step bench at tt on the schematic and sets the up master's units until both steps at 1.0 V agree within 1 %. The tables gave 295 units, with which the bench read 3.934 mV up and 3.921 mV down.
 
-The step also takes charge from the switches' edges, so the solver runs the step bench at tt on the schematic and sets the up master's units until both steps at 1.0 V agree within 1 %. The tables gave 121 units, the bench asked for 123, and the second run read 4.010 and 4.013 mV.
+Each stack runs from its rail through the polarity switch and the strobe switch to the source on y, one diffusion with the polarity switch at the rail, so that a change of POLB between strobes cannot reach y. Between strobes SPB is high, and an nfet of 0.42 / 0.15 µm on SPB holds the node next to each source where the source is off: UA at VSS and DA a threshold under VDD. The charge that a strobe leaves on that node, and the channel charge of the strobe switch, then go to the park switch and not through the always-on source into y, and a path that POLB blocks starts every strobe from the same level. A step is therefore the source's current over the pulse, whatever the edges of SN and SPB and the updates before it (design review D16). While a park switch is off, its leak goes to the rail through the closed switches of the active path, or into the blocked path's node, where it holds the source further off.
 
 ## 4. Store
 
 The store must hold two bounds. C ≥ kT/σ² with a noise budget of σ = 0.1 mV, a tenth of the smallest step allowed, gives 494 fF at 85 °C. The leak between two updates of a cell must stay under a third of a step, since a larger drift carries y past the unstable point next to its level before the refresh can step it back. Four cells share one comparator, so the leak charge is that of four full update cycles at ff_hot, each of 50 µs of selection, 68 codes of 20 µs and the 1 ms pulse, 9.64 ms in all (design review S2). It is held against a third of C·μ, with C the low-cap MiM and μ the least predicted step at ff_hot over the levels and both directions.
 
-Each round of the solver sizes the pump, centres the up master on the step bench and then balances the drains on y and takes the bound on those sizes, which are the ones written (design review T4). The hold leak comes from an operating point of the cell at ff_hot, in both POLB states and at y = 0.5, 1.0 and 1.5 V. The n+ drain of the down source on y leaks y down and the p+ drain of the up source leaks it up, so the solver lengthens the one that opposes the net leak until the leak of the six cases is centred on zero. The part that depends on POLB stays, and is the worst that remains. The drawn cell leaks more than the schematic: at ff_hot and the sizes of commit 3f174c9 the droop bench read 0.1747 mV/ms on the extracted cell and 0.1451 mV/ms on the schematic, so the bound takes the solver's leak times 1.2. A round whose store bench moves the gates on y by more than a percent of the store is sized again. The store then grows until it holds both bounds, but no wider than 22.1 µm, the widest side whose cell outline stays under 600 µm².
+Each round of the solver sizes the pump, centres the up master on the step bench and then balances the drains on y and takes the bound on those sizes, which are the ones written (design review T4). The hold leak comes from an operating point of the cell at ff_hot, in both POLB states and at y = 0.5, 1.0 and 1.5 V. The n+ drain of the down source on y leaks y down and the p+ drain of the up source leaks it up, so the solver lengthens the one that opposes the net leak until the leak of the six cases is centred on zero. The drawn cell may leak more than the schematic, so the bound takes the solver's leak times 1.2. A round whose store bench moves the gates on y by more than a percent of the store is sized again. The store then grows until it holds both bounds, but no wider than 22.1 µm, the widest side whose cell outline stays under 600 µm².
 
-The store figures are given below. The column before holds the figures of `make size` at commit 3f174c9 put through the present bound; that solver read the bound with the tt store and the aim of 4 mV, and held it.
+The store figures are given below.
 
-| figure | now | before |
-|---|---|---|
-| worst hold leak at ff_hot, after centring | 0.120 pA (POLB low, y = 1.5 V) | 0.120 pA (POLB high, y = 0.5 V) |
-| leak charge of four cycles, with the drawn cell's margin of 1.2 | 1.39 fC | 1.16 fC, without the margin |
-| store, MiM at tt and at low cap | 990 fF and 874 fF (22.1 × 22.1 µm) | 869 fF and 767 fF (20.7 × 20.7 µm) |
-| gates on y, store bench at tt | 52 fF | |
-| least predicted step at ff_hot | 2.85 mV (down, y = 0.5 V) | 2.79 mV |
-| a third of the step's charge, low-cap MiM | 0.83 fC | 0.71 fC |
-| leak charge over the charge allowed | 1.68, not met | 1.63 without the margin and 1.95 with it, not met |
+| figure | value |
+|---|---|
+| worst hold leak at ff_hot, after centring | 4.9 fA (POLB high, y = 0.5 V) |
+| drains on y, down and up source | 0.29 and 0.29 µm, the least length |
+| leak charge of four cycles, with the margin of 1.2 | 0.057 fC |
+| store, MiM at tt and at low cap | 812 fF and 716 fF (20 × 20 µm) |
+| gates on y, store bench at tt | 52 fF |
+| least predicted step at ff_hot | 4.34 mV (down, y = 0.5 V) |
+| a third of the step's charge, low-cap MiM | 1.04 fC |
+| leak charge over the charge allowed | 0.055, met |
 
-The bound is not met. At 20 µm, the solver's first round, the leak charge was 2.10 times the charge allowed, and at the widest side 1.68 times. A step aim of 5 mV, the top of the plan's range, brings it to 1.23 and still leaves it unmet (`mapgm::size::solve` with step_aim 5e-3 on 2026-12-21, store at 22.1 µm). The leak does not follow the switches: it is set by the junctions of the stacks' inner nodes, which at ff and 85 °C leak 0.66 pA/µm² and 0.18 pA/µm (n+) and 0.27 pA/µm of p+ perimeter (junction study of doc/studies/run.sh), and which feed y through the always-on sources. The refresh bench's row refresh_hold, which is not built yet, decides whether the drift between two updates at ff_hot, 1.39 mV by the extracted cell's droop of 0.144 mV/ms over 9.64 ms, holds the levels; the pending list names the bound with it.
+The bound holds at the first round. The junctions of the stacks' inner nodes, which at ff and 85 °C leak 0.66 pA/µm² and 0.18 pA/µm (n+) and 0.27 pA/µm of p+ perimeter (junction study of doc/studies/run.sh), no longer reach y, since the park switches hold the node next to each source, so what reaches y is the junctions of the two drains on y and the channels of the off sources. The leak no longer depends on POLB, and both drains stay at their least length. Over the 9.64 ms between two updates of a cell the extracted cell at ff_hot drifts 0.057 mV.
 
-The solver's leak is held against the droop of the extracted cell at ff_hot after each sign-off run, by the leak stage of `make test`, within 25 %. In `signoff run signoff/lvq_column.toml` of 2026-12-21 the extracted cell droops 0.1439 mV/ms at its worst, and the solver's 0.120 pA over the low-cap MiM and the gates gives 0.1299 mV/ms, a ratio of 0.90. Test store-7.2 holds the leak deck against the droop bench on the schematic by the store bench's capacitance, within 0.8 to 1.25.
+The park switch of the up path holds UA at VSS, so when y lies near the supply the up source conducts from y into UA: its source-gate voltage is then y − VBP, short of its master's VDD − VBP by only VDD − y, so it carries about the pump current times exp(−(VDD − y)/(n·UT)). With the floating node of the cell before, UA rose to y and cut that current. At ss and 1.62 V with y = 1.5 V the extracted cell droops 0.107 mV/ms at 85 °C and 0.058 mV/ms at −40 °C, 0.56 mV over the 9.64 ms at ss_cold, a sixth of its step; at every other corner, and at y = 0.5 and 1.0 V, the droop stays under 0.01 mV/ms (`signoff sim signoff/lvq_column.toml droop`, and with `--corner ss_cold --at temp=-40`, of 2026-12-21). The refresh bench's row decides whether that drift holds the top level at ss_cold.
 
-The store bench (benches/store.sp) injects 40 pA for 1 ms into y of a held cell on the column's bias and subtracts the rise of a held twin, which takes out the hold leak, at a reltol of 1e-5. On the present sizes it gives 1,042.2, 1,165.9 and 924.7 fF at tt, ss_cold and ff_hot, against MiMs of 990.1, 1,113.4 and 873.7 fF, so the gates add 51 to 53 fF at every corner, 4.7 to 5.8 % (`mapgm bench store CORNER` of 2026-12-21); on the sizes of commit 3f174c9 it gave 921.6 fF at tt, 6.0 % above the MiM. Test store-7.3 runs it on a planted store of 1 pF with a leak of 1 TΩ and reads 1.000 pF.
+The solver's leak is held against the droop of the extracted cell at ff_hot after each sign-off run, by the leak stage of `make test`, within 25 %. The droop bench holds y at 0.5, 1.0 and 1.5 V, the levels of the solver's leak. In `signoff sim signoff/lvq_column.toml droop` of 2026-12-21 the extracted cell droops 0.0059 mV/ms at its worst at ff_hot, at y = 0.5 V, and the solver's 4.9 fA over the low-cap MiM and the gates gives 0.0064 mV/ms, a ratio of 1.08. Test store-7.2 holds the leak deck against the droop bench on the schematic by the store bench's capacitance, within 0.8 to 1.25.
+
+The store bench (benches/store.sp) injects 40 pA for 1 ms into y of a held cell on the column's bias and subtracts the rise of a held twin, which takes out the hold leak, at a reltol of 1e-5. On the present sizes it gives 864.1, 966.4 and 766.9 fF at tt, ss_cold and ff_hot, against MiMs of 812.0, 914.0 and 715.9 fF, so the gates add 51 to 52 fF at every corner, 5.7 to 7.1 % (`mapgm bench store CORNER` of 2026-12-21). Test store-7.3 runs it on a planted store of 1 pF with a leak of 1 TΩ and reads 1.000 pF.
 
 ## 5. Comparator front end
 
@@ -200,17 +204,17 @@ The difference of ramp and search is the ramp's lag, 2.5 to 5 µs at 10 mV/ms, w
 
 ### 7.2 Learning step in the column
 
-The learn bench runs one learning cycle in two columns, each of one cell and its lvq_learn: x is 20 mV above y = 1.0 V in one and 20 mV below in the other. ARM, a settle of 100 µs, STROBE, and a 1 ms pump strobe follow, and y is read with the row selected before and 90 µs after the pump. A column with a reading missing counts in both counters (design review T9). The bench integrates by Gear, because the trapezoidal rule flipped the latch with no clock edge in a refresh study (design review D11). The figures of the extracted cell from `signoff run signoff/lvq_column.toml` of 2026-12-21 are given below, with the steps of the run of 2026-12-20 on the length-axis sizes in brackets.
+The learn bench runs one learning cycle in two columns, each of one cell and its lvq_learn: x is 20 mV above y = 1.0 V in one and 20 mV below in the other. ARM, a settle of 100 µs, STROBE, and a 1 ms pump strobe follow, and y is read with the row selected before and 90 µs after the pump. A column with a reading missing counts in both counters (design review T9). The bench integrates by Gear, because the trapezoidal rule flipped the latch with no clock edge in a refresh study (design review D11). The figures of the extracted cell from `signoff run signoff/lvq_column.toml` of 2026-12-21 are given below.
 
 | corner | step, x above y | step, x below y | POLB at STROBE and at the pump's end, x above | the same, x below | shift of y at select and ARM |
 |---|---|---|---|---|---|
-| tt | +3.85 (+3.65) mV | −3.71 (−3.49) mV | 0, 0 | 1, 1 | −1.37 / −1.52 mV |
-| ss_cold | +3.27 (+3.08) mV | −4.44 (−4.03) mV | 0, 0 | 1, 1 | −1.47 / −1.54 mV |
-| ff_hot | +3.60 (+3.29) mV | −3.47 (−3.28) mV | 0, 0 | 1, 1 | −1.02 / −1.15 mV |
-| sf | +3.76 (+3.62) mV | −3.77 (−3.57) mV | 0, 0 | 1, 1 | −1.34 / −1.51 mV |
-| fs | +3.72 (+3.52) mV | −3.81 (−3.59) mV | 0, 0 | 1, 1 | −1.82 / −1.94 mV |
+| tt | +3.72 mV | −3.70 mV | 0, 0 | 1, 1 | −3.09 / −3.08 mV |
+| ss_cold | +3.23 mV | −3.41 mV | 0, 0 | 1, 1 | −2.48 / −2.46 mV |
+| ff_hot | +4.18 mV | −4.15 mV | 0, 0 | 1, 1 | −2.81 / −2.80 mV |
+| sf | +3.71 mV | −3.70 mV | 0, 0 | 1, 1 | −2.84 / −2.82 mV |
+| fs | +3.72 mV | −3.68 mV | 0, 0 | 1, 1 | −3.35 / −3.33 mV |
 
-Every cell steps with the sign of x − y and no POLB changes between STROBE and the pump's end, at every corner. The steps grew with the pump's current for the larger store, and the shift at select and ARM fell with the larger store. The bench has not settled at ngspice's default reltol: on the length-axis sizes the up step at ff_hot read 3.29 mV where the same deck read 3.47 mV at reltol 1e-4 (design review D13). Selecting the row and ARM move y down by 1.0 to 1.9 mV while the row is selected (design review D9). The learn rows are stretch rows until lvq_learn is drawn, because the pending list holds only the locked rows and tool rows.
+Every cell steps with the sign of x − y and no POLB changes between STROBE and the pump's end, at every corner. Selecting the row and ARM move y down by 2.5 to 3.4 mV while the row is selected (design review D9); on the store of 22.1 µm before, the same bench read −2.20 and −2.35 mV at tt (`signoff sim signoff/lvq_column.toml learn --corner tt` of 2026-12-21 at commit d86590b). The learn rows are stretch rows until lvq_learn is drawn, because the pending list holds only the locked rows and tool rows.
 
 ### 7.3 Mirrors
 
@@ -233,7 +237,7 @@ Every mirror of the column's bias is drawn from units of one width, because the 
 | chain of twenty tail units to the cell's tail, XMBT to XMZT | 20 | 13.7 | 13.7 | 13.7 |
 | comparator load, XMN1 to XMN2 | 1 | 1.000 | 1.000 | 1.000 |
 
-The pump masters feed picoamperes. A copy of each pump source with its drain at 1.0 V carries 4.12 pA (down) and 4.09 pA (up) for the 1 nA reference, against the solver's target of 4.17 pA (mirrors study of doc/studies/run.sh, output of 2026-12-21). On the length-axis sizes they carried 3.46 and 3.42 pA against a target of 3.48 pA (the same study on 2026-12-20).
+The pump masters feed picoamperes. A copy of each pump source with its drain at 1.0 V carries 3.43 pA (down) and 3.41 pA (up) at tt for the 1 nA reference, against the solver's target of 3.46 pA, and 3.36 to 3.44 pA on either path at each of the five corners, since the masters have the sources' width and length (mirrors study of doc/studies/run.sh, output of 2026-12-21).
 
 The tail of forty units mirrors 39.9, 481 nA at tt, and the sinks of eight and thirty-two units 0.52 and 2.07 of the NB diode. With the units, the tail's ratio had moved from 6.5 to 10, and its current at tt from 78 to 120 nA. The gain load read 0.80 before, with the single 60 µm comparator load at 0.65 nA/µm and the gain nfet at 1 nA/µm; with the load drawn from the gain nfet's units both run at one density, and the gain load reads 1.02. The other mirrors were already drawn from units, and their ratios did not change. The PTAT core's outputs run 8 to 29 % above their design, so PB carries 12 nA where the core's twentieth would give 8.5 nA. The chain of twenty tail units in weak inversion carries its copy 13.7 times, not twenty times, as section 6 gives. The comparator load reads 1 because the pair is balanced at this point, which says nothing of its accuracy.
 
@@ -298,68 +302,83 @@ Before the reset, CMP stood high when ARM ended in both nominal columns at fs an
 
 ## 8. Predictions
 
-`make predict` solves again, writes the solved sizes with copies of the cells into its run folder and simulates those, and holds each prediction against an independent ngspice run within 25 % (design review T6). A row that disagrees fails as "row NAME disagrees", and one that the solver could not predict, as after a look-up outside a table, as "row NAME not predicted". The results of `make predict` in `.ci/run` at commit cc2b9d0 are given below, with the steps in mV at y = 0.6, 1.0 and 1.4 V, and beside them the ratios of the same check at commit 3f174c9, whose runs then simulated the committed sizes.
+`make predict` solves again, writes the solved sizes with copies of the cells into its run folder and simulates those, and holds each prediction against an independent ngspice run within 25 % (design review T6). A row that disagrees fails as "row NAME disagrees", and one that the solver could not predict, as after a look-up outside a table, as "row NAME not predicted". The results of `make predict` of 2026-12-21 on the present design are given below, with the steps in mV at y = 0.6, 1.0 and 1.4 V.
 
-| prediction | predicted | run | ratio | ratio before |
-|---|---|---|---|---|
-| up step at tt | 3.98 / 3.92 / 3.86 | 4.05 / 4.01 / 3.91 (step bench) | 0.978 to 0.988 | 1.038 to 1.050 |
-| down step at tt | 3.87 / 3.97 / 4.05 | 3.92 / 4.01 / 4.05 (step bench) | 0.989 to 1.001 | 1.053 to 1.068 |
-| up step at ss_cold | 3.55 / 3.49 / 3.40 | 3.60 / 3.55 / 3.45 (step bench) | 0.983 to 0.986 | 1.035 to 1.040 |
-| down step at ss_cold | 4.45 / 4.57 / 4.67 | 4.50 / 4.62 / 4.68 (step bench) | 0.989 to 1.000 | 1.047 to 1.059 |
-| up step at ff_hot | 3.63 / 3.53 / 3.49 | 3.82 / 3.78 / 3.68 (step bench) | 0.935 to 0.949 | 0.978 to 0.997 |
-| down step at ff_hot | 2.89 / 3.00 / 3.08 | 3.21 / 3.29 / 3.33 (step bench) | 0.902 to 0.924 | 1.013 to 1.038 |
-| σ of the asymmetry | 6.63 % | 7.24 % (step bench, 100 samples) | 0.916 | 1.003 |
-| kT/C noise of the store | 64.7 µV | 64.6 µV (.noise of the store and its off pump) | 1.001 | 1.001 |
-| offset σ of pair and load | 1.82 mV | 1.84 mV (Monte Carlo of the stage, 100 samples) | 0.987 | 0.952 |
-| offset σ of the budget at tt | 2.50 / 2.41 / 2.37 at y = 0.5 / 1.0 / 1.5 V | 2.55 / 2.48 / 2.44 (offset bench, 40 samples) | 0.972 to 0.978 | 1.014 to 1.019 |
-| decision at 2 mV, ss_cold, y = 1.0 V, up | 5.67 µs | 6.91 µs (delay bench) | 0.819 | |
-| decision at 2 mV, ss_cold, y = 1.0 V, down | 6.80 µs | 8.26 µs (delay bench) | 0.823 | |
+| prediction | predicted | run | ratio |
+|---|---|---|---|
+| up step at tt | 4.02 / 3.95 / 3.89 | 3.98 / 3.94 / 3.83 (step bench) | 1.004 to 1.017 |
+| down step at tt | 3.86 / 3.97 / 4.06 | 3.82 / 3.92 / 3.95 (step bench) | 1.010 to 1.028 |
+| up step at ss_cold | 3.55 / 3.49 / 3.40 | 3.53 / 3.48 / 3.36 (step bench) | 1.004 to 1.012 |
+| down step at ss_cold | 3.42 / 3.52 / 3.66 | 3.40 / 3.50 / 3.54 (step bench) | 1.007 to 1.035 |
+| up step at ff_hot | 4.61 / 4.49 / 4.44 | 4.50 / 4.46 / 4.35 (step bench) | 1.007 to 1.024 |
+| down step at ff_hot | 4.39 / 4.52 / 4.61 | 4.35 / 4.45 / 4.47 (step bench) | 1.010 to 1.030 |
+| σ of the asymmetry | 6.58 % | 6.93 % (step bench, 100 samples) | 0.949 |
+| kT/C noise of the store | 71.4 µV | 71.3 µV (.noise of the store and its off pump) | 1.002 |
+| offset σ of pair and load | 1.82 mV | 1.84 mV (Monte Carlo of the stage, 100 samples) | 0.987 |
+| offset σ of the budget at tt | 2.50 / 2.41 / 2.37 at y = 0.5 / 1.0 / 1.5 V | 2.43 / 2.35 / 2.30 (offset bench, 40 samples) | 1.028 to 1.029 |
+| decision at 2 mV, ss_cold, y = 1.0 V, up | 5.67 µs | 6.91 µs (delay bench) | 0.819 |
+| decision at 2 mV, ss_cold, y = 1.0 V, down | 6.80 µs | 8.26 µs (delay bench) | 0.823 |
 
-The up step at tt and y = 1.0 V is the one on which the solver centres the up master, so its row is marked as tuned on and its agreement is not independent. The σ of the asymmetry fell to 0.916 of the bench from 0.998 while the pump did not change: the column's devices changed, so the kit draws other mismatch samples in the step bench's Monte Carlo, whose σ from 100 samples is known to about ±7 %. The offset rows and the decision rows are those of the present comparator (section 7.4).
+The up step at tt and y = 1.0 V is the one on which the solver centres the up master, so its row is marked as tuned on and its agreement is not independent. The σ of the asymmetry from 100 samples is known to about ±7 %. The offset rows and the decision rows are those of the present comparator (section 7.4).
 
-Each step is predicted from the source current of the tables less the leak of the blocked path during the strobe, which an operating point gives at each corner, over the store as the step sees it: the MiM of the corner's passive corner and the 52 fF of gates on y that the store bench measures at tt (section 4). Before, the prediction divided by the MiM alone, and the steps at tt and ss_cold lay 4 to 7 % high; the gates explain that excess, and those steps now read within 2.2 %. At ff_hot the predictions now lie 5 to 10 % under the bench. There the blocked path leaks 0.78 to 0.91 pA during the strobe (design review D5), a fifth of the source current, and the prediction subtracts it in full; which part of that leak the bench's step does not see is not established. The step bench at the default reltol reads the ff_hot step low, not high (design review D13), so the gap is not the bench's integration. The prediction check has three faults planted against it and the step rows (section 10).
+Each step is predicted from the source current of the tables less the leak of the blocked path during the strobe, over the store as the step sees it: the MiM of the corner's passive corner and the 52 fF of gates on y that the store bench measures at tt (section 4). The blocked path's node starts every strobe from its park level and moves by millivolts in the strobe, so its leak is read from an operating point of the cell with its strobes off and its park switches on, 0.07 pA at most over the corners (design review D5); an operating point with the strobes on lets that node settle where its source conducts, and with its 1.0 to 1.1 pA the up step at ff_hot was predicted 30 % under the run. The prediction check and the step rows have four faults planted against them (section 10).
 
 ## 9. Sign-off figures
 
-The figures of the extracted cells for the first cut, for the sizes before the leak bound was taken on the final sizes and for the present sizes are given below, each a range over y = 0.6, 1.0 and 1.4 V. The last two columns have the benches fed by the column's own bias from lvq_learn, which runs on its schematic until it is drawn, so those figures are met on the schematic. The first cut's come from the sign-off stage of `.ci/run` at commit 64f3433, the others from `signoff run signoff/lvq_column.toml` of 2026-12-20 on the sizes of commit 3f174c9 and of 2026-12-21 on the present sizes, whose steps, droop and POLB edge equal to the printed digit those of the run before the delay rule.
+The figures of the extracted cells are given below. The benches are fed by the column's own bias from lvq_learn, which runs on its schematic until it is drawn, so the figures are met on the schematic. They come from `signoff run signoff/lvq_column.toml` of 2026-12-21, except the droop, which comes from `signoff sim signoff/lvq_column.toml droop` of the same day, after the droop bench moved to the ends of the stored range.
 
-| figure | first cut | before | now | limit |
+Two benches read the step. The step bench gives each of three cells one up and one down pulse of 1 ms from rest, with SN and SPB edges of 1 µs, at y = 0.6, 1.0 and 1.4 V, and reads y 90 µs after each pulse. The update bench drives SN and SPB with edges of 2 ns, at y = 0.5 and 1.5 V. Its single update is read 3.4 ms after the pulse, and its three repeated updates of one cell, 1.1 ms apart, are each read just before the next strobe and the last 1.2 ms after its pulse; every step is less the drift of a held twin of the same POLB over the same time. The first repeated update, read 0.1 ms after its pulse, agrees with the single update within 0.02 mV at every corner, so y has stopped moving by then. The step figures of the step bench are given below, each a range over its three levels.
+
+| corner | up step | down step | limit |
+|---|---|---|---|
+| tt | 3.61 to 3.74 mV | 3.57 to 3.69 mV | 1 to 10 mV |
+| ss_cold | 3.18 to 3.34 mV | 3.20 to 3.34 mV | 1 to 10 mV |
+| ff_hot | 4.07 to 4.20 mV | 4.03 to 4.14 mV | 1 to 10 mV |
+| sf | 3.61 to 3.74 mV | 3.58 to 3.71 mV | 1 to 10 mV |
+| fs | 3.61 to 3.74 mV | 3.55 to 3.68 mV | 1 to 10 mV |
+
+The figures of the update bench are given below, at y = 0.5 / 1.5 V.
+
+| corner | single up | single down | single asymmetry | worst of three repeated |
 |---|---|---|---|---|
-| up step, tt | 4.50 to 4.54 mV | 3.46 to 3.59 mV | 3.68 to 3.81 mV | 1 to 10 mV |
-| down step, tt | 4.25 to 4.49 mV | 3.47 to 3.60 mV | 3.68 to 3.82 mV | 1 to 10 mV |
-| up step, ss_cold | 4.07 to 4.08 mV | 3.06 to 3.21 mV | 3.25 to 3.40 mV | 1 to 10 mV |
-| down step, ss_cold | 3.81 to 4.00 mV | 3.78 to 3.94 mV | 4.26 to 4.43 mV | 1 to 10 mV |
-| up step, ff_hot | 4.80 to 4.84 mV | 3.86 to 3.99 mV | 4.06 to 4.19 mV | 1 to 10 mV |
-| down step, ff_hot | 4.71 to 4.99 mV | 3.35 to 3.46 mV | 3.51 to 3.63 mV | 1 to 10 mV |
-| up step, sf | | 3.45 to 3.58 mV | 3.66 to 3.79 mV | 1 to 10 mV |
-| down step, sf | | 3.47 to 3.60 mV | 3.67 to 3.80 mV | 1 to 10 mV |
-| up step, fs | | 3.49 to 3.62 mV | 3.69 to 3.82 mV | 1 to 10 mV |
-| down step, fs | | 3.48 to 3.62 mV | 3.70 to 3.84 mV | 1 to 10 mV |
-| asymmetry, worst of 40 samples at tt | 21.28 % | 20.40 % | 19.77 % | 30 % |
-| droop at 85 °C, worst corner | 0.137 mV/ms | 0.175 mV/ms | 0.144 mV/ms | 5 mV/ms (stretch) |
-| change of y at a POLB edge | 0.23 mV | 0.17 mV | 0.14 mV | 1 mV (own row) |
-| cell area | 528.56 µm² | 528.16 µm² | 594.60 µm² | 600 µm² |
+| tt | 3.80 / 3.63 mV | 3.54 / 3.70 mV | 7.14 / 1.72 % | 7.18 / 4.41 % |
+| ss_cold | 3.37 / 3.19 mV | 3.16 / 3.30 mV | 6.48 / 3.39 % | 6.47 / 5.20 % |
+| ff_hot | 4.26 / 4.11 mV | 3.97 / 4.13 mV | 7.17 / 0.32 % | 7.15 / 3.73 % |
+| sf | 3.80 / 3.63 mV | 3.54 / 3.71 mV | 6.86 / 1.99 % | 6.90 / 4.85 % |
+| fs | 3.80 / 3.64 mV | 3.53 / 3.69 mV | 7.40 / 1.45 % | 7.41 / 3.95 % |
 
-The steps rose by 5 to 13 %, since the pump is now sized for 4 mV on the store and its gates where it was sized for 4 mV on the MiM, and the down step at ss_cold most, by 0.48 mV. The droop fell with the larger store, and the extracted cell's droop at ff_hot is 1.11 times the schematic's where it was 1.20 times. The 40 samples of the asymmetry are other samples, since the column's devices changed, and the worst of them, 19.77 % on the present column (`signoff run signoff/lvq_column.toml --only spec` of 2026-12-21), lies under the solver's expected worst of 22.4 % (22.60 % before the comparator's reset on ARM and 21.70 % before the delay rule). The pump bias is 121.85 × 51.55 µm (6,281 µm²), against 6,366 µm² before (sign-off run's figure lvq_pumpbias.area_um2).
+The other figures are given below.
+
+| figure | value | limit |
+|---|---|---|
+| asymmetry of the step bench, worst of 40 samples at tt | 22.53 % | 30 % |
+| asymmetry of one update, worst of 40 samples at ff_hot | 20.04 % | 30 % (own row) |
+| asymmetry of repeated updates, worst of 40 samples at ff_hot | 18.94 % | 30 % (own row) |
+| droop at 85 °C, worst corner | 0.107 mV/ms (ss, y = 1.5 V) | 5 mV/ms (stretch) |
+| change of y at a POLB edge | 0.003 to 0.008 mV | 1 mV (own row) |
+| cell area | 539.24 µm² | 600 µm² |
+
+The figures hold for SN and SPB edges from 2 ns to 1 µs and for strobes of one cell 1.1 ms apart, the learning cycle, as the benches apply them. Two strobes may follow 2 µs apart: with the update bench's cycle cut to 1.002 ms the repeated updates read at most 7.1 % of asymmetry and steps of 3.15 to 4.26 mV at tt, ss_cold and ff_hot (`signoff sim signoff/lvq_column.toml update --corner CORNER --samples 0 --at tcyc=1.002m` of 2026-12-21). The worst of 40 samples of the step bench, 22.53 %, lies at the solver's expected worst of 22.5 %. The pump bias is 18,668 µm² (sign-off run's figure lvq_pumpbias.area_um2), three times its area with masters of 8 µm, since its master units are twice as long and twice as many.
 
 ## 10. Faults
 
-Six faults are planted by the sign-off run against these parts. Each is a patch in tests/faults/, which `tclsh tests/faults/generate.tcl` writes again after a change of the sizes or the layout, except the two of the column's netlist, written with diff.
+Seven faults are planted by the sign-off run against these parts. Each is a patch in tests/faults/, which `tclsh tests/faults/generate.tcl` writes again after a change of the sizes or the layout, except the two of the column's netlist, written with diff. The results of the first six come from the faults check of `signoff run signoff/lvq_column.toml` of 2026-12-21 on the present design, and that of the park switches from `signoff sim signoff/lvq_column.toml update --corner ff_hot` of the same day on the patched layout.
 
-| fault | patch | must fail | result in the sign-off run |
+| fault | patch | must fail | result |
 |---|---|---|---|
-| up source W doubled | pump_p_w of the sizing file | spec:step_asymmetry | caught: 81 to 108 % over the 40 samples |
-| MiM top contact opened | the store's via3 left out of the layout script | spec:step_up | caught: up step −15.8 to +6.6 mV and down step 11.9 to 19.4 mV over the corners |
-| gm/ID swapped for ID/gm | the look-up | `make predict`, "row asymmetry sigma % disagrees" | caught: predicted σ of the asymmetry 0.0108 % against 6.65 % |
-| comparator pair L cut | cmp_pair_l of the sizing file cut from 1.5 to 0.35 µm | spec:offset | caught: σ 4.37 mV |
-| capture flag bypassed | the latch clocked by CMP in refresh, as before the flag | spec:refresh_hold_conversion | caught: 6 wrong bits at every corner |
+| up source W doubled | pump_p_w of the sizing file | spec:step_asymmetry | caught: 82.9 to 110.0 % over the 40 samples |
+| MiM top contact opened | the store's via3 left out of the layout script | spec:step_up | caught: up step −43.6 to −9.9 mV |
+| gm/ID swapped for ID/gm | the look-up | `make predict`, "row asymmetry sigma % disagrees" | caught |
+| comparator pair L cut | cmp_pair_l of the sizing file cut from 1.5 to 0.35 µm | spec:offset | caught: σ 4.34 mV |
+| capture flag bypassed | the latch clocked by CMP in refresh, as before the flag | spec:refresh_hold_conversion | caught: 5 or 6 wrong bits at every corner |
 | comparator reset removed | the two devices that hold OUT low and O2 high during ARM left out | spec:refresh_hold_capture_fs_cold | caught: 2 columns clocked early at fs, 1.62 V and −40 °C |
+| park switches open | the contacts that join the park switches to UA and DA left out of the layout script | spec:step_update_repeated | caught: 39.2 % at ff_hot, up 6.64 mV and down 4.46 mV in the first repeated update at y = 0.5 V |
 
-The results of the first four are those of `signoff run signoff/lvq_column.toml` of 2026-12-21 on the sizes before the delay rule, and the last two come from the faults check of `.ci/run` at commit cc2b9d0; each fault turns a row met on the schematic into one missed on the schematic. Under the cut pair the offset of the worst level of each sample has σ 4.37 mV over the same 40 samples against the limit of 3 mV, on the schematic of lvq_learn.
+Each fault turns a row met on the schematic into one missed on the schematic. Under the open park switches the inner nodes float between strobes and the charge left on them after a strobe reaches y through the sources, so at ff_hot the settled steps grow to 4.5 to 6.6 mV and the up step outgrows the down step in a run of updates; over 40 samples the repeated updates read 48.3 % at worst.
 
-Y is now labelled on the island, the devices' side of the via3 (design review T8), so under the opened contact the bench drives and reads the node that the devices see, which keeps only its gates and wiring. The detached top plate is then a floating node, and ngspice's operating point finds the matrix singular there, falls back to gmin stepping and leaves the three cells at 0.277 V whatever their initial condition, so the step bench reads one step at every level of a corner. The up step is negative at tt and sf, the down step is 12 to 19 mV against the 3.5 to 4.4 mV of the good cell, and the row step_up fails at tt and sf. Before the repair the bench read the detached plate and 0.009 to 0.012 mV.
+Y is labelled on the island, the devices' side of the via3 (design review T8), so under the opened contact the bench drives and reads the node that the devices see, which keeps only its gates and wiring. The detached top plate is then a floating node, and ngspice's operating point finds the matrix singular there and falls back to gmin stepping, so the step bench reads one step at every level of a corner, and the up step is negative.
 
-The gm/ID fault is judged on the text "row asymmetry sigma % disagrees", which only that row's disagreement prints; a look-up outside a table prints "row asymmetry sigma % not predicted" (design review T6, test predict-2.3a). Under the fault the solver still chose the sizes of the good run, since every candidate then holds the margin and the least master area is the same, so the check's runs read the same 6.65 % as the good run.
+The gm/ID fault is judged on the text "row asymmetry sigma % disagrees", which only that row's disagreement prints; a look-up outside a table prints "row asymmetry sigma % not predicted" (design review T6, test predict-2.3a).
 
 ## 11. Run time
 
