@@ -515,21 +515,13 @@ will bring it, and the open item stands in signoff/pending.
        once for each cell, though each sweep moves all three cells.
      - The distance bench runs each sweep once and reads all three cells
        from it. .ci/run runs `make test`, which prints each stage's time.
-       A clean clone at commit f8412ba took 3,361 s for the sign-off
-       stage and 3,987 s in all on two cores; at commit dc1302b, with the
-       benches on the column's bias, it took 1,223 s (327 s of benches
-       and 895 s of faults) and 2,162 s in all, and at commit 28b88f1,
-       with the leak bound on the final sizes, 1,617 s and 2,698 s. At commit
-       c2647ab, with the delay and conversion benches and the capture
-       flag's fault, the run had not ended 4,600 s after its start, over
-       the budget, on a machine that ran the characterisation 1.6 times
-       slower. At commit cc2b9d0, with the capture bench and its fault,
-       it took 2,119 s for the sign-off stage (1,132 s of spec and 987 s
-       of faults) and 2,994 s in all (sizing report, section 11), within
-       the budget with 606 s to spare. The benches now run
-       lvq_learn's schematic copy of the pump bias, 31 devices, where they
-       ran the extracted pump bias of 497, so their time rises again when
-       lvq_learn is drawn.
+       At commit 9dcc750, with the update bench and seven faults, a clean
+       clone held to two cores took 2,192 s for the sign-off stage (1,166 s
+       of spec and 1,024 s of faults) and 2,800 s in all (sizing report,
+       section 11), within the budget with 800 s to spare. The benches run
+       lvq_learn's schematic copy of the pump bias, 31 devices, where the
+       extracted pump bias has 814 transistors, so their time rises again
+       when lvq_learn is drawn.
      - stage times printed by `make test` in .ci/run, measured on a clean
        clone held to two cores
    * - V1

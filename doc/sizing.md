@@ -29,7 +29,7 @@ The sizes that the solver chose are given below with the rule that sets each.
 
 The store stays at the solver's first side of 20 µm, since the leak bound holds there (section 4). The cell's outline is 24.4 × 22.1 µm, 539.24 µm² against the limit of 600 µm² (sign-off run's figure lvq_cell.area_um2). Its height is set by the strip above the up stack's n-well that holds the park switches, whose gates sit on the SPB row.
 
-The source lengths of 16 µm, the master length and the switch sizes are design inputs. The masters have the sources' length as well as their width, because the kit's nfet models at 8 and 16 µm part with the corner: at the sources' widths, 100 master units of 8 µm on 1 nA give one nfet source of 16 µm 5.91, 7.20 and 5.39 pA at tt, ss_cold and ff_hot, where units of 16 µm give 10.24, 10.21 and 10.27 pA, and the pfet holds within 1 % at either length (master_length study of doc/studies/run.sh, output of 2026-12-21). With masters of 8 µm the down step led the up step at ss_cold and trailed it at ff_hot. Transistor widths of the pump are rounded to 0.01 µm, the step in which the kit's generators draw them, and every other size to the 0.005 µm grid, the comparator pair's width among them, which is not drawn yet and must be rounded to 0.01 µm when it is.
+The source lengths of 16 µm, the master length and the switch sizes are design inputs. The masters have the sources' length as well as their width, because the kit's nfet models at 8 and 16 µm part with the corner: at the sources' widths, 100 master units of 8 µm on 1 nA give one nfet source of 16 µm 5.91, 7.20 and 5.39 pA at tt, ss_cold and ff_hot, where units of 16 µm give 10.24, 10.21 and 10.27 pA, and the pfet holds within 1.5 % of tt at either length (master_length study of doc/studies/run.sh, output of 2026-12-21). With masters of 8 µm the down step led the up step at ss_cold and trailed it at ff_hot. Transistor widths of the pump are rounded to 0.01 µm, the step in which the kit's generators draw them, and every other size to the 0.005 µm grid, the comparator pair's width among them, which is not drawn yet and must be rounded to 0.01 µm when it is.
 
 ## 3. Pump
 
@@ -104,7 +104,7 @@ The bias comes from the column. Two sink units on NB of the PTAT bias in lvq_lea
 
 The tables ruled out the two other forms that the plan names. A MOS form of the reference's output conductance has nfet_01v8 at L = 4 µm in weak inversion give gds/ID of 0.12 V⁻¹ at VDS = 0.9 V and tt, so a 0.1 V distance moves 1.2 % of the standing current while the mismatch of two such devices, (gm/ID)·σVT ≈ 6 %, refers to about 0.5 V at the input; and the follower outputs fall to about 0.1 V at y = 0.5 V, where gds/ID of the same device at VDS = 0.2 V is 0.45 to 0.55 V⁻¹ over the corners, four times its value in saturation. A resistor-degenerated stage at these currents needs about 10 MΩ, thousands of squares of xhigh_po. The tail of the pair chosen is pfet_01v8 at L = 4 µm, whose gds/ID in saturation is 0.03 to 0.05 V⁻¹ over the corners, so the tail moves by a few percent over the range of levels.
 
-The figures of the extracted cells on the column's bias at each corner are given below, each at y = 0.5 / 1.0 / 1.5 V, from `signoff run signoff/lvq_column.toml` of 2026-12-20 with the benches on lvq_learn. The runs on the length-axis sizes and on the present sizes (2026-12-21) gave the same minimum at every corner and level to the printed digit. The slopes are secants from x = y to x = y ± 0.1 V.
+The figures of the extracted cells on the column's bias at each corner are given below, each at y = 0.5 / 1.0 / 1.5 V, from `signoff run signoff/lvq_column.toml` of 2026-12-20 with the benches on lvq_learn. The runs on the length-axis sizes and on the present sizes (2026-12-21) gave the same minimum at every corner and level to the printed digit, except −1.1 mV at ff_hot and y = 1.0 V on the present sizes. The slopes are secants from x = y to x = y ± 0.1 V.
 
 | corner | minimum at x − y (mV) | z at +0.1 V (nA) | z at +0.3 V (nA) | slope right (nA/V) | slope left (nA/V) | level ratio, x above / below | row of 16 cells (µA) |
 |---|---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ The same figures with an ideal reference of 1 nA into VBF at every corner, from 
 
 On the column's bias the tail, the slopes and z follow the PTAT current, 0.37, 1.58 and 3.2 times the ideal reference's tail at ss_cold, tt and ff_hot, and z at 0.3 V is 1.5 to 2.4 times z at 0.1 V. The minimum, which the ratio of the sinks sets, moves by 0.4 mV at most, and the level ratio by 0.03 at most. The row of 16 cells draws 0.08 to 0.82 µA against the stretch limit of 2 µA.
 
-Over 40 mismatch samples at tt the minimum lies from −6.80 to +5.12 mV from y, against ±15 mV, on the present sizes (`signoff run signoff/lvq_column.toml` of 2026-12-21). The equivalent input offset of one cell, σ of z at x = y over the 40 samples divided by the mean slope at y = 1.0 V, is 12.4 mV. The run on the length-axis sizes gave −6.94 to +2.78 mV and 11.6 mV, the run on the width-axis sizes −7.99 to +2.43 mV and 9.6 mV, and the runs on the ideal reference gave −5.96 to +3.55 mV and 14.5 mV on the width-axis sizes and −6.80 to +2.35 mV and 12.2 mV at commit f8412ba, each over its own 40 samples: a change of the bias's netlist changes the order in which the kit draws the mismatch, and a σ from 40 samples is known to about ±11 %. That is the offset the winner-take-all of the next release must allow for in each component, and it is set by the pair (4 / 2 µm of pfet_01v8_lvt at 9.8 mV·µm).
+Over 40 mismatch samples at tt the minimum lies from −7.51 to +2.66 mV from y, against ±15 mV, on the present sizes (`signoff run signoff/lvq_column.toml` of 2026-12-21). The equivalent input offset of one cell, σ of z at x = y over the 40 samples divided by the mean slope at y = 1.0 V, is 13.1 mV; a change of the column's netlist changes the order in which the kit draws the mismatch, and a σ from 40 samples is known to about ±11 %. That is the offset the winner-take-all of the next release must allow for in each component, and it is set by the pair (4 / 2 µm of pfet_01v8_lvt at 9.8 mV·µm).
 
 The level ratio stays within 0.98 to 1.07 against the limit of 0.8 to 1.25. What is left of it comes from the followers, whose gain falls with level through their body bias. The distance itself is compressed: z at 0.3 V is 2.0 times z at 0.1 V at tt, not three times, because the pair is in weak inversion and runs out of tail current beyond about 0.2 V. A row's sum is therefore a compressed L1 distance.
 
@@ -151,7 +151,7 @@ lvq_learn in spice/lvq_learn.spice is the column's learn and refresh circuit, wi
 
 The pair's output swings only up to its common source, near 0.4 V at y = 0.5 V, so a gain stage at the load's current density sits between the pair and the output inverter and trips where the pair balances. In learning the latch samples NOT CMP at STROBE. In refresh it is clocked by a capture flag, two NOR gates that CMP sets and ARM clears, so it captures LSB once, when CMP first rises, and sees no edge when CMP falls again as YDA returns to rest; clocked by CMP itself, it lost the captured bit on that fall (design review T1). While ARM holds both inputs of the pair low, mismatch alone would decide CMP, so ARM also holds OUT low and O2 high. CMP is then low when ARM ends, whatever the width of ARM, and only a flip of the comparator sets the flag (design review D15). The latch is edge-triggered and built of six NAND gates, and ARM presets POLB high, a down step.
 
-A refresh cycle selects a row and raises ARM with it. ARM discharges RD and the replica output, presets POLB high, clears the flag and resets the comparator. It must last at least 0.1 µs, about ten times the slowest discharge: after ARM rises with an edge of 5 ns, RD comes within 10 mV of its level under ARM in 9.5 ns at worst (fs, 85 °C and 1.98 V, from a cell at 1.5 V), the replica output in 6.3 ns and O2 within 10 mV of the supply in 3.7 ns, and with ARM of 0.1 µs no latch was clocked before the comparator flipped, at each of the five corners and the three conditions of section 7.6 (arm study of doc/studies/run.sh on the schematic cells, output of 2026-12-21). The benches hold ARM for 2 to 5 µs. YDA rests below code 0 through ARM and then climbs the 68 codes of 20 µs, LSB following each code; the flag clocks the latch once, when CMP first rises, and the pump strobe follows YDA's return to rest. In learning, STROBE samples NOT CMP after ARM and a settle, and the pump strobe follows.
+A refresh cycle selects a row and raises ARM with it. ARM discharges RD and the replica output, presets POLB high, clears the flag and resets the comparator. It must last at least 0.1 µs, about ten times the slowest discharge: after ARM rises with an edge of 5 ns, RD comes within 10 mV of its level under ARM in 9.5 ns at worst (fs, 85 °C and 1.98 V, from a cell at 1.5 V), the replica output in 6.2 ns and O2 within 10 mV of the supply in 3.7 ns, and with ARM of 0.1 µs no latch was clocked before the comparator flipped, at each of the five corners and the three conditions of section 7.6 (arm study of doc/studies/run.sh on the schematic cells, output of 2026-12-21). The benches hold ARM for 2 to 5 µs. YDA rests below code 0 through ARM and then climbs the 68 codes of 20 µs, LSB following each code; the flag clocks the latch once, when CMP first rises, and the pump strobe follows YDA's return to rest. In learning, STROBE samples NOT CMP after ARM and a settle, and the pump strobe follows.
 
 The PTAT core puts UT·ln 8 across an nfet_01v8_lvt of 0.42 / 20 µm with its gate on VDD. Its mirror is 20 units of pfet_01v8_lvt 1 / 2 µm and its nfets lvt 20 / 2 µm, because with standard devices the core had no headroom at ss_cold (design review D6). One mirror unit feeds the grounded diode NB of 16 sink units; a copy of 16 units feeds the standard pfet diode PB of 4 / 1 µm, which the tail's forty units and the gain load mirror. The start-up senses a copy of the core current (design review D7). The bias of the ptat study of doc/studies/run.sh, read 450 µs after a ramp from a dead supply, is given below, with the tail of ten 4 µm units (output of 2026-12-20) and of the forty units drawn now (output of 2026-12-21). The supply is that of the bias with the tail.
 
@@ -358,11 +358,11 @@ The other figures are given below.
 | change of y at a POLB edge | 0.003 to 0.008 mV | 1 mV (own row) |
 | cell area | 539.24 µm² | 600 µm² |
 
-The figures hold for SN and SPB edges from 2 ns to 1 µs and for strobes of one cell 1.1 ms apart, the learning cycle, as the benches apply them. Two strobes may follow 2 µs apart: with the update bench's cycle cut to 1.002 ms the repeated updates read at most 7.1 % of asymmetry and steps of 3.15 to 4.26 mV at tt, ss_cold and ff_hot (`signoff sim signoff/lvq_column.toml update --corner CORNER --samples 0 --at tcyc=1.002m` of 2026-12-21). The worst of 40 samples of the step bench, 22.53 %, lies at the solver's expected worst of 22.5 %. The pump bias is 18,668 µm² (sign-off run's figure lvq_pumpbias.area_um2), three times its area with masters of 8 µm, since its master units are twice as long and twice as many.
+The figures hold for SN and SPB edges from 2 ns to 1 µs and for strobes of one cell 1.1 ms apart, the learning cycle, as the benches apply them. Two strobes may follow 2 µs apart: with the update bench's cycle cut to 1.002 ms the repeated updates read at most 7.1 % of asymmetry and steps of 3.15 to 4.26 mV at tt, ss_cold and ff_hot (`signoff sim signoff/lvq_column.toml update --corner CORNER --samples 0 --at tcyc=1.002m` of 2026-12-21). At ss_cold, 40 samples of the update bench read 23.56 % for one update and 22.47 % for repeated updates at worst (`signoff sim signoff/lvq_column.toml update --corner ss_cold --samples 40` of 2026-12-21). The worst of 40 samples of the step bench, 22.53 %, lies at the solver's expected worst of 22.5 %. The pump bias is 18,668 µm² (sign-off run's figure lvq_pumpbias.area_um2), three times its area with masters of 8 µm, since its master units are twice as long and twice as many.
 
 ## 10. Faults
 
-Seven faults are planted by the sign-off run against these parts. Each is a patch in tests/faults/, which `tclsh tests/faults/generate.tcl` writes again after a change of the sizes or the layout, except the two of the column's netlist, written with diff. The results of the first six come from the faults check of `signoff run signoff/lvq_column.toml` of 2026-12-21 on the present design, and that of the park switches from `signoff sim signoff/lvq_column.toml update --corner ff_hot` of the same day on the patched layout.
+Seven faults are planted by the sign-off run against these parts. Each is a patch in tests/faults/, which `tclsh tests/faults/generate.tcl` writes again after a change of the sizes or the layout, except the two of the column's netlist, written with diff. The results come from the faults check of `.ci/run` at commit 9dcc750, and the steps under the open park switches from `signoff sim signoff/lvq_column.toml update --corner ff_hot` of 2026-12-21 on the patched layout.
 
 | fault | patch | must fail | result |
 |---|---|---|---|
@@ -382,39 +382,41 @@ The gm/ID fault is judged on the text "row asymmetry sigma % disagrees", which o
 
 ## 11. Run time
 
-CI runs `make test`, whose stages are timed on a clean clone held to two cores with `taskset -c 0,1`. The stage times at commit f8412ba (before the width axis), at commit 3f174c9 (the length axis), at commit 28b88f1 (the leak bound on the final sizes), at commit c2647ab (the refresh conversion) and at commit cc2b9d0 (the comparator's reset on ARM and the capture bench) are given below in seconds, against the budgets of the plan.
+CI runs `make test`, whose stages are timed on a clean clone held to two cores with `taskset -c 0,1`. The stage times at commit cc2b9d0 (the comparator's reset on ARM and the capture bench) and at commit 9dcc750 (the park switches and the update bench) are given below in seconds, against the budgets of the plan.
 
-| stage | before | length axis | leak bound | conversion | capture | budget |
-|---|---|---|---|---|---|---|
-| characterisation and Pelgrom fits | 114 | 266 | 264 | 326 | 200 | 360 |
-| tcltest suite | 95 | 109 | 117 | 194 | 133 | 180 |
-| sizing | 71 | 76 | 113 | 132 | 115 | |
-| netlists and layouts | 26 | 25 | 27 | 33 | 22 | 180 |
-| prediction check | 320 | 528 | 560 | 771 | 405 | |
-| sign-off run, faults included | 3,361 | 1,685 | 1,617 | over 3,100, not ended | 2,119 | 2,700 |
-| leak check | | | 0 | | 0 | |
-| whole run | 3,987 | 2,689 | 2,698 | over 4,600, not ended | 2,994 | 3,600 |
+| stage | commit cc2b9d0 | commit 9dcc750 | budget |
+|---|---|---|---|
+| characterisation and Pelgrom fits | 200 | 167 | 360 |
+| tcltest suite | 133 | 96 | 180 |
+| sizing | 115 | 53 | |
+| netlists and layouts | 22 | 16 | 180 |
+| prediction check | 405 | 276 | |
+| sign-off run, faults included | 2,119 | 2,192 | 2,700 |
+| leak check | 0 | 0 | |
+| whole run | 2,994 | 2,800 | 3,600 |
 
-The sizing now runs two store rounds, each with the step bench and the store bench beside it and a leak balance, where it ran one, so it takes 37 s more; one run of the store bench takes about 10 s on one core, most of it the kit's loading. The time of each bench's runs in the sign-off run, summed from the timestamps of their files, and of each fault, from its first to its last file, is given below in seconds.
+The sizing now runs one store round where it ran two, since the leak bound holds on the first side. The time of each bench's runs in the sign-off run, summed from the timestamps of their files, and of each fault, from its first to its last file, is given below in seconds.
 
-| bench or fault | runs | before | length axis | leak bound | conversion | capture |
-|---|---|---|---|---|---|---|
-| step | 45 | 881 | 325 | 337 | 470 | 267 |
-| droop | 5 | 22 | 14 | 12 | 18 | 8 |
-| distance | 45 | 2,736 | 217 | 222 | 297 | 181 |
-| offset | 40 | 128 | 135 | 134 | 212 | 131 |
-| learn | 5 | 35 | 34 | 40 | 74 | 26 |
-| bias | 5 | 17 | 12 | 16 | 26 | 10 |
-| delay | 5 | | | | 162 | 71 |
-| conversion | 5 | | | | 880 | 698 |
-| capture | 63 | | | | | 848 |
-| fault up_source_w_doubled | | 1,436 | 683 | 507 | 768 | 254 |
-| fault gmid_swapped | | 303 | 476 | 470 | 805, not ended | 359 |
-| fault comparator_pair_l_cut | | 127 | 245 | 262 | 306 | 129 |
-| fault mim_top_contact_open | | 121 | 104 | 59 | 161 | 52 |
-| fault capture_flag_bypassed | | | | | 840, not ended | 548 |
-| fault comparator_reset_removed | | | | | | 11 |
+| bench or fault | runs | commit cc2b9d0 | commit 9dcc750 |
+|---|---|---|---|
+| step | 45 | 267 | 189 |
+| droop | 5 | 8 | 8 |
+| distance | 45 | 181 | 138 |
+| offset | 40 | 131 | 85 |
+| learn | 5 | 26 | 22 |
+| bias | 5 | 10 | 9 |
+| delay | 5 | 71 | 52 |
+| conversion | 5 | 698 | 442 |
+| capture | 63 | 848 | 655 |
+| update | 45 | | 715 |
+| fault up_source_w_doubled | | 254 | 288 |
+| fault gmid_swapped | | 359 | 315 |
+| fault comparator_pair_l_cut | | 129 | 129 |
+| fault mim_top_contact_open | | 52 | 26 |
+| fault capture_flag_bypassed | | 548 | 577 |
+| fault comparator_reset_removed | | 11 | 11 |
+| fault pump_park_open | | | 90 |
 
-At commit cc2b9d0 the run ended in 2,994 s, within the budget of 3,600 s. The capture bench runs 10 to 19 s a run, 848 s of runs, and the conversion bench with edges of 5 ns 123 to 180 s a corner. The faults check ran its six faults in 987 s, and the latch clocked by CMP read 6 wrong bits at every corner. At commit c2647ab the run did not end within the budget: at 4,600 s after its start the sign-off stage was still in its faults check, and the characterisation, whose code did not change, took 326 s where it took 200 s at commit cc2b9d0, so the machine of that run was the slower by about that factor, and the times of the two columns compare only roughly. Bringing the run further under its budget is open (design review T10).
+At commit 9dcc750 the run ended in 2,800 s, within the budget of 3,600 s, with 1,166 s of spec and 1,024 s of faults, seven of seven caught. The update bench runs 45 times, 16 s a run on one core: once at each corner and 40 samples at ff_hot. Its fault runs the nominal row alone, 90 s. The machine of the two runs differs, and the characterisation, whose code did not change, took 167 s where it took 200 s, so the two columns compare only roughly.
 
-The distance bench runs each of its two sweeps once for all three cells, where before the width axis it ran each three times, and the step, droop and distance benches take the column's bias from lvq_learn's schematic, which carries the pump bias as 31 devices with m where the extracted pump bias has 497. That time returns when lvq_learn is drawn and extracted. The crc32 that each table file carries lets the look-up take the tables of the length axis, 2.5 times as large, without reading every value again (characterisation report, section 2).
+The distance bench runs each of its two sweeps once for all three cells, and the step, droop and distance benches take the column's bias from lvq_learn's schematic, which carries the pump bias as 31 devices with m where the extracted pump bias has 814 transistors. That time returns when lvq_learn is drawn and extracted. The crc32 that each table file carries lets the look-up take the tables of the length axis without reading every value again (characterisation report, section 2).
