@@ -272,7 +272,7 @@ The column draws more current for this. The tail is 484 nA at tt and 956 nA at f
 
 ### 7.5 Conversion
 
-The conversion bench runs one refresh conversion in six columns, each an lvq_learn with one lvq_cell whose y is forced: 0.497 V, 3 mV below code 2, and the five levels 0.5, 0.515625, 1.0, 1.484375 and 1.5 V, which lie on codes. ARM, a settle of 100 µs, the staircase of codes 0 to 67 at 20 µs each with edges of 5 ns, YDA's return to rest and a pump strobe of 300 µs follow. LSB rests at the other level than the bit each column captures, high in four columns and low in two, so that a capture overwritten by the rest level shows. Each column's static trip is found first by operating points, and the bit expected is the LSB of the first code above y plus the trip; within 2 mV over that code either bit is right, since the comparator need only decide within half a code at 2 mV. A column is wrong when POLB differs from the bit expected, lies between the logic levels, changes when YDA returns to rest, during the strobe or away from its capture, when CMP is high at the first code, or when a reading is missing. The own row refresh_hold_conversion holds the count at zero at every corner. The figures below come from `signoff run signoff/lvq_column.toml --only spec` of 2026-12-21 on the present column, with the extracted lvq_cell and the schematic of lvq_learn; the last column, with the latch clocked by CMP, comes from the faults check of `.ci/run` at commit cc2b9d0. "Either" marks a column whose trip lies within 2 mV under a code.
+The conversion bench runs one refresh conversion in six columns, each an lvq_learn with one lvq_cell whose y is forced: 0.497 V, 3 mV below code 2, and the five levels 0.5, 0.515625, 1.0, 1.484375 and 1.5 V, which lie on codes. ARM, a settle of 100 µs, the staircase of codes 0 to 67 at 20 µs each with edges of 5 ns, YDA's return to rest and a pump strobe of 300 µs follow. LSB rests at the other level than the bit each column captures, high in four columns and low in two, so that a capture overwritten by the rest level shows. Each column's static trip is found first by operating points, and the bit expected is the LSB of the first code above y plus the trip; within 2 mV over that code either bit is right, since the comparator need only decide within half a code at 2 mV. A column is wrong when POLB differs from the bit expected, lies between the logic levels, changes when YDA returns to rest, during the strobe or away from its capture, when CMP is high at the first code, or when a reading is missing. The own row refresh_hold_conversion holds the count at zero at every corner. A conversion whose row is selected as ARM rises, with the codes at once after ARM, is the capture bench's case (section 7.6). The figures below come from `signoff run signoff/lvq_column.toml --only spec` of 2026-12-21 on the present column, with the extracted lvq_cell and the schematic of lvq_learn; the last column, with the latch clocked by CMP, comes from the faults check of `.ci/run` at commit cc2b9d0. "Either" marks a column whose trip lies within 2 mV under a code.
 
 | corner | trips, columns 1 to 6 | codes captured | µs into the code, column 1 | POLB | expected | wrong bits | wrong bits, latch clocked by CMP |
 |---|---|---|---|---|---|---|---|
@@ -299,6 +299,24 @@ The counts below come from `signoff run signoff/lvq_column.toml --only spec` of 
 | sf, 1.62 V, −40 °C | 1, 0 | 12, 2 | 0, 0 | 0, 0 | 0 |
 
 Before the reset, CMP stood high when ARM ended in both nominal columns at fs and −40 °C, and the flag then set as CMP fell, before any code. With the reset, CMP reads under 0.1 mV at the end of ARM in every run. A change of POLB while the latch's clock stands low, which no input of the static latch can make, is counted apart as unclocked_changes (design review D14). With edges of 2 µs under the same integration, ngspice made such changes in 1, 2 and 11 of the 40 sampled columns at the three conditions (`signoff sim` of the bench on 2026-12-21); with the edges of 5 ns it made none.
+
+### 7.7 Timing of a cycle
+
+The rows hold for the timing below, as the benches apply it. A learning cycle selects the row, raises ARM, lets the comparator settle, latches NOT CMP at STROBE and pumps. A refresh cycle selects the row, raises ARM, climbs the staircase of codes and pumps once YDA has returned to rest.
+
+| phase | value | bench |
+|---|---|---|
+| SEL | high when ARM rises, or rising with ARM | learn, conversion; capture |
+| ARM | 2 to 5 µs, at least 0.1 µs | capture, learn, conversion; arm study (section 7) |
+| settle from the end of ARM to STROBE, learning | 100 µs | learn |
+| STROBE, and its gap to the pump strobe | 5 µs and 10 µs | learn |
+| settle from the end of ARM to code 0, refresh | 100 µs, or none with the codes at once | conversion; capture |
+| code step, refresh | 68 codes of 20 µs, edges of 5 ns | conversion, capture |
+| decision after a code edge, 2 mV past the trip | within 10 µs, half a code | delay |
+| pump strobe, SN high and SPB low | 1 ms in learning, 300 µs from 20 µs after YDA's return to rest | learn, step, update; conversion |
+| edges of SN and SPB | 2 ns to 1 µs | update; step, learn, conversion |
+| strobes of one cell | 1.1 ms apart, or 2 µs between two strobes | update; update at a cycle of 1.002 ms (section 9) |
+| reading of y after the pump | 90 µs, when y has stopped moving | step, learn |
 
 ## 8. Predictions
 
@@ -358,7 +376,7 @@ The other figures are given below.
 | change of y at a POLB edge | 0.003 to 0.008 mV | 1 mV (own row) |
 | cell area | 539.24 µm² | 600 µm² |
 
-The figures hold for SN and SPB edges from 2 ns to 1 µs and for strobes of one cell 1.1 ms apart, the learning cycle, as the benches apply them. Two strobes may follow 2 µs apart: with the update bench's cycle cut to 1.002 ms the repeated updates read at most 7.1 % of asymmetry and steps of 3.15 to 4.26 mV at tt, ss_cold and ff_hot (`signoff sim signoff/lvq_column.toml update --corner CORNER --samples 0 --at tcyc=1.002m` of 2026-12-21). At ss_cold, 40 samples of the update bench read 23.56 % for one update and 22.47 % for repeated updates at worst (`signoff sim signoff/lvq_column.toml update --corner ss_cold --samples 40` of 2026-12-21). The worst of 40 samples of the step bench, 22.53 %, lies at the solver's expected worst of 22.5 %. The pump bias is 18,668 µm² (sign-off run's figure lvq_pumpbias.area_um2), three times its area with masters of 8 µm, since its master units are twice as long and twice as many.
+The figures hold for SN and SPB edges from 2 ns to 1 µs and for strobes of one cell 1.1 ms apart, the learning cycle, as the benches apply them. Two strobes may follow 2 µs apart: with the update bench's cycle cut to 1.002 ms the repeated updates read at most 7.1 % of asymmetry and steps of 3.15 to 4.26 mV at tt, ss_cold and ff_hot (`signoff sim signoff/lvq_column.toml update --corner CORNER --samples 0 --at tcyc=1.002m` of 2026-12-21). At ss_cold, 40 samples of the update bench read 23.56 % for one update and 22.47 % for repeated updates at worst (`signoff sim signoff/lvq_column.toml update --corner ss_cold --samples 40` of 2026-12-21). The worst of 40 samples of the step bench, 22.53 %, lies at the solver's expected worst of 22.5 %. The pump bias is 18,668 µm² (sign-off run's figure lvq_pumpbias.area_um2), three times its area with masters of 8 µm, since its master units are twice as long and about twice as many.
 
 ## 10. Faults
 
