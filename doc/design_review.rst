@@ -182,9 +182,11 @@ will bring it, and the open item stands in signoff/pending.
        bench (make predict of 2026-12-21, with that leak added back).
      - The solver predicts each step from the source current less the
        blocked path's leak. With the park switches (D16) the blocked
-       path's node starts every strobe at its park level and moves by
-       millivolts in the strobe, so the leak is read from an operating
-       point with the strobes off and the park switches on, where an
+       path's node starts every strobe at its park level and stays where
+       its source is off through the strobe, though it shares charge and
+       drifts (DA from 1.75 to 0.89 V at ff_hot), so the leak is read from
+       an operating point with the strobes off and the park switches on,
+       where an
        operating point with the strobes on let that node settle where its
        source conducts, 1.0 to 1.1 pA at ff_hot. The leak is now 0.07 pA at
        most, and the step predictions lie within 1.00 to 1.035 of the

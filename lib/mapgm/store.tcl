@@ -304,10 +304,12 @@ proc mapgm::store::Case {polarity level} {
 # direction of the step. The active path's source has its gate on its own
 # rail, so that only the blocked path, the junctions on y and the off
 # source's channel reach y; the solver adds this to the table's pump
-# current. The blocked path's inner node leaves its park level only as
-# its junctions discharge it, millivolts in a strobe, so the deck holds
-# the cell's strobes off and its park devices on; an operating point with
-# the strobes on would let that node settle where its source conducts.
+# current. The blocked path's inner node starts each strobe at its park
+# level and, though it shares charge with the node between the switches
+# and drifts, stays where its source is off through the strobe, so the
+# deck holds the cell's strobes off and its park devices on; an operating
+# point with the strobes on would let that node settle where its source
+# conducts.
 proc mapgm::store::strobe_deck {sizes corner {netlists ""}} {
     variable levels
 

@@ -48,7 +48,7 @@ The solver's pump figures are given below.
 
 The systematic asymmetry is 7.1 %, 0 and −5.8 % at 0.5, 1.0 and 1.5 V, the mismatch σ of the asymmetry 6.58 %, and the expected worst of 40 samples 22.5 % against the 24 % allowed. The masters take 5,050 µm² of gate. The solver then runs the step bench at tt on the schematic and sets the up master's units until both steps at 1.0 V agree within 1 %. The tables gave 295 units, with which the bench read 3.934 mV up and 3.921 mV down.
 
-Each stack runs from its rail through the polarity switch and the strobe switch to the source on y, one diffusion with the polarity switch at the rail, so that a change of POLB between strobes cannot reach y. Between strobes SPB is high, and an nfet of 0.42 / 0.15 µm on SPB holds the node next to each source where the source is off: UA at VSS and DA a threshold under VDD. The charge that a strobe leaves on that node, and the channel charge of the strobe switch, then go to the park switch and not through the always-on source into y, and a path that POLB blocks starts every strobe from the same level. A step is therefore the source's current over the pulse, whatever the edges of SN and SPB and the updates before it (design review D16). While a park switch is off, its leak goes to the rail through the closed switches of the active path, or into the blocked path's node, where it holds the source further off.
+Each stack runs from its rail through the polarity switch and the strobe switch to the source on y, one diffusion with the polarity switch at the rail, so that a change of POLB between strobes cannot reach y. Between strobes SPB is high, and an nfet of 0.42 / 0.15 µm on SPB holds the node next to each source where the source is off: UA at VSS and DA a threshold under VDD. The charge that a strobe leaves on that node, and the channel charge of the strobe switch, then go to the park switch and not through the always-on source into y, and a path that POLB blocks starts every strobe from the same level. A step is therefore the source's current over the pulse, whatever the edges of SN and SPB and the updates before it (design review D16). While a park switch is off, its leak goes to the rail through the closed switches of the active path, or into the blocked path's node, which stays where its source is off (section 8).
 
 ## 4. Store
 
@@ -339,7 +339,7 @@ The rows hold for the timing below, as the benches apply it. A learning cycle se
 
 The up step at tt and y = 1.0 V is the one on which the solver centres the up master, so its row is marked as tuned on and its agreement is not independent. The σ of the asymmetry from 100 samples is known to about ±7 %. The offset rows and the decision rows are those of the present comparator (section 7.4).
 
-Each step is predicted from the source current of the tables less the leak of the blocked path during the strobe, over the store as the step sees it: the MiM of the corner's passive corner and the 52 fF of gates on y that the store bench measures at tt (section 4). The blocked path's node starts every strobe from its park level and moves by millivolts in the strobe, so its leak is read from an operating point of the cell with its strobes off and its park switches on, 0.07 pA at most over the corners (design review D5); an operating point with the strobes on lets that node settle where its source conducts, and with its 1.0 to 1.1 pA the up step at ff_hot was predicted 30 % under the run. The prediction check and the step rows have four faults planted against them (section 10).
+Each step is predicted from the source current of the tables less the leak of the blocked path during the strobe, over the store as the step sees it: the MiM of the corner's passive corner and the 52 fF of gates on y that the store bench measures at tt (section 4). The blocked path's node starts every strobe from its park level and, though it shares charge with the node between the switches and drifts, stays where its source is off: at ff_hot DA falls from 1.75 to 0.89 V and UA rises to 0.74 V and falls to 0.16 V over the strobe (update bench on the schematic cells, 2026-12-21). Its leak is therefore read from an operating point of the cell with its strobes off and its park switches on, 0.07 pA at most over the corners (design review D5); an operating point with the strobes on lets that node settle where its source conducts, and with its 1.0 to 1.1 pA the up step at ff_hot was predicted 30 % under the run. The prediction check and the step rows have four faults planted against them (section 10).
 
 ## 9. Sign-off figures
 
