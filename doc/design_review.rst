@@ -333,11 +333,11 @@ will bring it, and the open item stands in signoff/pending.
        comparator_reset_removed
    * - D16
      - high
-     - At ff_hot, floating inner nodes and 8 um masters set settled steps
-       38 to 65 % apart.
-     - Park switches hold each source's inner node between strobes;
-       masters have the sources' length.
-     - update bench rows step_update_*; fault pump_park_open
+     - Floating inner nodes and 8 um masters set settled steps at ff_hot
+       up to 57 % apart (update bench, d86590b).
+     - Park switches hold the inner nodes between strobes; masters have
+       the sources' length.
+     - update bench rows; fault pump_park_open
    * - T1
      - high
      - In refresh the latch was clocked by CMP. After a correct capture

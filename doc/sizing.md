@@ -343,9 +343,9 @@ Each step is predicted from the source current of the tables less the leak of th
 
 ## 9. Sign-off figures
 
-The figures of the extracted cells are given below. The benches are fed by the column's own bias from lvq_learn, which runs on its schematic until it is drawn, so the figures are met on the schematic. They come from `signoff run signoff/lvq_column.toml` of 2026-12-21, except the droop, which comes from `signoff sim signoff/lvq_column.toml droop` of the same day, after the droop bench moved to the ends of the stored range.
+The figures of the extracted cells are given below. The benches are fed by the column's own bias from lvq_learn, which runs on its schematic until it is drawn, so the figures are met on the schematic. They come from the sign-off stage of `.ci/run` at commit 9dcc750, whose figures other than the droop equal those of `signoff run signoff/lvq_column.toml` of 2026-12-21 on the same design.
 
-Two benches read the step. The step bench gives each of three cells one up and one down pulse of 1 ms from rest, with SN and SPB edges of 1 µs, at y = 0.6, 1.0 and 1.4 V, and reads y 90 µs after each pulse. The update bench drives SN and SPB with edges of 2 ns, at y = 0.5 and 1.5 V. Its single update is read 3.4 ms after the pulse, and its three repeated updates of one cell, 1.1 ms apart, are each read just before the next strobe and the last 1.2 ms after its pulse; every step is less the drift of a held twin of the same POLB over the same time. The first repeated update, read 0.1 ms after its pulse, agrees with the single update within 0.02 mV at every corner, so y has stopped moving by then. The step figures of the step bench are given below, each a range over its three levels.
+Two benches read the step. The step bench gives each of three cells one up and one down pulse of 1 ms from rest, with SN and SPB edges of 1 µs, at y = 0.6, 1.0 and 1.4 V, and reads y 90 µs after each pulse. The update bench drives SN and SPB with edges of 2 ns, at y = 0.5 and 1.5 V. Its single update is read 3.4 ms after the pulse, and its three repeated updates of one cell, 1.1 ms apart, are each read just before the next strobe and the last 1.2 ms after its pulse; every step is less the drift of a held twin of the same POLB over the same time. The first repeated update, read 0.1 ms after its pulse, agrees with the single update, read 3.4 ms after, within 0.01 mV at every corner and level but ss_cold at y = 1.5 V, where it differs by 0.03 mV with the drift of that level (section 4), so y has stopped moving by then. The step figures of the step bench are given below, each a range over its three levels.
 
 | corner | up step | down step | limit |
 |---|---|---|---|
